@@ -65,3 +65,14 @@ def mim_parameters(kit="sky130A", cap="nom"):
         raise KitError(f"MIM parameters out of range in {continuous}: "
                        f"ca={density}, dw={edge_m}, mm={matching}")
     return MimParameters(density, edge_m * 1e6, matching, str(continuous))
+
+
+def layers(kit="sky130A"):
+    path = kit_root(kit) / "libs.tech" / "klayout" / "tech" / f"{kit}.lyp"
+    found = {}
+    for name, purpose, layer, datatype in re.findall(
+            r"<name>\s*(\w+)\.(\w+)\s*-\s*(\d+)/(\d+)\s*</name>", _read(path)):
+        found.setdefault((name, purpose), (int(layer), int(datatype)))
+    if not found:
+        raise KitError(f"no layers parsed from {path}")
+    return found
