@@ -10,8 +10,8 @@ from ticas import ngspice, tomlfile, weights
 ROOT = Path(__file__).resolve().parent.parent
 UNITCAP = ROOT / "design" / "unitcap.toml"
 
-VARIABLES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
-             "SIGNOFF_CORNER", "SIGNOFF_SEED", "SIGNOFF_TEMP")
+# The corner, seed and temperature reach the deck through the header.
+VARIABLES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
 
 
 class BenchError(Exception):

@@ -92,3 +92,17 @@ def test_every_bottom_port_is_labelled_once(layout):
     expected = dac_array.ports(31)
     assert set(labels) == set(expected)
     assert all(count == 1 for count in labels.values())
+
+
+@pytest.mark.parametrize("command", ["netlist", "draw"])
+def test_views_refuse_a_missing_unitcap(tmp_path, command, capsys):
+    from ticas import cli
+    out = tmp_path / "view"
+    assert cli.main([command, "dac_array", "--unitcap", str(tmp_path / "none.toml"), "--out", str(out)]) == 1
+    assert not out.exists()
+    assert "missing" in capsys.readouterr().err
+
+
+def test_layout_refuses_a_rectangular_unit(unitcap):
+    with pytest.raises(ValueError, match="square"):
+        dac_layout.build(dict(unitcap, length_um=7.5), kit.layers("sky130A"))

@@ -236,8 +236,7 @@ def test_bench_on_netlist_without_a_unit(tmp_path, header):
     assert "sigma_pct" not in result.stdout
 
 
-@pytest.mark.parametrize("variable", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
-                                      "SIGNOFF_CORNER", "SIGNOFF_SEED", "SIGNOFF_TEMP"])
+@pytest.mark.parametrize("variable", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"])
 def test_bench_without_variable(tmp_path, header, variable):
     result = bench(tmp_path, header, CELL, drop=variable)
     assert result.returncode != 0
