@@ -17,7 +17,7 @@ UNITS = 31
 
 
 def case(name):
-    return (CASES / f"weights_{name}.log").read_text()
+    return (CASES / f"weights_{name}.txt").read_text()
 
 
 def figures(stdout):
