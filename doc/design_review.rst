@@ -11,11 +11,12 @@ section for each number.
 A second review, rows SR-1 to SR-3, was made by reading the plan only, and none
 of its cases was simulated. The blocks they concern are not built yet, so each
 fix is written as the rule that the later block must follow, and each case
-stands on the project's pending list until that block is built. Today only the
-DAC array is being built (the unit capacitor sized from kT/C and the kit's MIM
-data, the gdstk layout of 62 units in a dummy ring, and the ``mc`` bench that
-measures the 62 extracted weights and prints the worse side's sigma over
-mean). Where a test belongs to a later block, the last column says so.
+stands in the reason of its row on the project's pending list until that
+block is built. Their arithmetic was recomputed and holds. So far only the DAC
+array is built (the unit capacitor sized from kT/C and the kit's MIM data, the
+gdstk layout of 62 units in a dummy ring, and the ``mc`` bench that measures
+the 62 extracted weights and prints the worse side's sigma over mean). Where a
+test belongs to a later block, the last column says so.
 
 .. list-table::
    :header-rows: 1
