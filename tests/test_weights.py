@@ -251,3 +251,12 @@ def test_model_header_without_its_section_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(kit.KitError, match="tt_mm"):
         ngspice.model_header(mismatch=True)
+
+
+def test_cases_are_what_their_generator_writes():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("make_logs", CASES / "make_logs.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    for name, text in module.CASES.items():
+        assert case(name) == text, name
