@@ -1,5 +1,8 @@
 """Monte Carlo sample of the DAC array unit weights, run by signoff."""
 
+# Run as python3 -m benches.mc from the project root, so that ticas is imported from this
+# copy of the project and not from another one that pip installed.
+
 import math
 import os
 import sys

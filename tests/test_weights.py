@@ -11,7 +11,7 @@ from ticas import kit, ngspice, tomlfile, weights
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-BENCH = ROOT / "benches" / "mc.py"
+BENCH = "benches.mc"
 CELL = ROOT / "cells" / "dac_array.spice"
 UNITS = 31
 
@@ -195,7 +195,7 @@ def bench(folder, header, netlist, drop=None):
                        SIGNOFF_SEED="3", SIGNOFF_TEMP="27")
     if drop:
         del environment[drop]
-    return subprocess.run([sys.executable, str(BENCH)], cwd=ROOT, env=environment,
+    return subprocess.run([sys.executable, "-m", BENCH], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
 
 

@@ -21,8 +21,10 @@ RAIL_WIDTH = 2.0
 PIN_LENGTH = 1.5
 LINK_WIDTH = 2.0
 PATCH_INSET = 0.3
+VIA2 = 0.2
 VIA3 = 0.2
 VIA3_PITCH = 0.7
+VIA3_INSET = 0.3                # patch edge to the first top-plate via3
 VIA4 = 0.8
 VIA4_LANDING = 0.6              # half side of the met4 landing, via4.4 asks 0.19 around the cut
 
@@ -36,10 +38,7 @@ BRIDGE = (3.0, 4.0)             # a dummy plate's met3 tie to the shield
 
 @dataclass
 class Geometry:
-    side: float
     column_pitch: float
-    wire_channel: float
-    bus_channel: float
     row_y: dict
     channel: dict               # row -> (bottom, top) of the shield below that row
 
@@ -57,7 +56,7 @@ def geometry(side):
         shield_bottom = row_y[row - 1] + side + SHIELD_GAP
         channel[row] = (shield_bottom, shield_bottom + height)
         row_y[row] = shield_bottom + height + SHIELD_GAP
-    return Geometry(side, side + COLUMN_GAP, wire_channel, bus_channel, row_y, channel)
+    return Geometry(side + COLUMN_GAP, row_y, channel)
 
 
 class Drawing:
@@ -83,7 +82,7 @@ def draw_unit(drawing, x, y, side, dummy):
     drawing.box("met4", x + PATCH_INSET, y + PATCH_INSET, x + side - PATCH_INSET, y + side - PATCH_INSET)
 
     # top-plate contacts
-    count = int((side - 2 * PATCH_INSET - 2 * 0.3 - VIA3) // VIA3_PITCH) + 1
+    count = int((side - 2 * PATCH_INSET - 2 * VIA3_INSET - VIA3) // VIA3_PITCH) + 1
     start = (side - (count - 1) * VIA3_PITCH - VIA3) / 2
     for i in range(count):
         for j in range(count):
@@ -96,7 +95,7 @@ def draw_unit(drawing, x, y, side, dummy):
         drawing.box("via3", cut_x, cut_y, cut_x + VIA3, cut_y + VIA3)
         drawing.box("met4", cut_x - 0.1, cut_y - 0.1, cut_x + VIA3 + 0.1, y + PATCH_INSET + 0.1)
     else:
-        drawing.box("via2", cut_x, cut_y, cut_x + 0.2, cut_y + 0.2)
+        drawing.box("via2", cut_x, cut_y, cut_x + VIA2, cut_y + VIA2)
 
 
 def build(unitcap, layer_map):
@@ -109,7 +108,6 @@ def build(unitcap, layer_map):
     drawing = Drawing(cell, layer_map)
 
     placed = dac_array.units()
-    by_position = {(unit.row, unit.column): unit for unit in placed}
     left = shape.x(-1) - SHIELD_GAP - RAIL_WIDTH
     right = shape.x(dac_array.COLUMNS) + side + SHIELD_GAP + RAIL_WIDTH
     pin_left = left - PIN_LENGTH - 1.0
@@ -150,7 +148,7 @@ def build(unitcap, layer_map):
         centre = shield_top - SHIELD_OVERHANG - TRACK_WIDTH / 2 - track * TRACK_PITCH
         wire_bottom, wire_top = centre - TRACK_WIDTH / 2, centre + TRACK_WIDTH / 2
         cut_x, cut_y = x + TAB_VIA[0], y + TAB_VIA[1]
-        drawing.box("met2", x + STUB[0], wire_bottom, x + STUB[1], cut_y + 0.2 + 0.1)
+        drawing.box("met2", x + STUB[0], wire_bottom, x + STUB[1], cut_y + VIA2 + 0.1)
         if going_left:
             drawing.box("met2", pin_left, wire_bottom, x + STUB[1], wire_top)
             drawing.pin("met2", unit.bottom, pin_left, wire_bottom, pin_left + PIN_LENGTH, wire_top)

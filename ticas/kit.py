@@ -45,11 +45,9 @@ def _nominal_param(text, name, path):
     return float(match.group(1)) + float(match.group(2))
 
 
-def mim_parameters(kit="sky130A", cap="nom"):
-    if cap not in ("nom", "high", "low"):
-        raise KitError(f"unknown capacitor corner {cap!r}")
+def mim_parameters(kit="sky130A"):
     continuous = kit_root(kit) / "libs.tech" / "combined" / "continuous"
-    corner_file = continuous / f"parameters_cap_{cap}.spice"
+    corner_file = continuous / "parameters_cap_nom.spice"
     global_file = continuous / "models_global.spice"
     corner_text = _read(corner_file)
     global_text = _read(global_file)
