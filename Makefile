@@ -15,15 +15,22 @@ install:
 size:
 	$(TICAS) size unitcap
 	$(TICAS) size loop
+	$(TICAS) size ota
 	$(MAKE) cells
 
 cells:
 	$(TICAS) netlist dac_array --out cells/dac_array.spice
+	$(TICAS) netlist ota --out cells/ota.spice
+	$(TICAS) netlist switches --out cells/switches.spice
+	$(TICAS) bench ota_ac --out benches/ota_ac.sp
 
 # from the committed sizes only, so a patch to design/ survives
 views:
 	$(TICAS) netlist dac_array --out build/cells/dac_array.spice
 	$(TICAS) draw dac_array --out build/gds/dac_array.gds
+	$(TICAS) netlist ota --out build/cells/ota.spice
+	$(TICAS) netlist switches --out build/cells/switches.spice
+	$(TICAS) bench ota_ac --out build/benches/ota_ac.sp
 
 test:
 	$(PYTHON) -m pytest -q

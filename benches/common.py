@@ -1,18 +1,21 @@
 """Environment, weights and loop settings shared by the command benches."""
 
 import math
-import tomllib
+import re
 from pathlib import Path
 
 import numpy as np
 
 from ticas import loop, loopbench, modulator, ngspice, tomlfile, weights
+from ticas.ota import decks
 
 ROOT = Path(__file__).resolve().parent.parent
 UNITCAP = ROOT / "design" / "unitcap.toml"
 MODULATOR = ROOT / "design" / "modulator.toml"
 LOOP = ROOT / "design" / "loop.toml"
-LIMITS = ROOT / "signoff" / "ticas.limits.toml"
+OTA = ROOT / "design" / "ota.toml"
+
+GAIN = re.compile(r"^\s*gain_vv\s*=\s*(\S+)", re.MULTILINE)
 
 # The corner, seed and temperature reach the deck through the header.
 VARIABLES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
@@ -64,23 +67,42 @@ def units_per_side():
     return units
 
 
-def measure_weights(header, netlist, folder):
-    units = units_per_side()
-    log = ngspice.run(weights.deck(header, netlist, units), folder, "weights.sp")
-    return weights.parse(log, units)
+def gain_lines():
+    """The OTA's gain circuit, at the input common mode and bias of design/ota.toml."""
+    design = tomlfile.read(OTA)
+    values = {}
+    for key in ("input_cm_v", "ibias_ua"):
+        value = design.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                or value <= 0:
+            raise BenchError(f"{key} in {OTA} is not a positive number: {value!r}")
+        values[key] = value
+    circuit = [f".param vicm={values['input_cm_v']:g} ibias_a={values['ibias_ua'] * 1e-6:g} load=1p",
+               f"Vdd {decks.SUPPLY} 0 {{vdd}}"] + decks.gain_circuit()
+    control = [f"ac lin 1 {decks.READ_HZ} {decks.READ_HZ}",
+               "let gain = abs(v(outp) - v(outn))", "echo gain_vv = $&gain"]
+    return circuit, control
 
 
-def ota_gain():
-    """The specification's gain floor, which stands in until the OTA cell exists."""
+def parse_gain(log):
+    found = GAIN.findall(log)
+    if len(found) != 1:
+        raise BenchError(f"expected one OTA gain line in the log, found {len(found)}")
     try:
-        with LIMITS.open("rb") as handle:
-            limits = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise BenchError(f"cannot read {LIMITS}: {error}") from None
-    rows = [row for row in limits.get("spec", []) if row.get("name") == "ota_gain"]
-    if len(rows) != 1 or "min" not in rows[0]:
-        raise BenchError(f"{LIMITS} has no single ota_gain row with a min")
-    return modulator.finite_number("ota_gain min", rows[0]["min"], low=1)
+        gain = float(found[0])
+    except ValueError:
+        raise BenchError(f"unparsed OTA gain {found[0]!r}") from None
+    if not math.isfinite(gain) or gain <= 1:
+        raise BenchError(f"OTA gain is not a finite number above 1: {found[0]!r}")
+    return gain
+
+
+def measure_weights(header, netlist, folder):
+    """The array's weights and the OTA's gain, in one ngspice run of the corner and sample."""
+    units = units_per_side()
+    circuit, control = gain_lines()
+    log = ngspice.run(weights.deck(header, netlist, units, circuit, control), folder, "weights.sp")
+    return weights.parse(log, units), parse_gain(log)
 
 
 def loop_coefficients():

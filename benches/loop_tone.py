@@ -18,12 +18,11 @@ SWEEP = np.concatenate([np.arange(-60.0, -3.9, 2.0), np.arange(-3.75, 0.001, 0.2
 def measure(environment):
     header, netlist, folder = common.settings(environment)
     temperature = common.temperature(environment)
-    measured = common.measure_weights(header, netlist, folder)
+    measured, gain = common.measure_weights(header, netlist, folder)
 
     # eight fixed draws of 0.5% on top of the extracted weights
     draws = loopbench.mismatch_draws(common.element_weights(measured), loopbench.TONE_MISMATCH,
                                      loopbench.TONE_SEEDS)
-    gain = common.ota_gain()
     found = loopbench.tone_margin(common.loop_coefficients(), draws, SWEEP, gain=gain,
                                   noise_sigma=common.noise_sigma(measured, temperature))
     figures = {name: found[name] for name in ("margin_db", "dwa_tone_dbfs", "dwa_tone_at_dbfs",
@@ -38,8 +37,6 @@ def main():
     except (common.ERRORS + (spectrum.MeasurementError,)) as error:
         print(f"loop_tone: {error}", file=sys.stderr)
         return 1
-    print(f"the loop uses the specification's OTA gain floor, {figures['ota_gain_vv']:g} V/V, "
-          "because the OTA is not built yet")
     print("amplitude_dbfs dwa_tone_dbfs pdwa_tone_dbfs dwa_sndr_db pdwa_sndr_db")
     for index, amplitude in enumerate(SWEEP):
         print(f"{amplitude:7.2f} {found['tones']['dwa'][index]:8.2f} {found['tones']['pdwa'][index]:8.2f} "

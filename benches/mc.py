@@ -21,10 +21,9 @@ SWEEP = np.arange(-6.0, 0.001, 0.25)
 def measure(environment, floor_db):
     header, netlist, folder = common.settings(environment)
     temperature = common.temperature(environment)
-    measured = common.measure_weights(header, netlist, folder)
+    measured, gain = common.measure_weights(header, netlist, folder)
     spread = weights.mismatch(measured.p, measured.n, common.units_per_side())
 
-    gain = common.ota_gain()
     sndrs = loopbench.sndr_sweep(common.loop_coefficients(), common.element_weights(measured), SWEEP,
                                  gain=gain, noise_sigma=common.noise_sigma(measured, temperature),
                                  seed=common.seed(environment))
@@ -56,8 +55,6 @@ def main(argv=None):
     except (common.ERRORS + (spectrum.MeasurementError,)) as error:
         print(f"mc: {error}", file=sys.stderr)
         return 1
-    print(f"the loop uses the specification's OTA gain floor, {figures['ota_gain_vv']:g} V/V, "
-          "because the OTA is not built yet")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -22,7 +22,10 @@ NTF and its feed-forward realization in ``design/loop.toml``, the numpy model
 with every element selection scheme of the reference paper, the reference
 model of Pseudo DWA, the peak SNDR of each ``mc`` sample and the
 ``loop_tone`` bench). Rows L-1 to L-3 were found while the loop was built.
-Where a test belongs to a later block, the last column says so.
+The first-integrator OTA and its switches now have their sizing, schematics
+and the ``ota_ac`` and ``settle`` benches, judged on the schematic until the
+OTA is drawn; rows O-1 to O-5 were found while they were built. Where a test
+belongs to a later block, the last column says so.
 
 .. list-table::
    :header-rows: 1
@@ -42,10 +45,10 @@ Where a test belongs to a later block, the last column says so.
        for 60 ns. The error left when φ2 opens has its own row
        (``settling_window``, at most 0.1%), because φ2 is shorter than the
        7.8 ns bound.
-     - Not built yet. It comes with the OTA settling bench, whose tests must
-       read single poles of τ = 1.0 ns and 1.2 ns as 6.9 ns (pass) and
-       8.3 ns (fail), and whose run records the settling figure of the
-       ``halved_input_pair`` copy.
+     - ``tests/test_settling.py`` reads single poles of τ = 1.0 ns and 1.2 ns
+       as 6.91 ns (under the bound) and 8.29 ns (over it), and a 5 ns pole as
+       34.5 ns. The ``settle`` bench centres the band on the end of its held
+       run, on the schematic OTA and switches (``settling/schematic``).
    * - DR-2
      - high
      - An NMOS-only shifter passes a high only to about 0.83 V at ss, -40 °C
@@ -69,9 +72,11 @@ Where a test belongs to a later block, the last column says so.
        copy's figures until a check that a designer would hold anyway catches
        it (the OTA's in-band input noise against the kT/C excess factor is
        the first candidate).
-     - Not built yet. It comes with the OTA and its fault entry, as
-       signoff's ``faults`` check and the faulty copy's input pair width
-       read from the LVS device list.
+     - Partly. ``make views`` builds from ``design/ota.toml`` without the
+       search, the sizing report gives the halved pair's figures at every
+       corner, and ``tests/faults/halved_input_pair.patch`` is entered as a
+       fault on the schematic (O-4). The LVS device list of the faulty copy
+       comes with the OTA layout.
    * - DR-4
      - high
      - At 32768 points the largest in-band bin is mostly noise, so even an
@@ -95,9 +100,10 @@ Where a test belongs to a later block, the last column says so.
        gain, the mismatch sigma and the SNDR of a sample. The sizing search
        keeps one ngspice process per corner, fault builds skip the search,
        and CI prints the time of each step.
-     - Not built yet. It comes once every bench exists, as a whole
-       ``signoff run`` pinned to two cores that must end under 50 minutes,
-       with each bench's time read from its log.
+     - Partly. The OTA search keeps two ngspice processes open per corner
+       (the gain deck and the lumped transfer) and changes only parameters
+       between trials. The whole CI time is in the OTA's datasheet; the
+       logic benches are not built yet.
    * - DR-6
      - medium
      - At ss and -40 °C an nfet_01v8 switch at 0.81 V is in weak inversion
@@ -108,9 +114,10 @@ Where a test belongs to a later block, the last column says so.
        and capacitance enter the settling budget at ss and -40 °C. The
        switches stay on the pending list until they are drawn with the
        integrator cell.
-     - Not built yet. It comes with the switches and the settling bench, as
-       settling at ss and -40 °C with steps of both signs and a sizing test
-       of each switch's RC over its signal range at every corner.
+     - The OTA takes its input at 0.3 V, where an nfet_01v8 switch measures
+       1.1 to 1.4 kΩ·µm at every corner. ``tests/test_ota_sizing.py`` holds
+       each switch's R·C over its signal range at every corner inside its
+       budget, and ``settle`` runs both signs at every corner.
    * - DR-7
      - medium
      - An input offset sigma of about 2.9 mV times a gain of 200 drives about
@@ -118,17 +125,19 @@ Where a test belongs to a later block, the last column says so.
        open-loop bench, where their gain collapses.
      - The gain is measured with the DC loop closed through a very large
        resistance and the AC loop open.
-     - Not built yet. It comes with the OTA gain bench, where a 5 mV input
-       offset source must move the measured gain by less than 5%.
+     - ``ota_ac`` and the gain in ``mc`` and ``loop_tone`` close the DC loop
+       through 1e12 Ω into 1 F. ``tests/test_ota_benches.py`` moves the input
+       by ±5 mV and the gain by less than 5%.
    * - DR-8
      - medium
      - The settling band is about ±97 µV wide, while ngspice's default reltol
        of 1e-3 accepts errors of about 0.8 mV on a 0.81 V node.
      - The settling deck runs with reltol 1e-6, small vntol and chgtol, and a
        maximum step of 10 ps over φ2.
-     - Not built yet. It comes with the settling bench, where an RC deck
-       through the same options must read 6.91τ within 1%, and a rerun at ten
-       times tighter reltol must move the figure by less than 0.05 ns.
+     - ``tests/test_settling.py``: an RC deck through the bench's options
+       reads 6.908τ, and reltol 1e-7 moves it by under 1e-5 ns. vntol is
+       0.1 µV, not smaller, because at 1 nV the switch cell's logic stalled
+       the transient at the clock edges.
    * - DR-9
      - medium
      - A ripple adder whose carry out feeds its own carry in holds its last
@@ -173,8 +182,10 @@ Where a test belongs to a later block, the last column says so.
      - The power budget is stated at the worst-corner load, and the sizing
        reports the best power of each topology. The stretch row is not eased
        and gates nothing.
-     - Not built yet. It comes with the OTA sizing, whose report at ss and
-       125 °C must give gm, Id and power within 10% of a hand calculation.
+     - ``design/ota.toml`` gives the best power of each topology at the
+       worst-corner load (folded cascode met every row, the telescopic stage
+       did not, O-3), and ``tests/test_ota_sizing.py`` holds gm, Id and power
+       at ss and 125 °C within 10% of the hand figures.
    * - SR-1
      - high
      - The settling bench times from the φ2 edge without the latch and driver
@@ -282,3 +293,62 @@ Where a test belongs to a later block, the last column says so.
      - None. The margin at 131072 points is the smaller one, so the row is
        judged on the harder figure.
      - Listed miss in ``tests/test_loop_benches.py``.
+   * - O-1
+     - high
+     - signoff's header defines ``.param vdd``. With the settling deck's
+       supply node also called ``vdd``, ngspice (in the kit's ``hsa`` mode)
+       left the switch cell's logic outputs near 1.1 V at ss and -40 °C,
+       with no current in the pull-up that should hold them at 1.62 V. The
+       code then acted backwards there, the step came out 0.10 V instead of
+       0.15 V, and ff at 125 °C showed a tail of 600 µV that took 50 ns to
+       fade. The OTA's own decks gave the same figures with either name.
+     - Every deck of the project calls its supply node ``supply``.
+     - ``tests/test_ota_benches.py`` checks the logic levels of the settling
+       deck at ss and -40 °C under a header with ``.param vdd``; with the old
+       node name it fails.
+   * - O-2
+     - medium
+     - The sizing search's lumped charge transfer leaves out the extracted
+       array's parasitics and the switch cell's transistors. Against the
+       ``settle`` bench on the first sized design it read the settling time
+       0.12 to 0.65 ns early, and at ss and 125 °C 7.46 ns and 0.090% where
+       the bench read 8.11 ns and 0.20%, so a design at the search's 10%
+       margin missed the row.
+     - The search times its figures from a φ2 edge 0.7 ns before the real
+       one. The bench stays the judge.
+     - The ``settle`` rows on the schematic at every corner (OTA datasheet).
+   * - O-3
+     - low
+     - The telescopic stage needs about 1 V at its input at ss and -40 °C,
+       where only a pfet_01v8_lvt switch conducts. Its summing-node switches
+       come to 464 µm and 1114 µm, which lowers β to 0.36.
+     - Both topologies are searched, and the report gives each one's best
+       power at the worst-corner load and what it missed.
+     - ``design/ota.toml`` (``[topologies]``).
+   * - O-4
+     - medium
+     - The folded stage's branch current is the difference of the nfet
+       sinks' and the pfet tail's mirrored currents, which drift apart over
+       corners. With half of the upper sources under common-mode feedback
+       the outputs sat at 0.61 V at ss and -40 °C, and the gain there was
+       sensitive to the operating point (325 V/V in the bench, 454 V/V in
+       the search's deck).
+     - Three quarters of the upper sources are under the feedback, and the
+       search holds the output common mode within 50 mV of 0.81 V at every
+       corner.
+     - ``tests/test_ota_sizing.py`` (a common mode just inside and just past
+       the range), and the figures per corner in ``design/ota.toml``.
+   * - O-5
+     - high
+     - With three quarters of the upper sources mirrored from the feedback's
+       diode at a ratio of 31, the feedback loop's own bandwidth passed the
+       pole of that diode. A 30 mV common-mode step rang for 20 ns, and in
+       the settling bench the charge kicks at the phase edges left a
+       differential error near 250 µV for 10 ns at ss and 125 °C (16 ns to
+       settle), which the lumped deck of the search did not show.
+     - The feedback current follows the trim current at a ratio of 4, which
+       settles the same step within 10 ns.
+     - ``tests/test_ota_benches.py`` steps the input common mode by 30 mV at
+       ss and 125 °C and holds the output common mode within 1 mV from
+       10 ns after the step.
+

@@ -12,7 +12,6 @@ from benches import common
 from ticas import loop, loopbench, modulator, ngspice, selection, spectrum, tomlfile
 
 ROOT = Path(__file__).resolve().parents[1]
-CELL = ROOT / "cells" / "dac_array.spice"
 
 # kT/C of the sampling capacitors at 27 C, in full-scale units
 NOISE = modulator.thermal_sigma(3.17e-12, 27, 1.5, 1.0)
@@ -114,20 +113,24 @@ def test_sweep_with_nan_amplitude_refused(coefficients):
 
 
 @pytest.mark.parametrize("text, message", [
-    ('[[spec]]\nname = "ota_gain"\nmin = "150x"\n', "not a number"),
-    ('[[spec]]\nname = "ota_gain"\nmax = 150\n', "no single ota_gain row"),
-    ('[[spec\nname = "ota_gain"\n', "cannot read"),
+    ('ibias_ua = 20.0\n', "input_cm_v"),
+    ('input_cm_v = "low"\nibias_ua = 20.0\n', "input_cm_v"),
+    ('input_cm_v = nan\nibias_ua = 20.0\n', "input_cm_v"),
+    ('input_cm_v = 0.3\nibias_ua = 0.0\n', "ibias_ua"),
+    ('input_cm_v = [0.3\n', "not valid TOML"),
 ])
-def test_garbled_gain_floor_refused(tmp_path, monkeypatch, text, message):
-    limits = tmp_path / "limits.toml"
-    limits.write_text(text)
-    monkeypatch.setattr(common, "LIMITS", limits)
-    with pytest.raises((common.BenchError, modulator.ModelError), match=message):
-        common.ota_gain()
+def test_gain_circuit_refuses_a_garbled_design(tmp_path, monkeypatch, text, message):
+    design = tmp_path / "ota.toml"
+    design.write_text(text)
+    monkeypatch.setattr(common, "OTA", design)
+    with pytest.raises((common.BenchError, tomlfile.DesignFileError), match=message):
+        common.gain_lines()
 
 
-def test_gain_floor_is_the_specification_row():
-    assert common.ota_gain() == 150
+def test_gain_circuit_missing_design_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(common, "OTA", tmp_path / "ota.toml")
+    with pytest.raises(tomlfile.DesignFileError, match="missing"):
+        common.gain_lines()
 
 
 @pytest.mark.parametrize("value", ["", "hot", "nan"])
@@ -148,42 +151,43 @@ def test_garbled_seed_refused():
 @pytest.fixture(scope="module")
 def header(tmp_path_factory):
     path = tmp_path_factory.mktemp("models") / "header.spice"
-    path.write_text(ngspice.model_header(mismatch=True, seed=3))
+    path.write_text(ngspice.model_header(mismatch=True, seed=3) + ".param vdd=1.62\n")
     return path
 
 
-def run_bench(module, folder, header, *arguments):
-    environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(CELL),
+def run_bench(module, folder, header, netlist, *arguments):
+    environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
                        SIGNOFF_DIR=str(folder), SIGNOFF_CORNER="tt", SIGNOFF_SEED="3", SIGNOFF_TEMP="27")
     return subprocess.run([sys.executable, "-m", module, *arguments], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
 
 
-def test_mc_floor_decides_peak_ok(tmp_path, header):
-    passed = run_bench("benches.mc", tmp_path, header, "--floor-db", "80")
+def test_mc_floor_decides_peak_ok(tmp_path, header, bench_netlist):
+    passed = run_bench("benches.mc", tmp_path, header, bench_netlist, "--floor-db", "80")
     assert passed.returncode == 0, passed.stderr
     found = figures(passed.stdout)
     assert 82 < found["peak_sndr_db"] < 92
     assert found["peak_ok"] == 1
-    assert found["ota_gain_vv"] == 150
-    assert "OTA gain floor" in passed.stdout
+    # the OTA of this mismatch sample, against the sizing's figure at tt without mismatch
+    predicted = tomlfile.read(ROOT / "design" / "ota.toml")["predicted"]["tt"]["gain_vv"]
+    assert found["ota_gain_vv"] == pytest.approx(predicted, rel=0.15)
 
     above = f"{found['peak_sndr_db'] + 0.01:.4f}"
-    failed = run_bench("benches.mc", tmp_path, header, "--floor-db", above)
+    failed = run_bench("benches.mc", tmp_path, header, bench_netlist, "--floor-db", above)
     assert failed.returncode == 0, failed.stderr
     assert figures(failed.stdout)["peak_ok"] == 0
     assert figures(failed.stdout)["peak_sndr_db"] == found["peak_sndr_db"]
 
 
 @pytest.mark.parametrize("arguments", [[], ["--floor-db", "80x"], ["--floor-db", "nan"]])
-def test_mc_without_a_floor_fails(tmp_path, header, arguments):
-    result = run_bench("benches.mc", tmp_path, header, *arguments)
+def test_mc_without_a_floor_fails(tmp_path, header, bench_netlist, arguments):
+    result = run_bench("benches.mc", tmp_path, header, bench_netlist, *arguments)
     assert result.returncode != 0
     assert "peak_ok" not in result.stdout
 
 
-def test_loop_tone_on_schematic(tmp_path, header):
-    result = run_bench("benches.loop_tone", tmp_path, header)
+def test_loop_tone_on_schematic(tmp_path, header, bench_netlist):
+    result = run_bench("benches.loop_tone", tmp_path, header, bench_netlist)
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
     assert found["margin_db"] == pytest.approx(found["dwa_tone_dbfs"] - found["pdwa_tone_dbfs"], abs=1e-3)

@@ -12,7 +12,6 @@ from ticas import kit, ngspice, tomlfile, weights
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 BENCH = "benches.mc"
-CELL = ROOT / "cells" / "dac_array.spice"
 UNITS = 31
 
 
@@ -184,7 +183,7 @@ def test_model_header():
 @pytest.fixture(scope="module")
 def header(tmp_path_factory):
     path = tmp_path_factory.mktemp("models") / "header.spice"
-    path.write_text(ngspice.model_header(mismatch=True, seed=3))
+    path.write_text(ngspice.model_header(mismatch=True, seed=3) + ".param vdd=1.62\n")
     return path
 
 
@@ -199,8 +198,8 @@ def bench(folder, header, netlist, drop=None, floor="80"):
                           capture_output=True, text=True)
 
 
-def test_bench_on_schematic(tmp_path, header):
-    result = bench(tmp_path, header, CELL)
+def test_bench_on_schematic(tmp_path, header, bench_netlist):
+    result = bench(tmp_path, header, bench_netlist)
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
     assert set(found) == {"sigma_pct", "mean_p_ff", "mean_n_ff", "peak_sndr_db", "peak_dbfs", "peak_ok",
@@ -213,8 +212,8 @@ def test_bench_on_schematic(tmp_path, header):
     assert (tmp_path / "weights.sp").is_file()
 
 
-def test_bench_on_truncated_netlist(tmp_path, header):
-    lines = CELL.read_text().splitlines()
+def test_bench_on_truncated_netlist(tmp_path, header, bench_netlist):
+    lines = bench_netlist.read_text().splitlines()
     truncated = tmp_path / "truncated.spice"
     truncated.write_text("\n".join(lines[:len(lines) // 2]) + "\n")
 
@@ -225,8 +224,8 @@ def test_bench_on_truncated_netlist(tmp_path, header):
     assert "peak_ok" not in result.stdout
 
 
-def test_bench_on_netlist_without_a_unit(tmp_path, header):
-    text = CELL.read_text()
+def test_bench_on_netlist_without_a_unit(tmp_path, header, bench_netlist):
+    text = bench_netlist.read_text()
     assert "XCN17 topn botn[17]" in text
     netlist = tmp_path / "without_unit.spice"
     netlist.write_text("\n".join(line for line in text.splitlines()
@@ -240,8 +239,8 @@ def test_bench_on_netlist_without_a_unit(tmp_path, header):
 
 
 @pytest.mark.parametrize("variable", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"])
-def test_bench_without_variable(tmp_path, header, variable):
-    result = bench(tmp_path, header, CELL, drop=variable)
+def test_bench_without_variable(tmp_path, header, bench_netlist, variable):
+    result = bench(tmp_path, header, bench_netlist, drop=variable)
     assert result.returncode != 0
     assert variable in result.stderr
     assert result.stdout == ""

@@ -4,11 +4,19 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import dac_array, kit, modulator, ntf, spectrum, tomlfile, unitcap
+from . import dac_array, gmid, kit, modulator, ngspice, ntf, settling, spectrum, tomlfile, unitcap
+from .ota import design as ota_design
+from .ota import requirements as ota_requirements
+from .ota import search as ota_search
+from .ota import sizing as ota_sizing
+from .ota import topology as ota_topology
+from .switches import sizing as switch_sizing
 
 MODULATOR = "design/modulator.toml"
 UNITCAP = "design/unitcap.toml"
 LOOP = "design/loop.toml"
+OTA = "design/ota.toml"
+LIMITS = "signoff/ticas.limits.toml"
 
 
 def size_unitcap(arguments):
@@ -30,6 +38,52 @@ def size_loop(arguments):
     print(f"{arguments.out}: peak {result['peak']['ideal_sndr_db']:.1f} dB at "
           f"{result['peak']['input_dbfs']:g} dBFS, swings {swing['x1_v']:.3f} / {swing['x2_v']:.3f} / "
           f"{swing['x3_v']:.3f} V, settling step {swing['settling_step_v']:.3f} V")
+
+
+def size_ota(arguments):
+    needs = ota_requirements.read(arguments.modulator, arguments.unitcap, arguments.loop, arguments.limits)
+    tables = {corner.name: gmid.table(corner, limits=arguments.limits) for corner in gmid.corners(arguments.limits)}
+    log = (lambda line: print(line, file=sys.stderr)) if arguments.verbose else None
+    result = ota_design.size(needs, tables, arguments.work, trials=arguments.trials, seed=arguments.seed,
+                         jobs=arguments.jobs, log=log)
+    sources = ", ".join((arguments.modulator, arguments.unitcap, arguments.loop, arguments.limits))
+    tomlfile.write(arguments.out, result, f"First-integrator OTA and its summing-node switch, "
+                                          f"written by ticas size ota from {sources}")
+    worst = max(result["predicted"].values(), key=lambda found: found["power_mw"])
+    print(f"{arguments.out}: {result['topology']} stage, input common mode {result['input_cm_v']:g} V, "
+          f"{worst['power_mw']:.2f} mW at the worst corner")
+    for name, entry in result["topologies"].items():
+        state = "met every row" if entry["feasible"] else "missed " + "; ".join(entry["misses"])
+        print(f"  {name}: {entry['power_mw']:.2f} mW, {state}")
+
+
+def netlist_ota(arguments):
+    text = ota_topology.netlist(tomlfile.read(arguments.design),
+                            header=f"ota, written by ticas netlist ota from {arguments.design}")
+    Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(arguments.out).write_text(text)
+    print(arguments.out)
+
+
+def netlist_switches(arguments):
+    from .switches import netlist as switch_netlist
+    design = tomlfile.read(arguments.design)
+    if not isinstance(design.get("switches"), dict):
+        raise tomlfile.DesignFileError(f"{arguments.design} has no [switches] table")
+    units = tomlfile.read(arguments.unitcap).get("units_per_side")
+    text = switch_netlist.netlist(design["switches"], units, source=arguments.design)
+    Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(arguments.out).write_text(text)
+    print(arguments.out)
+
+
+def bench_ota_ac(arguments):
+    from .ota import decks
+    needs = ota_requirements.read(arguments.modulator, arguments.unitcap, arguments.loop, arguments.limits)
+    text = decks.ota_ac_deck(tomlfile.read(arguments.design), needs, arguments.design)
+    Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(arguments.out).write_text(text)
+    print(arguments.out)
 
 
 def netlist_dac_array(arguments):
@@ -81,12 +135,43 @@ def main(argv=None):
     command.add_argument("--modulator", default=MODULATOR)
     command.add_argument("--out", default=LOOP)
     command.set_defaults(run=size_loop)
+    command = size.add_parser("ota")
+    command.add_argument("--modulator", default=MODULATOR)
+    command.add_argument("--unitcap", default=UNITCAP)
+    command.add_argument("--loop", default=LOOP)
+    command.add_argument("--limits", default=LIMITS)
+    command.add_argument("--trials", type=int, default=ota_design.TRIALS, help="trials of each topology's search")
+    command.add_argument("--seed", type=int, default=1)
+    command.add_argument("--jobs", type=int, default=2, help="corners simulated at once")
+    command.add_argument("--work", default="build/size/ota", help="folder of the search's ngspice runs")
+    command.add_argument("--out", default=OTA)
+    command.add_argument("--verbose", action="store_true", help="print every trial")
+    command.set_defaults(run=size_ota)
 
     netlist = commands.add_parser("netlist").add_subparsers(dest="block", required=True)
     command = netlist.add_parser("dac_array")
     command.add_argument("--unitcap", default=UNITCAP)
     command.add_argument("--out", default="cells/dac_array.spice")
     command.set_defaults(run=netlist_dac_array)
+    command = netlist.add_parser("ota")
+    command.add_argument("--design", default=OTA)
+    command.add_argument("--out", default="cells/ota.spice")
+    command.set_defaults(run=netlist_ota)
+    command = netlist.add_parser("switches")
+    command.add_argument("--design", default=OTA)
+    command.add_argument("--unitcap", default=UNITCAP)
+    command.add_argument("--out", default="cells/switches.spice")
+    command.set_defaults(run=netlist_switches)
+
+    bench = commands.add_parser("bench").add_subparsers(dest="bench", required=True)
+    command = bench.add_parser("ota_ac")
+    command.add_argument("--design", default=OTA)
+    command.add_argument("--modulator", default=MODULATOR)
+    command.add_argument("--unitcap", default=UNITCAP)
+    command.add_argument("--loop", default=LOOP)
+    command.add_argument("--limits", default=LIMITS)
+    command.add_argument("--out", default="benches/ota_ac.sp")
+    command.set_defaults(run=bench_ota_ac)
 
     draw = commands.add_parser("draw").add_subparsers(dest="block", required=True)
     command = draw.add_parser("dac_array")
@@ -111,7 +196,10 @@ def main(argv=None):
     try:
         arguments.run(arguments)
     except (kit.KitError, tomlfile.DesignFileError, ntf.LoopDesignError, modulator.ModelError,
-            spectrum.MeasurementError, ValueError) as error:
+            spectrum.MeasurementError, gmid.GmidError, ngspice.SimulationError, settling.SettlingError,
+            ota_requirements.RequirementError, ota_design.DesignError, ota_search.SearchError,
+            ota_sizing.SizingError, ota_topology.TopologyError, switch_sizing.SwitchError,
+            ValueError) as error:
         print(f"ticas: {error}", file=sys.stderr)
         return 1
     return 0

@@ -45,9 +45,11 @@ def _nominal_param(text, name, path):
     return float(match.group(1)) + float(match.group(2))
 
 
-def mim_parameters(kit="sky130A"):
+def mim_parameters(kit="sky130A", corner="nom"):
+    if corner not in ("nom", "high", "low"):
+        raise KitError(f"unknown capacitor corner {corner!r}")
     continuous = kit_root(kit) / "libs.tech" / "combined" / "continuous"
-    corner_file = continuous / "parameters_cap_nom.spice"
+    corner_file = continuous / f"parameters_cap_{corner}.spice"
     global_file = continuous / "models_global.spice"
     corner_text = _read(corner_file)
     global_text = _read(global_file)

@@ -42,9 +42,17 @@ def dumps(data, header):
     tables = {key: value for key, value in data.items() if isinstance(value, dict)}
     lines += [f"{key} = {_value(value)}" for key, value in scalars.items()]
     for name, table in tables.items():
-        lines += ["", f"[{name}]"]
-        lines += [f"{key} = {_value(value)}" for key, value in table.items()]
+        lines += _table(name, table)
     return "\n".join(lines) + "\n"
+
+
+def _table(name, table):
+    lines = ["", f"[{name}]"]
+    lines += [f"{key} = {_value(value)}" for key, value in table.items() if not isinstance(value, dict)]
+    for key, value in table.items():
+        if isinstance(value, dict):
+            lines += _table(f"{name}.{key}", value)
+    return lines
 
 
 def write(path, data, header):

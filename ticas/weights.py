@@ -35,7 +35,8 @@ class Mismatch:
     mean_n_ff: float
 
 
-def deck(header, netlist, units_per_side):
+def deck(header, netlist, units_per_side, circuit=(), control=()):
+    """AC deck of the bottom-plate weights; circuit and control lines of another test ride along."""
     if isinstance(units_per_side, bool) or not isinstance(units_per_side, int) or units_per_side < 1:
         raise WeightError(f"units per side must be a positive integer, got {units_per_side!r}")
     header = Path(header).resolve()
@@ -56,6 +57,7 @@ def deck(header, netlist, units_per_side):
 
     # virtual grounds
     lines += ["", "Vtopp topp 0 0", "Vtopn topn 0 0", "Vvss vss 0 0"]
+    lines += list(circuit)
 
     # bottom plates
     for side in SIDES:
@@ -78,7 +80,7 @@ def deck(header, netlist, units_per_side):
                   f"  alter vbot{side}$index acmag=0",
                   "  destroy all",
                   "end"]
-    lines += [".endc", ".end"]
+    lines += list(control) + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

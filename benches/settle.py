@@ -1,0 +1,161 @@
+"""First-integrator charge transfer: settling time and error when phi2 opens, run by signoff."""
+
+# Run as python3 -m benches.settle from the project root (see benches/mc.py).
+
+import os
+import sys
+
+import numpy as np
+
+from ticas import settling, tomlfile
+from ticas.ota import decks
+from ticas.ota import requirements as needs
+from ticas.switches import netlist as switch_netlist
+
+from . import common
+
+# The run starts from the operating point of phi1, with every plate sampled, so phi2
+# can rise 0.6 ns in, after phi1e and phi1 have fallen in their order.
+EDGE_NS = 0.6
+DRAWN_NS = settling.PHI2_HIGH_NS
+SIGNS = {"pair": 1, "mirrored": -1}
+
+# Device bypass skips re-evaluating a transistor whose terminals have not moved, which
+# most of the switch cell's 800 are after the phi2 edge; a test compares it with a run without.
+OPTIONS = "bypass=1"
+UNIT = decks.UNIT
+
+
+def requirements():
+    return needs.read(common.MODULATOR, common.UNITCAP, common.LOOP, common.ROOT / "signoff" / "ticas.limits.toml")
+
+
+def codes(requirements_, sign):
+    pair = requirements_.pair
+    if sign > 0:
+        return pair.previous_code, pair.new_code
+    return requirements_.units - pair.previous_code, requirements_.units - pair.new_code
+
+
+def values(requirements_, sign):
+    """Parameters of one sign of the pair: input sample and the selection bits before and after."""
+    previous, new = codes(requirements_, sign)
+    found = {"vin": sign * requirements_.pair.input_v}
+    for index in range(requirements_.units):
+        found[f"old{index}"] = int(index < previous)
+        found[f"new{index}"] = int(index < new)
+    return found
+
+
+def deck(header, netlist, design, requirements_, signs=SIGNS, runs=("drawn", "held"), options=OPTIONS):
+    units = requirements_.units
+    refp, refn = requirements_.references_v
+    tsel = EDGE_NS + requirements_.tsel_ns
+    width, length = requirements_.unit_w_um, requirements_.unit_l_um
+    cint = round(units / requirements_.a1)
+    lines = ["* first-integrator charge transfer",
+             f'.include "{header}"',
+             f'.include "{netlist}"',
+             f".param vicm={design['input_cm_v']:g} ibias_a={design['ibias_ua'] * 1e-6:g} hold={DRAWN_NS:g}"]
+    lines += [f".param {name}={value:g}" for name, value in values(requirements_, 1).items()]
+    lines += [f"Vdd {decks.SUPPLY} 0 {{vdd}}",
+              "Vcm vcm 0 0.81",
+              "Vtop vtop 0 {vicm}",
+              f"Vrefp refp 0 {refp:g}",
+              f"Vrefn refn 0 {refn:g}",
+              f"Ibias {decks.SUPPLY} ibias {{ibias_a}}",
+              f"Vinp vinp 0 {{{needs.OUTPUT_CM_V:g}+vin/2}}",
+              f"Vinn vinn 0 {{{needs.OUTPUT_CM_V:g}-vin/2}}"]
+
+    # the selection moves from the previous code to the new one t_sel after the phi2 edge
+    for index in range(units):
+        lines.append(f"Vsel{index} sel[{index}] 0 pwl(0 {{vdd*old{index}}} {tsel:g}n {{vdd*old{index}}} "
+                     f"{tsel + 0.05:g}n {{vdd*new{index}}})")
+    lines += decks.clocks(EDGE_NS, "hold")
+
+    bottoms = [f"bot{side}[{index}]" for side in "pn" for index in range(units)]
+    ports = {"vinp": "vinp", "vinn": "vinn", "refp": "refp", "refn": "refn", "vcm": "vtop",
+             "topp": "topp", "topn": "topn", "sump": "sump", "sumn": "sumn", "vdd": decks.SUPPLY, "vss": "0"}
+    connections = [ports.get(port, port) for port in switch_netlist.ports(units)]
+    lines += ["Xswitches " + " ".join(connections) + " switches",
+              "Xarray topp topn " + " ".join(bottoms) + " 0 dac_array",
+              f"Xota sump sumn outp outn vcm ibias {decks.SUPPLY} 0 ota",
+              f"XCintp sump outn {UNIT} w={width:g} l={length:g} m={cint}",
+              f"XCintn sumn outp {UNIT} w={width:g} l={length:g} m={cint}",
+              f"XCnextp outp 0 {UNIT} w={width:g} l={length:g} m={requirements_.next_units}",
+              f"XCnextn outn 0 {UNIT} w={width:g} l={length:g} m={requirements_.next_units}",
+              ".ic v(sump)={vicm} v(sumn)={vicm} v(outp)=0.81 v(outn)=0.81",
+              settling.OPTIONS,
+              f".options {options}"]
+
+    # four runs in one process: each sign with phi2 as drawn and held
+    control = [".control"] + settling.WRDATA.splitlines()
+    holds = {"drawn": DRAWN_NS, "held": settling.HELD_NS + 1}
+    for name, sign in signs.items():
+        control += [f"alterparam {key}={value:g}" for key, value in values(requirements_, sign).items()]
+        for run in runs:
+            hold = holds[run]
+            stop = EDGE_NS + (DRAWN_NS + 0.1 if run == "drawn" else settling.HELD_NS + 0.05)
+            control += [f"alterparam hold={hold:g}", "reset", settling.tran(stop),
+                        f"wrdata {name}_{run}.txt v(outp,outn)", "destroy all"]
+    control += [".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def measure_sign(folder, name):
+    drawn_time, drawn = settling.read_waveform(folder / f"{name}_drawn.txt")
+    held_time, held = settling.read_waveform(folder / f"{name}_held.txt")
+    before = float(np.interp(EDGE_NS - 0.05, held_time, held))
+    settled = float(np.interp(EDGE_NS + settling.HELD_NS, held_time, held))
+    return settling.measure(drawn_time, drawn, held_time, held, EDGE_NS, settled - before), settled - before
+
+
+def measure(environment):
+    header, netlist, folder = common.settings(environment)
+    design = tomlfile.read(common.OTA)
+    requirements_ = requirements()
+    for name in SIGNS:
+        for run in ("drawn", "held"):
+            (folder / f"{name}_{run}.txt").unlink(missing_ok=True)
+    common.ngspice.run(deck(header, netlist, design, requirements_), folder, "settle.sp")
+
+    figures = {}
+    for name, sign in SIGNS.items():
+        result, step = measure_sign(folder, name)
+        previous, new = codes(requirements_, sign)
+        figures[name] = {"settle_ns": result.settle_ns, "error_end_pct": result.error_end_pct,
+                         "step_v": step, "previous_code": previous, "new_code": new}
+    return figures
+
+
+def worst(figures):
+    """The larger settling time and window error over both signs of the step."""
+    found = {}
+    for key in ("settle_ns", "error_end_pct"):
+        values = [entry[key] for entry in figures.values()]
+        if len(values) != len(SIGNS) or not all(np.isfinite(values)):
+            raise settling.SettlingError(f"{key} is missing or not finite for a sign: {values}")
+        found[key] = max(values)
+    return found
+
+
+def main():
+    try:
+        figures = measure(os.environ)
+        largest = worst(figures)
+    except (common.ERRORS + (settling.SettlingError, needs.RequirementError)) as error:
+        print(f"settle: {error}", file=sys.stderr)
+        return 1
+    print("sign previous_code new_code step_v settle_ns error_end_pct")
+    for name, found in figures.items():
+        print(f"{name} {found['previous_code']} {found['new_code']} {found['step_v']:.5f} "
+              f"{found['settle_ns']:.4f} {found['error_end_pct']:.5f}")
+    print(f"previous_code = {figures['pair']['previous_code']}")
+    print(f"new_code = {figures['pair']['new_code']}")
+    for key, value in largest.items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

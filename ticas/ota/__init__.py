@@ -1,0 +1,1 @@
+"""First-integrator OTA: requirements from the loop, topologies, sizing search and netlist."""

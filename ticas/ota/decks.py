@@ -1,0 +1,175 @@
+"""Test circuits around the OTA, shared by the sizing search and the benches."""
+
+from .. import settling
+from . import requirements as needs
+
+# The DC loop closes through 1e12 ohm into 1 F, so at the 100 Hz read-out the loop is open
+# by fifteen decades while the operating point is the closed loop's (no offset times gain).
+DC_LOOP_OHM = 1e12
+READ_HZ = 100
+
+UNIT = "sky130_fd_pr__cap_mim_m3_1"
+
+# The supply node is not called vdd. Where a deck also holds .param vdd, as signoff's
+# header does, ngspice (ngbehavior=hsa) left the switch cell's logic outputs at about
+# 1.1 V at ss -40 C with a node of that name, and gave the right levels once it was renamed.
+SUPPLY = "supply"
+
+
+def gain_circuit(ota="Xota", suffix="", vicm="vicm", ibias="ibias_a", load="load", offset="0"):
+    """Open-loop differential gain of one OTA instance; nodes end in suffix."""
+    s = suffix
+    return [f"* {ota}: DC loop closed through {DC_LOOP_OHM:g} ohm, AC loop open",
+            f"Vcm{s} vcm{s} 0 0.81",
+            f"Ibias{s} {SUPPLY} ibias{s} {{{ibias}}}",
+            f"Vicm{s} icm{s} 0 {{{vicm}}}",
+            f"Ediff{s} diff{s} 0 outp{s} outn{s} 1",
+            f"Rdc{s} diff{s} dc{s} {DC_LOOP_OHM:g}",
+            f"Cdc{s} dc{s} 0 1",
+            f"Voffset{s} offset{s} 0 {offset}",
+            f"Vstim{s} stim{s} 0 0 ac 1",
+            f"Einp{s} inp{s} icm{s} vol='-0.5*v(dc{s})+0.5*v(stim{s})+v(offset{s})'",
+            f"Einn{s} inn{s} icm{s} vol='0.5*v(dc{s})-0.5*v(stim{s})'",
+            f"{ota} inp{s} inn{s} outp{s} outn{s} vcm{s} ibias{s} {SUPPLY} 0 ota",
+            f"Cloadp{s} outp{s} 0 {{{load}}}",
+            f"Cloadn{s} outn{s} 0 {{{load}}}"]
+
+
+def gain_measures(suffix=""):
+    s = suffix
+    return [f"let gain{s} = abs(v(outp{s}) - v(outn{s}))",
+            f"meas ac gain_vv{s} find gain{s} at={READ_HZ}",
+            f"meas ac ugf_hz{s} when gain{s}=1 fall=1",
+            f"let phase{s} = 180/pi*cph(v(outp{s}) - v(outn{s}))",
+            f"meas ac phase_deg{s} find phase{s} when gain{s}=1 fall=1"]
+
+
+def clocks(edge_ns, hold_ns, vdd="vdd"):
+    """phi1e, phi1 and phi2 with their complements, phi2 rising at edge_ns.
+
+    hold_ns may be the name of a .param, so that one deck runs phi2 as drawn and held.
+    """
+    rise = 0.05
+    phi1_fall = edge_ns - 0.3
+    phi1e_fall = phi1_fall - 0.2
+
+    def at(time, held=False):
+        if not held:
+            return f"{time:.4g}n"
+        if isinstance(hold_ns, str):
+            return f"{{({time:g}+{hold_ns})*1e-9}}"
+        return f"{time + hold_ns:.4g}n"
+
+    def pulse(name, points):
+        high = " ".join(f"{at(time, held)} {{{vdd}*{level}}}" for time, held, level in points)
+        low = " ".join(f"{at(time, held)} {{{vdd}*{1 - level}}}" for time, held, level in points)
+        return [f"V{name} {name} 0 pwl(0 {{{vdd}*{points[0][2]}}} {high})",
+                f"V{name}b {name}b 0 pwl(0 {{{vdd}*{1 - points[0][2]}}} {low})"]
+
+    return (pulse("phi1e", [(phi1e_fall, False, 1), (phi1e_fall + rise, False, 0)])
+            + pulse("phi1", [(phi1_fall, False, 1), (phi1_fall + rise, False, 0)])
+            + pulse("phi2", [(edge_ns, False, 0), (edge_ns + rise, False, 1), (edge_ns, True, 1),
+                             (edge_ns + rise, True, 0)]))
+
+
+def bottom_levels(requirements, code):
+    """Bottom-plate voltage of the P and N side when the array carries a code."""
+    refp, refn = requirements.references_v
+    share = code / requirements.units
+    return share * refp + (1 - share) * refn, share * refn + (1 - share) * refp
+
+
+# The extracted array's unit weighs 106.8 fF against the MIM model's 102.2 fF at tt (the
+# DAC array's datasheet), mostly met4 over met3 at the top-plate patch.
+ARRAY_WIRING = 1.045
+
+# The switch cell's gates reach the reference switches about 0.1 ns after a phi2 or a
+# sel edge at ss -40 C (its test holds them under 0.15 ns).
+LOGIC_NS = 0.1
+
+
+def search_settle_circuit(requirements, switches, reference_ohm, bottom_ff, edge_ns, hold_ns, sign=1):
+    """Lumped charge transfer for the search: one MIM array per side, real top-plate switches.
+
+    The bottom plates of each side are driven together, through the reference
+    switches' resistance in parallel and with the switches' capacitance on them,
+    from the input sample to the previous code's level after the phi2 edge and to
+    the new code's level t_sel later, each after the gates' delay.
+    """
+    pair = requirements.pair
+    input_v = sign * pair.input_v
+    previous = pair.previous_code if sign > 0 else requirements.units - pair.previous_code
+    new = pair.new_code if sign > 0 else requirements.units - pair.new_code
+    old_p, old_n = bottom_levels(requirements, previous)
+    new_p, new_n = bottom_levels(requirements, new)
+    start = edge_ns + LOGIC_NS
+    tsel = edge_ns + requirements.tsel_ns + LOGIC_NS
+    rise = 0.05
+
+    def plate(name, sample, old, final):
+        points = [(start, sample), (start + rise, old), (tsel, old), (tsel + rise, final)]
+        text = " ".join(f"{time:.4g}n {level:.6g}" for time, level in points)
+        return f"V{name} drive{name} 0 pwl(0 {sample:.6g} {text})"
+
+    units = requirements.units
+    width, length = requirements.unit_w_um, requirements.unit_l_um
+    reset, summing = switches["reset"], switches["sum"]
+    model = "sky130_fd_pr__" + summing["device"]
+    body = "0" if "nfet" in model else SUPPLY
+    gate = ("phi1e", "phi2") if "nfet" in model else ("phi1eb", "phi2b")
+    lines = ["* lumped charge transfer",
+             f"Vdd {SUPPLY} 0 {{vdd}}",
+             "Vcm vcm 0 0.81",
+             f"Ibias {SUPPLY} ibias {{ibias_a}}",
+             "Vtop vtop 0 {vicm}",
+             plate("p", needs.OUTPUT_CM_V + input_v / 2, old_p, new_p),
+             plate("n", needs.OUTPUT_CM_V - input_v / 2, old_n, new_n),
+             f"Rrefp drivep botp {reference_ohm / units:.6g}",
+             f"Rrefn driven botn {reference_ohm / units:.6g}",
+             f"XCsp topp botp {UNIT} w={width:g} l={length:g} m={units}",
+             f"XCsn topn botn {UNIT} w={width:g} l={length:g} m={units}",
+             f"XCwirep topp botp {UNIT} w={width:g} l={length:g} m={units * (ARRAY_WIRING - 1):.4g}",
+             f"XCwiren topn botn {UNIT} w={width:g} l={length:g} m={units * (ARRAY_WIRING - 1):.4g}",
+             f"Cbottomp botp 0 {units * bottom_ff:.6g}f",
+             f"Cbottomn botn 0 {units * bottom_ff:.6g}f"]
+    for side in "pn":
+        lines += [f"Xreset{side} top{side} {gate[0]} vtop {body} {model} w={reset['w_um']:g} "
+                  f"l={reset['l_um'][0]:g} nf={reset['nf']}",
+                  f"Xsum{side} top{side} {gate[1]} sum{side} {body} {model} w={{w_sum}} "
+                  f"l={summing['l_um'][0]:g} nf={{nf_sum}}"]
+    cint_units = round(units / requirements.a1)
+    lines += [f"XCintp outn sump {UNIT} w={width:g} l={length:g} m={cint_units}",
+              f"XCintn outp sumn {UNIT} w={width:g} l={length:g} m={cint_units}",
+              f"XCnextp outp 0 {UNIT} w={width:g} l={length:g} m={requirements.next_units}",
+              f"XCnextn outn 0 {UNIT} w={width:g} l={length:g} m={requirements.next_units}",
+              f"Xota sump sumn outp outn vcm ibias {SUPPLY} 0 ota",
+              ".ic v(sump)={vicm} v(sumn)={vicm} v(outp)=0.81 v(outn)=0.81 v(topp)={vicm} v(topn)={vicm}"]
+    lines += clocks(edge_ns, hold_ns)
+    return lines
+
+
+def settle_control(edge_ns, held_ns, max_step_ps, file="held.txt"):
+    stop = edge_ns + held_ns + 0.05
+    return ([f"tran 1p {stop:g}n 0 {max_step_ps:g}p"] + settling.WRDATA.splitlines()
+            + [f"wrdata {file} v(outp,outn)"])
+
+
+def ota_ac_deck(design, requirements, source):
+    """The ota_ac bench: gain with the DC loop closed, supply power, unity-gain frequency and phase."""
+    _, load_ff = needs.feedback(requirements, "high", 0.0, 0.0, 0.0)
+    lines = [f"* OTA open-loop gain and power, written by ticas bench ota_ac from {source}",
+             f".param vicm={design['input_cm_v']:g} ibias_a={design['ibias_ua'] * 1e-6:g} load={load_ff * 1e-15:.4g}",
+             f"Vdd {SUPPLY} 0 {{vdd}}"]
+    lines += gain_circuit()
+    lines += [".control",
+              "op",
+              f"let power_mw = -i(vdd)*v({SUPPLY})*1000",
+              "print power_mw",
+              "ac dec 20 10 10g"]
+    lines += gain_measures()
+    lines += ["let ugf_mhz = ugf_hz/1e6",
+              "let phase_margin_deg = 180 + phase_deg",
+              "print ugf_mhz phase_margin_deg",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,1 @@
+"""Input, reference and top-plate switches of the first integrator."""

@@ -1,0 +1,128 @@
+# First-integrator OTA
+
+The `ota` cell is the amplifier of the first integrator. It is a fully differential folded cascode with a pfet input pair, its own bias network fed by one reference current, and continuous-time common-mode feedback. Its input common mode is 0.3 V, which is what lets the charge-transfer switches on the summing node be plain nfets: at 0.3 V an nfet_01v8 with its gate at 1.62 V measures 1.1 to 1.4 kΩ·µm at every corner, where at 0.81 V it would be 112 kΩ·µm at ss and -40 °C (design review DR-6). The cell has a schematic only; its layout comes in its own issue.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| `inp`, `inn` | input | Summing nodes of the integrator, at 0.3 V |
+| `outp`, `outn` | output | Differential output, common mode 0.81 V |
+| `vcm` | input | Output common-mode reference, 0.81 V |
+| `ibias` | input | 20 µA into a diode-connected nfet |
+| `vdd`, `vss` | supply | 1.62 V and ground |
+
+## Circuit
+
+The pair (`pair`, pfet_01v8 at L = 0.18 µm) takes its current from a pfet tail and folds it into nfet sinks. nfet cascodes (`ncas`) carry the folded current up to the outputs, and pfet_01v8_lvt cascodes (`pcas`) with pfet current sources sit above them. Three quarters of each upper source (`source_cmfb`) is driven by the common-mode feedback, the rest (`source`) by the bias. The feedback compares each output with `vcm` in two nfet_01v8_lvt pairs. The pair on `vcm` feeds the diode whose gate is `cmfb`, so a high output common mode starves that diode, raises `cmfb` and cuts the trim current. The trim sources mirror that diode at a ratio of 4, so the diode's pole stays above the feedback loop's bandwidth. At a ratio of 31 the loop rang for 20 ns after a common-mode step, and the charge kicks at the phase edges then left a slow differential error in the settling bench (design review O-5).
+
+Every gate voltage comes from `ibias`. The nfet mirrors and the sinks share the reference diode's gate, a pfet diode at the tail's current density sets the pfet mirrors, and each cascode gate comes from a diode of its own type whose width the sizing solves so that the device under the cascode keeps 0.3 V across it at tt.
+
+| Group | Device | W (µm) | L (µm) | Fingers |
+|---|---|---|---|---|
+| pair | pfet_01v8 | 440.55 | 0.18 | 89 |
+| tail | pfet_01v8 | 795 | 0.5 | 159 |
+| sink | nfet_01v8 | 477.12 | 1 | 96 |
+| ncas | nfet_01v8 | 74.1 | 0.5 | 15 |
+| pcas | pfet_01v8_lvt | 533.93 | 0.35 | 107 |
+| source | pfet_01v8 | 59.52 | 0.5 | 12 |
+| source_cmfb | pfet_01v8 | 178.56 | 0.5 | 36 |
+| bias_n | nfet_01v8 | 7.02 | 1 | 2 |
+| bias_p | pfet_01v8 | 9.36 | 0.5 | 2 |
+| bias_ncas | nfet_01v8 | 0.76 | 1 | 1 |
+| bias_pcas | pfet_01v8_lvt | 11.58 | 1 | 3 |
+| cmfb_tail | nfet_01v8 | 33.53 | 1 | 7 |
+| cmfb_pair | nfet_01v8_lvt | 63.7 | 0.35 | 13 |
+| cmfb_load | pfet_01v8 | 44.64 | 0.5 | 9 |
+
+The design currents are 849 µA in each half of the pair, 509 µA in each folded branch and 96 µA in each feedback pair, 2.99 mA from the supply with the bias. Three quarters of each upper source is under the common-mode feedback, because the branch current is the difference of the sinks' and the tail's mirrored currents and those drift apart over corners. The widths are totals over the fingers, as LVS compares them.
+
+## What the loop asks
+
+`ticas size ota` reads the unit capacitor, the loop coefficients, the settling step and the worst pair of consecutive codes, and the three binding rows with a margin of 10%: a gain of at least 165 V/V, settling in 7.09 ns and 0.0909% left when φ2 opens.
+
+The settling bench drives the worst pair from `design/loop.toml`, codes 14 then 17, with the input moved to -0.0506 V so that the new step is the 0.147 V settling step. With the plan's t_sel of 0.5 ns the single-pole error left at 7.51 ns is
+
+    |T_new - (1 - exp(-t_sel/τ)) T_old| exp(-(7.51 ns - t_sel)/τ) / |T_new|
+
+which meets 0.0909% up to τ = 0.984 ns. At ss and 125 °C, with the high-capacitance MIM, the pair's gate and the summing-node switches, the feedback factor is 0.448 and the load of each half is 2.47 pF, so a single pole would need gm = C/(βτ) of 5.6 mS. The sized pair has 9.0 mS there: the switches, the folding node and the allowance below take the rest.
+
+## Sizing
+
+The first cut comes from gm/Id tables that `ticas.gmid` builds from ngspice sweeps of nfet_01v8, pfet_01v8 and their lvt forms at each corner (cached in `build/gmid/`). The pair is placed at gm/Id = 10 at ss and 125 °C, below the hump that the pfet model shows near 12/V at that corner. The mirrors sit at gm/Id 12 (nfet) and 10 (pfet) at tt, and the cascodes at 12.
+
+A seeded compass search then moves five variables in steps of 25% that halve when no move helps: the pair current, the ratio of the branch current to it, the pair and nfet-cascode widths and the width of the sum switch. Every trial simulates all five corners. Each corner keeps two ngspice processes open for the whole search, one for the gain deck and one for a lumped charge transfer, and a trial only changes parameters with `alterparam`. The lumped transfer has the two MIM arrays with 4.5% added for the array's wiring, the real top-plate switches, and the bottom plates driven through the reference switches' resistance with the switches' capacitance on them, 0.1 ns after each edge for the gates. It runs at reltol 1e-4 with a 20 ps step and holds φ2 for 30 ns. On the committed design the shorter hold moved the window error by at most 0.001% of the step and the settling time by at most 0.005 ns against 60 ns.
+
+The lumped deck still leaves out the extracted array's parasitics and the switch cell's transistors. On the first sized design (3.37 mW, a signoff run of the working tree that was not committed) the settling bench read the settling time 0.12 to 0.65 ns later than the lumped deck, and at ss and 125 °C it read 8.11 ns and 0.20% where the lumped deck had read 7.46 ns and 0.090%. The search therefore times its figures from a φ2 edge 0.7 ns earlier than the real one (`MODEL_ALLOWANCE_NS`), so the settling times in `design/ota.toml` are 0.7 ns longer than the lumped deck's own.
+
+A trial's cost is the largest supply power over the corners if every row meets its target and the output common mode is within 50 mV of 0.81 V at every corner, and otherwise a penalty that grows with the shortfalls. The budget is 40 trials a topology with seed 1, about eight minutes on two cores.
+
+Both topologies were searched at the worst-corner load (DR-12):
+
+| Topology | Input common mode | Best power at ss, 125 °C | Result |
+|---|---|---|---|
+| Folded cascode, pfet pair | 0.3 V | 4.82 mW | met every row with the margin |
+| Telescopic, nfet_01v8_lvt pair | 0.95 V | 3.83 mW | missed: 133 V/V at ss 125 °C |
+
+The telescopic stage needs about 1 V at its input to keep its tail in saturation at ss and -40 °C, and there only a pfet_01v8_lvt switch conducts (about 15 to 18 kΩ·µm). Its sum switch then has to be 464 µm wide and its reset switch 1114 µm, which brings β down to 0.36 and the gm it needs up to 8.2 mS. Within its 40 trials it did not reach the gain target at ss and 125 °C. The stretch row `ota_power` (1.5 mW) is missed by both; it gates nothing.
+
+At ss and 125 °C the sizing's hand figures and ngspice agree within 10%, which a test holds:
+
+| Quantity | Hand | ngspice (gain deck) |
+|---|---|---|
+| gm of one half of the pair | 8.91 mS (gm/Id 10.5 from the table at the design current density) | 8.99 mS |
+| Drain current of one half | 849 µA (the mirror ratio) | 797 µA |
+| Supply power | 4.84 mW (2.99 mA × 1.62 V) | 4.82 mW |
+
+## Switches
+
+The switch cell (`cells/switches.spice`, written by `ticas netlist switches` from `design/ota.toml`) is sized here for settling only. Each switch's resistance comes from the switch tables of `ticas.gmid` over its signal range at every corner, and its time constant with the capacitance it moves must stay inside a budget:
+
+| Switch | Device | W (µm) | Worst R·C | Where | Budget |
+|---|---|---|---|---|---|
+| Input (bottom plate to vin, φ1) | transmission gate, nfet_01v8_lvt and pfet_01v8_lvt | 62 each | 0.042 ns | ss -40 °C, 0.89 V | 0.05 ns |
+| Reference to refp (1.31 V) | pfet_01v8 | 24.5 | 0.042 ns | ss -40 °C | 0.05 ns |
+| Reference to refn (0.31 V) | nfet_01v8 | 5 | 0.039 ns | ss 125 °C | 0.05 ns |
+| Top plate to 0.3 V (φ1e) | nfet_01v8 | 78 | 0.083 ns | ss 125 °C, 0.35 V | 0.1 ns |
+| Top plate to the OTA input (φ2) | nfet_01v8 | 95 | 0.034 ns | ss 125 °C, 0.35 V | 0.1 ns |
+
+At 0.3 V the summing-node switches are worst at 125 °C, not at -40 °C. The input switches' linearity, the sampling bench and the layout of the cell come in their own issue.
+
+## Benches
+
+`ota_ac` (`benches/ota_ac.sp`, written by `ticas bench ota_ac`) closes the OTA's differential DC loop through 1e12 Ω into 1 F and reads the open-loop gain at 100 Hz, with the common-mode feedback working and the inputs at 0.3 V (DR-7). It prints `gain_vv`, `power_mw` (all the supply current, the reference current included), the unity-gain frequency and the phase margin, with 2.28 pF on each output. The same circuit gives the OTA gain to `mc` and `loop_tone`, in the run that measures the weights of the corner and mismatch sample. A 5 mV offset source at the input moves that gain by less than 5% (a test).
+
+`settle` (`benches/settle.py`) is the charge-transfer circuit: the extracted DAC array, the switch cell's schematic, the OTA's schematic, Cint of 31 units and the next stage's 400 fF as MIM capacitors, and clocks with 0.3 ns between the phases and φ1e falling 0.2 ns before φ1. The selection changes from the previous code to the new one 0.5 ns after the φ2 edge (the plan's assumed t_sel; the measured one comes with the selection logic). One ngspice process runs four transients: the pair and its mirror (codes 17 then 14, input negated), each with φ2 as drawn and held for 60 ns. They run at reltol 1e-6, vntol 0.1 µV, chgtol 1e-16 and a 10 ps maximum step (DR-8), and `ticas.settling` measures them. The bench prints both signs and the worse of each figure. The run starts from the operating point of φ1 with the plates sampled, and φ2 rises 0.6 ns in.
+
+Two things in the bench are there for cost and correctness:
+
+- ngspice's device bypass is on. It skips a transistor whose terminals did not move, which most of the switch cell's 810 are once φ2 has risen. A test runs the drawn transfer with and without it and finds the output within a fiftieth of the band over the last 2.5 ns of φ2.
+- The supply node of the decks is called `supply`. signoff's header defines `.param vdd`, and with a node of the same name ngspice (in the kit's `hsa` mode) left the switch cell's logic outputs at about 1.1 V at ss and -40 °C, which reversed the code's effect and turned a 0.15 V step into 0.10 V. A test checks the logic levels of the settling deck at that corner.
+
+## Figures
+
+These come from `signoff run signoff/ticas.toml` on the tree of the commit that added this datasheet (run on eight cores before the commit, with the OTA and switches on their schematics and the DAC array extracted). It ended with every `/schematic` item of the three OTA rows met; the rows themselves stay open until the OTA is drawn.
+
+| Corner | `ota_gain` (V/V) | Unity gain (MHz) | Phase margin | `settling` (ns) | `settling_window` (%) | `ota_power` (mW) |
+|---|---|---|---|---|---|---|
+| tt, 27 °C | 488 | 566 | 69.7° | 5.09 | 0.0050 | 4.57 |
+| ss, 125 °C | 323 | 482 | 71.3° | 6.63 | 0.035 | 4.82 |
+| ss, -40 °C | 478 | 647 | 68.5° | 5.03 | 0.0020 | 4.51 |
+| ff, -40 °C | 585 | 649 | 67.4° | 4.00 | 0.0013 | 4.37 |
+| ff, 125 °C | 388 | 479 | 71.3° | 5.32 | 0.0078 | 4.71 |
+
+Limits: `ota_gain` at least 150 V/V, `settling` at most 7.8 ns, `settling_window` at most 0.1%, `ota_power` at most 1.5 mW (stretch, missed at every corner). The settling figures are the worse of the pair (codes 14 then 17) and its mirror; both signs agree within 0.05 ns and 0.002% at every corner. The unity-gain frequency and phase margin are those of `ota_ac` with 2.28 pF on each output.
+
+With the measured OTA gain in place of the specification's 150 V/V floor, the loop benches of the same run gave `tone_margin` of 11.97 dB (tt) to 13.11 dB (ff -40 °C) and `sndr_yield` of 1 (40 of 40 samples), with `unit_mismatch` unchanged at 0.053% to 0.089%.
+
+The lumped deck of the search read the settling time at ss and 125 °C as 6.34 ns (7.04 ns with its allowance), where the bench reads 6.63 ns. The allowance was measured on a design whose common-mode feedback was later found to ring (design review O-5), so it is now larger than the gap it stands for, and the design carries that much more current than it needs.
+
+## Halved input pair
+
+`tests/faults/halved_input_pair.patch` halves the pair's width and fingers in `design/ota.toml` at the same bias, and `make views` writes the faulty schematic from it. The sizing report gives the faulty pair's figures at every corner from the search's decks; the row it moves most is `settling_window` (1.40 times its bound at ss and 125 °C with the allowance, against 1.00 for `settling` and 0.53 for `ota_gain`), so the fault entry names `spec:settling_window/schematic`.
+
+In the same signoff run the faulty copy was not caught: at ss and 125 °C it settled in 7.42 ns and left 0.091% when φ2 opened, both under their bounds, and the other corners are further inside. The design is not made weaker to catch it, so the fault stays listed as open with these figures until the own check that the plan names for it (the OTA's in-band input noise against the kT/C excess factor) exists.
+
+## Time
+
+On eight cores, in the run above, `settle` took 5.4 to 5.9 minutes a corner (four transients of the deck's 838 transistors and 100 MIM units at a 10 ps step), `ota_ac` under 2 s a corner, and the fault's five settling runs 4.6 minutes in parallel. `ticas size ota` takes about eight minutes on two cores and runs in the test suite, which holds the committed `design/ota.toml` equal to what it writes.
