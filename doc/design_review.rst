@@ -115,7 +115,8 @@ belongs to a later block, the last column says so.
        switches stay on the pending list until they are drawn with the
        integrator cell.
      - The OTA takes its input at 0.3 V, where an nfet_01v8 switch measures
-       1.1 to 1.4 kΩ·µm at every corner. ``tests/test_ota_sizing.py`` holds
+       0.85 to 1.65 kΩ·µm over the corners (166 kΩ·µm at 0.81 V at ss and
+       -40 °C in the project's switch tables). ``tests/test_ota_sizing.py`` holds
        each switch's R·C over its signal range at every corner inside its
        budget, and ``settle`` runs both signs at every corner.
    * - DR-7

@@ -185,15 +185,13 @@ def design(name, variables, tables):
     if name == "folded":
         widths["tail"] = 2 * i_pair / density_p
         widths["sink"] = (i_pair + i_branch) / density_n
-        vbn2 = choice.fold_v + typical.lookup(*devices["ncas"], CASCODE_GM_ID, VDS).vgs
     else:
         widths["tail"] = 2 * i_pair / density_n
-        # the diode sits on the tail node, so it adds the pair's drain-source voltage
-        vbn2 = choice.fold_v + typical.lookup(*devices["ncas"], CASCODE_GM_ID, VDS).vgs
-    # the top sources keep fold_v too
-    vsg_pcas = choice.fold_v + pcas.vgs
-    widths["bias_ncas"] = _diode_width(typical, *devices["bias_ncas"], vbn2, IBIAS_A)
-    widths["bias_pcas"] = _diode_width(typical, *devices["bias_pcas"], vsg_pcas, IBIAS_A)
+
+    # Each cascode's gate diode leaves fold_v across the device under it. The telescopic
+    # stage's nfet diode sits on the tail node, so there fold_v is the pair's.
+    widths["bias_ncas"] = _diode_width(typical, *devices["bias_ncas"], choice.fold_v + ncas.vgs, IBIAS_A)
+    widths["bias_pcas"] = _diode_width(typical, *devices["bias_pcas"], choice.fold_v + pcas.vgs, IBIAS_A)
 
     groups = {}
     for group in topology.GROUPS[name]:

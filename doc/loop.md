@@ -41,7 +41,7 @@ Every cycle the quantizer rounds the feed-forward sum to one of 32 codes, the el
 | Thermal noise | kT/C of the sampling capacitors, 4kT·1.5/Cs per sample at the corner's temperature, on the input of the first integrator only, seeded |
 | Quantizer | ideal, 32 levels, thresholds halfway between the DAC levels |
 
-Until the OTA cell exists, both benches use the specification's gain floor of 150 V/V, read from the `ota_gain` row, and print that they did.
+Both benches take the gain from the OTA's schematic at the corner and mismatch sample, measured with its DC loop closed in the same ngspice run as the weights (see the OTA's datasheet). The figures below were made when they still used the specification's floor of 150 V/V. With the measured gain, the CI run of the commit that added the OTA gave `tone_margin` of 10.96 dB (ss -40 °C) to 13.40 dB (tt) and peak SNDRs of 86.2 dB to 87.0 dB, with OTA gains of 428 V/V to 588 V/V over the 40 samples.
 
 The element selection schemes are no shaping, DWA, Pseudo DWA with any n_inv, P-DWA, Bi-DWA, ideal RnDWA and IDWA (see `doc/study_pdwa.md`). `selection.pseudo_dwa_reference` is the reference model that the selection logic will be checked against. Cycle 0 is the first φ1 after reset, the pointer starts at 0 and is held in one's complement modulo 31, and on cycles 8, 136, 264 and so on the LSB of the code is inverted for the pointer update only. The selection of a cycle is elements ptr to ptr + y - 1 (mod 31).
 
@@ -117,7 +117,7 @@ The margin grows with the length because Pseudo DWA's residual spurs are spread 
 
 ## Not checked
 
-- The OTA gain is the specification's floor, not a simulated gain, because the OTA is not built. Integrators 2 and 3 use the same gain, and the model has no settling, slewing, swing limit or OTA noise beyond the excess factor of 1.5.
+- The OTA gain is the first OTA's, from its schematic. Integrators 2 and 3 use the same gain, and the model has no settling, slewing, swing limit or OTA noise beyond the excess factor of 1.5.
 - The quantizer is ideal. The flash comes in the second release.
 - The margin at 2^17 and 2^18 points does not agree within 1 dB (L-3). The test stays in as a listed miss.
 - Without noise, or with the sweep taken to the ideal loop's peak, the margin at tt is under 10 dB (table above). The bench's conditions are the ones argued in L-1 and L-2.

@@ -1,6 +1,6 @@
 # First-integrator OTA
 
-The `ota` cell is the amplifier of the first integrator. It is a fully differential folded cascode with a pfet input pair, its own bias network fed by one reference current, and continuous-time common-mode feedback. Its input common mode is 0.3 V, which is what lets the charge-transfer switches on the summing node be plain nfets: at 0.3 V an nfet_01v8 with its gate at 1.62 V measures 1.1 to 1.4 kΩ·µm at every corner, where at 0.81 V it would be 112 kΩ·µm at ss and -40 °C (design review DR-6). The cell has a schematic only; its layout comes in its own issue.
+The `ota` cell is the amplifier of the first integrator. It is a fully differential folded cascode with a pfet input pair, its own bias network fed by one reference current, and continuous-time common-mode feedback. Its input common mode is 0.3 V, which is what lets the charge-transfer switches on the summing node be plain nfets: at 0.3 V an nfet_01v8 with its gate at 1.62 V measures 0.85 to 1.65 kΩ·µm over the five corners in the project's switch tables, where at 0.81 V it measures 166 kΩ·µm at ss and -40 °C (design review DR-6). The cell has a schematic only; its layout comes in its own issue.
 
 ## Ports
 
@@ -101,7 +101,7 @@ Two things in the bench are there for cost and correctness:
 
 ## Figures
 
-These come from `signoff run signoff/ticas.toml` on the tree of the commit that added this datasheet (run on eight cores before the commit, with the OTA and switches on their schematics and the DAC array extracted). It ended with every `/schematic` item of the three OTA rows met; the rows themselves stay open until the OTA is drawn.
+These come from `.ci/run` on a clean clone of commit 148af9e, pinned to two cores with an empty HOME, with the OTA and switches on their schematics and the DAC array extracted; a run of `signoff run` on eight cores on the same tree gave the same values. Every `/schematic` item of the three OTA rows is met; the rows themselves stay open until the OTA is drawn.
 
 | Corner | `ota_gain` (V/V) | Unity gain (MHz) | Phase margin | `settling` (ns) | `settling_window` (%) | `ota_power` (mW) |
 |---|---|---|---|---|---|---|
@@ -113,7 +113,7 @@ These come from `signoff run signoff/ticas.toml` on the tree of the commit that 
 
 Limits: `ota_gain` at least 150 V/V, `settling` at most 7.8 ns, `settling_window` at most 0.1%, `ota_power` at most 1.5 mW (stretch, missed at every corner). The settling figures are the worse of the pair (codes 14 then 17) and its mirror; both signs agree within 0.05 ns and 0.002% at every corner. The unity-gain frequency and phase margin are those of `ota_ac` with 2.28 pF on each output.
 
-With the measured OTA gain in place of the specification's 150 V/V floor, the loop benches of the same run gave `tone_margin` of 11.97 dB (tt) to 13.11 dB (ff -40 °C) and `sndr_yield` of 1 (40 of 40 samples), with `unit_mismatch` unchanged at 0.053% to 0.089%.
+With the measured OTA gain in place of the specification's 150 V/V floor, the loop benches of the same run gave `tone_margin` of 10.96 dB (ss -40 °C, gain 478 V/V) to 13.40 dB (tt), against 11.8 dB to 12.8 dB with the floor, and `sndr_yield` of 1 (40 of 40 samples, peak SNDR 86.2 dB to 87.0 dB, OTA gain 428 V/V to 588 V/V over the samples at tt), with `unit_mismatch` unchanged at 0.053% to 0.089%.
 
 The lumped deck of the search read the settling time at ss and 125 °C as 6.34 ns (7.04 ns with its allowance), where the bench reads 6.63 ns. The allowance was measured on a design whose common-mode feedback was later found to ring (design review O-5), so it is now larger than the gap it stands for, and the design carries that much more current than it needs.
 
@@ -125,4 +125,4 @@ In the same signoff run the faulty copy was not caught: at ss and 125 °C it set
 
 ## Time
 
-On eight cores, in the run above, `settle` took 5.4 to 5.9 minutes a corner (four transients of the deck's 838 transistors and 100 MIM units at a 10 ps step), `ota_ac` under 2 s a corner, and the fault's five settling runs 4.6 minutes in parallel. `ticas size ota` takes about eight minutes on two cores and runs in the test suite, which holds the committed `design/ota.toml` equal to what it writes.
+In the CI run above (two cores, 2511 s in all), `settle` took 274 s to 298 s a corner (four transients of the deck's 838 transistors and 100 MIM units at a 10 ps step), `ota_ac` under 2 s a corner, the spec check 974 s and the fault's five settling runs 1013 s. The test suite took 507 s, against about 100 s before the OTA. Its new tests include a rerun of `ticas size ota` (80 trials at five corners), which holds the committed `design/ota.toml` equal to what the search writes, and the drawn transfer with and without device bypass. The settling bench is the largest single cost of CI, and its fault doubles it; if CI passes 50 minutes, its numerical cost is the first to cut, with a test that shows each cut harmless.
