@@ -16,35 +16,33 @@ UNIT = "sky130_fd_pr__cap_mim_m3_1"
 SUPPLY = "supply"
 
 
-def gain_circuit(ota="Xota", suffix="", vicm="vicm", ibias="ibias_a", load="load", offset="0"):
-    """Open-loop differential gain of one OTA instance; nodes end in suffix."""
-    s = suffix
-    return [f"* {ota}: DC loop closed through {DC_LOOP_OHM:g} ohm, AC loop open",
-            f"Vcm{s} vcm{s} 0 0.81",
-            f"Ibias{s} {SUPPLY} ibias{s} {{{ibias}}}",
-            f"Vicm{s} icm{s} 0 {{{vicm}}}",
-            f"Ediff{s} diff{s} 0 outp{s} outn{s} 1",
-            f"Rdc{s} diff{s} dc{s} {DC_LOOP_OHM:g}",
-            f"Cdc{s} dc{s} 0 1",
-            f"Voffset{s} offset{s} 0 {offset}",
-            f"Vstim{s} stim{s} 0 0 ac 1",
-            f"Einp{s} inp{s} icm{s} vol='-0.5*v(dc{s})+0.5*v(stim{s})+v(offset{s})'",
-            f"Einn{s} inn{s} icm{s} vol='0.5*v(dc{s})-0.5*v(stim{s})'",
-            f"{ota} inp{s} inn{s} outp{s} outn{s} vcm{s} ibias{s} {SUPPLY} 0 ota",
-            f"Cloadp{s} outp{s} 0 {{{load}}}",
-            f"Cloadn{s} outn{s} 0 {{{load}}}"]
+def gain_circuit():
+    """Open-loop differential gain of the OTA instance Xota."""
+    return [f"* Xota: DC loop closed through {DC_LOOP_OHM:g} ohm, AC loop open",
+            "Vcm vcm 0 0.81",
+            f"Ibias {SUPPLY} ibias {{ibias_a}}",
+            "Vicm icm 0 {vicm}",
+            "Ediff diff 0 outp outn 1",
+            f"Rdc diff dc {DC_LOOP_OHM:g}",
+            "Cdc dc 0 1",
+            "Voffset offset 0 0",
+            "Vstim stim 0 0 ac 1",
+            "Einp inp icm vol='-0.5*v(dc)+0.5*v(stim)+v(offset)'",
+            "Einn inn icm vol='0.5*v(dc)-0.5*v(stim)'",
+            f"Xota inp inn outp outn vcm ibias {SUPPLY} 0 ota",
+            "Cloadp outp 0 {load}",
+            "Cloadn outn 0 {load}"]
 
 
-def gain_measures(suffix=""):
-    s = suffix
-    return [f"let gain{s} = abs(v(outp{s}) - v(outn{s}))",
-            f"meas ac gain_vv{s} find gain{s} at={READ_HZ}",
-            f"meas ac ugf_hz{s} when gain{s}=1 fall=1",
-            f"let phase{s} = 180/pi*cph(v(outp{s}) - v(outn{s}))",
-            f"meas ac phase_deg{s} find phase{s} when gain{s}=1 fall=1"]
+def gain_measures():
+    return ["let gain = abs(v(outp) - v(outn))",
+            f"meas ac gain_vv find gain at={READ_HZ}",
+            "meas ac ugf_hz when gain=1 fall=1",
+            "let phase = 180/pi*cph(v(outp) - v(outn))",
+            "meas ac phase_deg find phase when gain=1 fall=1"]
 
 
-def clocks(edge_ns, hold_ns, vdd="vdd"):
+def clocks(edge_ns, hold_ns):
     """phi1e, phi1 and phi2 with their complements, phi2 rising at edge_ns.
 
     hold_ns may be the name of a .param, so that one deck runs phi2 as drawn and held.
@@ -61,10 +59,10 @@ def clocks(edge_ns, hold_ns, vdd="vdd"):
         return f"{time + hold_ns:.4g}n"
 
     def pulse(name, points):
-        high = " ".join(f"{at(time, held)} {{{vdd}*{level}}}" for time, held, level in points)
-        low = " ".join(f"{at(time, held)} {{{vdd}*{1 - level}}}" for time, held, level in points)
-        return [f"V{name} {name} 0 pwl(0 {{{vdd}*{points[0][2]}}} {high})",
-                f"V{name}b {name}b 0 pwl(0 {{{vdd}*{1 - points[0][2]}}} {low})"]
+        high = " ".join(f"{at(time, held)} {{vdd*{level}}}" for time, held, level in points)
+        low = " ".join(f"{at(time, held)} {{vdd*{1 - level}}}" for time, held, level in points)
+        return [f"V{name} {name} 0 pwl(0 {{vdd*{points[0][2]}}} {high})",
+                f"V{name}b {name}b 0 pwl(0 {{vdd*{1 - points[0][2]}}} {low})"]
 
     return (pulse("phi1e", [(phi1e_fall, False, 1), (phi1e_fall + rise, False, 0)])
             + pulse("phi1", [(phi1_fall, False, 1), (phi1_fall + rise, False, 0)])
@@ -88,7 +86,7 @@ ARRAY_WIRING = 1.045
 LOGIC_NS = 0.1
 
 
-def search_settle_circuit(requirements, switches, reference_ohm, bottom_ff, edge_ns, hold_ns, sign=1):
+def search_settle_circuit(requirements, switches, reference_ohm, bottom_ff, edge_ns, hold_ns):
     """Lumped charge transfer for the search: one MIM array per side, real top-plate switches.
 
     The bottom plates of each side are driven together, through the reference
@@ -97,11 +95,9 @@ def search_settle_circuit(requirements, switches, reference_ohm, bottom_ff, edge
     the new code's level t_sel later, each after the gates' delay.
     """
     pair = requirements.pair
-    input_v = sign * pair.input_v
-    previous = pair.previous_code if sign > 0 else requirements.units - pair.previous_code
-    new = pair.new_code if sign > 0 else requirements.units - pair.new_code
-    old_p, old_n = bottom_levels(requirements, previous)
-    new_p, new_n = bottom_levels(requirements, new)
+    input_v = pair.input_v
+    old_p, old_n = bottom_levels(requirements, pair.previous_code)
+    new_p, new_n = bottom_levels(requirements, pair.new_code)
     start = edge_ns + LOGIC_NS
     tsel = edge_ns + requirements.tsel_ns + LOGIC_NS
     rise = 0.05

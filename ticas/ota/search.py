@@ -28,7 +28,8 @@ MAX_STEP_PS = 20
 # The lumped deck leaves out the extracted array's parasitics and the switch cell's
 # transistors. On the first sized design the settling bench read the settling time 0.12 to
 # 0.65 ns later than this deck (ss 125 C the most) and the window error 2.2 times higher at
-# ss 125 C, so the search times its figures from a phi2 edge this much earlier.
+# ss 125 C, so the search times its figures from a phi2 edge this much earlier. That design's
+# common-mode feedback rang, which widened the gap; on the committed design it is 0.29 ns.
 MODEL_ALLOWANCE_NS = 0.7
 
 VARIABLES = ("i_pair", "branch_ratio", "w_pair", "w_ncas", "w_sum")
@@ -75,7 +76,7 @@ def _param_lines(values):
 class Corner:
     """Two ngspice processes of one corner: the gain deck and the lumped charge transfer."""
 
-    def __init__(self, corner, requirements, design, folder, reference_ohm, bottom_ff, sign=1):
+    def __init__(self, corner, requirements, design, folder, reference_ohm, bottom_ff):
         self.corner = corner
         self.requirements = requirements
         self.folder = Path(folder)
@@ -90,7 +91,7 @@ class Corner:
         self.probe = _inner("Mpair_p", pair)
         gain_deck = common + [f"Vdd {decks.SUPPLY} 0 {{vdd}}"] + decks.gain_circuit() + [".end"]
         settle_deck = (common + decks.search_settle_circuit(requirements, design["switches"], reference_ohm,
-                                                             bottom_ff, EDGE_NS, HELD_NS + 1, sign)
+                                                             bottom_ff, EDGE_NS, HELD_NS + 1)
                        + [settling.options(RELTOL), ".end"])
         self.gain = ngspice.Session("\n".join(gain_deck), self.folder / "gain", "gain.sp")
         self.settle = ngspice.Session("\n".join(settle_deck), self.folder / "settle", "settle.sp")
@@ -141,7 +142,7 @@ def reference_ohm(table, switches):
 
 
 class Evaluator:
-    def __init__(self, requirements, design, tables, folder, jobs=1, sign=1):
+    def __init__(self, requirements, design, tables, folder, jobs=1):
         self.requirements = requirements
         self.jobs = max(1, jobs)
         self.corners = []
@@ -150,7 +151,7 @@ class Evaluator:
                 table = tables[corner.name]
                 self.corners.append(Corner(corner, requirements, design, Path(folder) / corner.name,
                                            reference_ohm(table, design["switches"]),
-                                           switch_sizing.bottom_plate_ff(design["switches"], table), sign))
+                                           switch_sizing.bottom_plate_ff(design["switches"], table)))
         except Exception:
             self.close()
             raise
