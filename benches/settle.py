@@ -23,7 +23,6 @@ SIGNS = {"pair": 1, "mirrored": -1}
 # Device bypass skips re-evaluating a transistor whose terminals have not moved, which
 # most of the switch cell's 800 are after the phi2 edge; a test compares it with a run without.
 OPTIONS = "bypass=1"
-UNIT = decks.UNIT
 
 
 def requirements():
@@ -80,10 +79,10 @@ def deck(header, netlist, design, requirements_, signs=SIGNS, runs=("drawn", "he
     lines += ["Xswitches " + " ".join(connections) + " switches",
               "Xarray topp topn " + " ".join(bottoms) + " 0 dac_array",
               f"Xota sump sumn outp outn vcm ibias {decks.SUPPLY} 0 ota",
-              f"XCintp sump outn {UNIT} w={width:g} l={length:g} m={cint}",
-              f"XCintn sumn outp {UNIT} w={width:g} l={length:g} m={cint}",
-              f"XCnextp outp 0 {UNIT} w={width:g} l={length:g} m={requirements_.next_units}",
-              f"XCnextn outn 0 {UNIT} w={width:g} l={length:g} m={requirements_.next_units}",
+              f"XCintp sump outn {decks.UNIT} w={width:g} l={length:g} m={cint}",
+              f"XCintn sumn outp {decks.UNIT} w={width:g} l={length:g} m={cint}",
+              f"XCnextp outp 0 {decks.UNIT} w={width:g} l={length:g} m={requirements_.next_units}",
+              f"XCnextn outn 0 {decks.UNIT} w={width:g} l={length:g} m={requirements_.next_units}",
               ".ic v(sump)={vicm} v(sumn)={vicm} v(outp)=0.81 v(outn)=0.81",
               settling.OPTIONS,
               f".options {options}"]

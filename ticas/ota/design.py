@@ -54,12 +54,18 @@ def sensitivities(requirements, figures):
                                    for found in figures.values())}
 
 
-def hand(chosen, tables):
-    """gm, Id and power at ss 125 C from the equations, for the report and its test."""
+def _pair_point(chosen, table):
+    """The input pair's device, length, current and gm/Id at its design density."""
     device, length = sizing.CHOICES[chosen["topology"]].devices["pair"]
-    table = tables[sizing.WORST]
     current_a = chosen["currents"]["pair_ua"] * 1e-6
     gm_id = table.gm_id_at(device, length, current_a / chosen["device"]["pair"]["w"], sizing.VDS)
+    return device, length, current_a, gm_id
+
+
+def hand(chosen, tables):
+    """gm, Id and power at ss 125 C from the equations, for the report and its test."""
+    table = tables[sizing.WORST]
+    _, _, current_a, gm_id = _pair_point(chosen, table)
     supply_a = chosen["currents"]["supply_ua"] * 1e-6
     return {"corner": sizing.WORST, "gm_id": round(gm_id, 4), "gm_pair_ms": round(gm_id * current_a * 1e3, 6),
             "id_pair_ua": round(current_a * 1e6, 4), "power_mw": round(supply_a * table.corner.vdd * 1e3, 6)}
@@ -67,11 +73,8 @@ def hand(chosen, tables):
 
 def loading(requirements, chosen, table):
     """Feedback factor and load at a corner, with the pair's gate and the switches' capacitance."""
-    device, length = sizing.CHOICES[chosen["topology"]].devices["pair"]
-    pair = chosen["device"]["pair"]
-    density = chosen["currents"]["pair_ua"] * 1e-6 / pair["w"]
-    gm_id = table.gm_id_at(device, length, density, sizing.VDS)
-    input_ff = pair["w"] * table.lookup(device, length, gm_id, sizing.VDS).cgg_per_um * 1e15
+    device, length, _, gm_id = _pair_point(chosen, table)
+    input_ff = chosen["device"]["pair"]["w"] * table.lookup(device, length, gm_id, sizing.VDS).cgg_per_um * 1e15
     switch_ff = switch_sizing.summing_node_ff(chosen["switches"], table)
     return needs.feedback(requirements, table.corner.cap, input_ff, switch_ff, 0.0)
 

@@ -78,7 +78,6 @@ class Corner:
 
     def __init__(self, corner, requirements, design, folder, reference_ohm, bottom_ff):
         self.corner = corner
-        self.requirements = requirements
         self.folder = Path(folder)
         header = ngspice.model_header(corner.process, temp=corner.temp_c, res=corner.res, cap=corner.cap)
         netlist = topology.netlist(design, parametric=True)
@@ -128,8 +127,8 @@ class Corner:
         edge = EDGE_NS - MODEL_ALLOWANCE_NS
         measured = settling.measure(time, value, time, value, edge,
                                     float(np.interp(edge + HELD_NS, time, value)) - before, HELD_NS)
-        return Figures(gain_vv=found["gain_vv"], output_cm_v=found["output_cm_v"], power_mw=found["power_mw"], ugf_mhz=found["ugf_hz"] / 1e6,
-                       phase_margin_deg=180 + found["phase_deg"], gm_pair_ms=found["gm_pair_ms"],
+        return Figures(gain_vv=found["gain_vv"], output_cm_v=found["output_cm_v"], power_mw=found["power_mw"],
+                       ugf_mhz=found["ugf_hz"] / 1e6, phase_margin_deg=180 + found["phase_deg"], gm_pair_ms=found["gm_pair_ms"],
                        id_pair_ua=found["id_pair_ua"], settle_ns=measured.settle_ns,
                        error_end_pct=measured.error_end_pct)
 
