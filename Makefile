@@ -29,8 +29,11 @@ views:
 	$(TICAS) netlist dac_array --out build/cells/dac_array.spice
 	$(TICAS) draw dac_array --out build/gds/dac_array.gds
 	$(TICAS) netlist ota --out build/cells/ota.spice
+	$(TICAS) draw ota --out build/gds/ota.gds
 	$(TICAS) netlist switches --out build/cells/switches.spice
 	$(TICAS) bench ota_ac --out build/benches/ota_ac.sp
+	signoff extract -D ota_netlist= --out build/signoff/extract --to build/extracted/magic $(CONFIG) ota
+	$(TICAS) merge build/extracted/magic/ota.spice --out build/extracted/ota_merged.spice
 
 test:
 	$(PYTHON) -m pytest -q

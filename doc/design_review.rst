@@ -24,8 +24,10 @@ model of Pseudo DWA, the peak SNDR of each ``mc`` sample and the
 ``loop_tone`` bench). Rows L-1 to L-3 were found while the loop was built.
 The first-integrator OTA and its switches now have their sizing, schematics
 and the ``ota_ac`` and ``settle`` benches, judged on the schematic until the
-OTA is drawn; rows O-1 to O-5 were found while they were built. Where a test
-belongs to a later block, the last column says so.
+OTA is drawn; rows O-1 to O-5 were found while they were built. The OTA is
+now drawn by the project's own transistor generator and its benches run on the
+extracted netlist; rows O-6 and O-7 were found while it was laid out. Where a
+test belongs to a later block, the last column says so.
 
 .. list-table::
    :header-rows: 1
@@ -352,4 +354,30 @@ belongs to a later block, the last column says so.
      - ``tests/test_ota_benches.py`` steps the input common mode by 30 mV at
        ss and 125 °C and holds the output common mode within 1 mV from
        10 ns after the step.
-
+   * - O-6
+     - medium
+     - The schematic's transistors carry no source or drain junctions: the
+       kit's device wrappers default ``ad``, ``as``, ``pd`` and ``ps`` to 0
+       and the netlist writer gives none. Against the extracted OTA at tt,
+       ``ota_ac`` read the unity-gain frequency 13.6% lower (489 MHz against
+       566 MHz) and the phase margin 8° lower, because the junctions and
+       216 fF of wiring load each output and 338 fF of wiring each folding
+       node.
+     - The rows are judged on the extracted OTA. The sizing does not yet
+       estimate the junctions; that comes with the rows after extraction.
+     - ``ota_ac`` on the extracted OTA at every corner (OTA datasheet).
+   * - O-7
+     - medium
+     - Magic writes each of the OTA's 1122 fingers as an instance of its
+       own, and its resistance extraction meshes the n-well and the tie
+       contacts into 75,627 resistors. The settling bench ran about three
+       times slower on the capacitance-only netlist than on the schematic,
+       and ``ota_ac`` on the resistive one had not found its operating point
+       after six minutes.
+     - The OTA is extracted with capacitance only, and the build joins its
+       identical parallel fingers into instances with ``m`` and the kit's
+       ``mult`` (73 instances), which signoff signs off on after matching it
+       with the schematic.
+     - ``tests/test_parasitics.py`` (the join, and ngspice on fingers as
+       drawn and as joined, nominal and over twelve mismatch seeds); the same
+       ``ota_ac`` figures to seven digits on both netlists (OTA datasheet).

@@ -5,7 +5,9 @@ import sys
 from pathlib import Path
 
 from . import dac_array, gmid, kit, modulator, ngspice, ntf, settling, spectrum, tomlfile, unitcap
+from .layout import mos, parasitics
 from .ota import design as ota_design
+from .ota import layout as ota_layout
 from .ota import requirements as ota_requirements
 from .ota import search as ota_search
 from .ota import sizing as ota_sizing
@@ -99,6 +101,22 @@ def draw_dac_array(arguments):
     print(arguments.out)
 
 
+def draw_ota(arguments):
+    ota_layout.write(tomlfile.read(arguments.design), arguments.out)
+    print(arguments.out)
+
+
+def merge_fingers(arguments):
+    try:
+        text = Path(arguments.netlist).read_text()
+    except OSError as error:
+        raise parasitics.ParasiticsError(f"cannot read {arguments.netlist}: {error.strerror}") from None
+    merged = parasitics.merge_parallel(text)
+    Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(arguments.out).write_text(merged)
+    print(f"{arguments.out}: {sum(1 for line in merged.splitlines() if line[:1] in 'Xx')} instances")
+
+
 def study_pdwa(arguments):
     from . import study
     parameters = tomlfile.read(arguments.modulator)
@@ -120,6 +138,28 @@ def study_pdwa(arguments):
     for name, scheme in study.OTHER_READINGS.items():
         found = result.peaks[name]
         print(f"{scheme.label}: {found['sndr_db']:.1f} dB at {found['dbfs']:g} dBFS")
+
+
+def check_implant(arguments):
+    from .layout import implant
+    status = 0
+    for path in arguments.gds:
+        try:
+            found = implant.check(path, arguments.cell)
+        except kit.KitError as error:
+            print(f"ticas: {error}", file=sys.stderr)
+            return 2
+        except implant.ImplantError as error:
+            print(f"ticas: {error}", file=sys.stderr)
+            status = 2
+            continue
+        for violation in found:
+            print(f"{path}: {violation}")
+        if found:
+            status = max(status, 1)
+        else:
+            print(f"{path}: implant enclosure clean")
+    return status
 
 
 def main(argv=None):
@@ -178,6 +218,15 @@ def main(argv=None):
     command.add_argument("--unitcap", default=UNITCAP)
     command.add_argument("--out", default="build/gds/dac_array.gds")
     command.set_defaults(run=draw_dac_array)
+    command = draw.add_parser("ota")
+    command.add_argument("--design", default=OTA)
+    command.add_argument("--out", default="build/gds/ota.gds")
+    command.set_defaults(run=draw_ota)
+
+    command = commands.add_parser("merge", help="join the parallel fingers of an extracted netlist")
+    command.add_argument("netlist")
+    command.add_argument("--out", required=True)
+    command.set_defaults(run=merge_fingers)
 
     study = commands.add_parser("study").add_subparsers(dest="study", required=True)
     command = study.add_parser("pdwa")
@@ -192,17 +241,23 @@ def main(argv=None):
     command.add_argument("--modulator", default=MODULATOR)
     command.set_defaults(run=study_pdwa)
 
+    check = commands.add_parser("check").add_subparsers(dest="check", required=True)
+    command = check.add_parser("implant", help="nsdm and psdm enclosure of diff and tap")
+    command.add_argument("gds", nargs="+")
+    command.add_argument("--cell", help="cell to check, needed when a file holds several top cells")
+    command.set_defaults(run=check_implant)
+
     arguments = parser.parse_args(argv)
     try:
-        arguments.run(arguments)
+        status = arguments.run(arguments)
     except (kit.KitError, tomlfile.DesignFileError, ntf.LoopDesignError, modulator.ModelError,
             spectrum.MeasurementError, gmid.GmidError, ngspice.SimulationError, settling.SettlingError,
             ota_requirements.RequirementError, ota_design.DesignError, ota_search.SearchError,
             ota_sizing.SizingError, ota_topology.TopologyError, switch_sizing.SwitchError,
-            ValueError) as error:
+            mos.LayoutError, ota_layout.LayoutError, parasitics.ParasiticsError, ValueError) as error:
         print(f"ticas: {error}", file=sys.stderr)
         return 1
-    return 0
+    return status or 0
 
 
 if __name__ == "__main__":

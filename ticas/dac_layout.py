@@ -6,6 +6,7 @@ from pathlib import Path
 import gdstk
 
 from . import dac_array, kit
+from .layout.drawing import Drawing
 
 # Spacings in um. Values above the kit's minimum carry the rule that sets them.
 PLATE_ENCLOSURE = 0.2           # met3 around capm, capm.3 asks 0.14
@@ -57,21 +58,6 @@ def geometry(side):
         channel[row] = (shield_bottom, shield_bottom + height)
         row_y[row] = shield_bottom + height + SHIELD_GAP
     return Geometry(side + COLUMN_GAP, row_y, channel)
-
-
-class Drawing:
-    def __init__(self, cell, layer_map):
-        self.cell = cell
-        self.layer_map = layer_map
-
-    def box(self, layer, x0, y0, x1, y1, purpose="drawing"):
-        number, datatype = self.layer_map[(layer, purpose)]
-        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
-
-    def pin(self, layer, name, x0, y0, x1, y1):
-        self.box(layer, x0, y0, x1, y1, "pin")
-        number, texttype = self.layer_map[(layer, "label")]
-        self.cell.add(gdstk.Label(name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=number, texttype=texttype))
 
 
 def draw_unit(drawing, x, y, side, dummy):

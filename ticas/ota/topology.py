@@ -91,7 +91,7 @@ def fingers(width_um):
     return max(1, -int(-width_um // FINGER_UM))
 
 
-def _size(group, entry):
+def size(group, entry):
     for key in ("model", "w", "l"):
         if key not in entry:
             raise TopologyError(f"device group {group} has no {key}")
@@ -122,7 +122,7 @@ def netlist(design, header=None, parametric=False):
     lines = [f"* {header}"] if header else []
     lines.append(f".subckt ota {' '.join(PORTS)}")
     for instance, group, drain, gate, source, body in wiring:
-        model, width, length, nf = _size(group, sizes[group])
+        model, width, length, nf = size(group, sizes[group])
         if parametric:
             width, nf = f"{{w_{group}}}", f"{{nf_{group}}}"
         else:
@@ -137,7 +137,7 @@ def parameters(design):
     """Values of the names that a parametric netlist uses."""
     values = {}
     for group in GROUPS[design["topology"]]:
-        _, width, _, nf = _size(group, design["device"][group])
+        _, width, _, nf = size(group, design["device"][group])
         values[f"w_{group}"] = width
         values[f"nf_{group}"] = nf
     return values

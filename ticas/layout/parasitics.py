@@ -1,0 +1,102 @@
+"""Wiring capacitance of a net in an extracted netlist, and the join of its parallel fingers."""
+
+import re
+from collections import defaultdict
+
+# a net's pieces in a resistive extraction are NET__suffix
+PIECE = re.compile(r"__.*$")
+VALUE = re.compile(r"^([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)([a-zA-Z]*)$")
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+class ParasiticsError(Exception):
+    pass
+
+
+def number(text):
+    """A SPICE number with its scale suffix; None when it is not one."""
+    match = VALUE.match(text)
+    suffix = match.group(2).lower() if match else None
+    if suffix not in SCALE:
+        return None
+    return float(match.group(1)) * SCALE[suffix]
+
+
+def _farads(text, line):
+    value = number(text)
+    if value is None:
+        raise ParasiticsError(f"capacitor value {text!r} not read in: {line}")
+    return value
+
+
+def capacitors(text):
+    """Every capacitor of the netlist as (net, net, F), with pieces joined to their net."""
+    found = []
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0][0] not in "Cc":
+            continue
+        if len(fields) < 4:
+            raise ParasiticsError(f"capacitor line not read: {line}")
+        a, b = (PIECE.sub("", node) for node in fields[1:3])
+        found.append((a, b, _farads(fields[3], line)))
+    return found
+
+
+def wiring_ff(text, net):
+    """Capacitance from the net to each other net in fF; the net's own pieces are left out."""
+    table = defaultdict(float)
+    seen = False
+    for a, b, farads in capacitors(text):
+        if net not in (a, b):
+            continue
+        seen = True
+        other = b if a == net else a
+        if other != net:
+            table[other] += farads * 1e15
+    if not seen:
+        raise ParasiticsError(f"no capacitance on net {net!r}")
+    return dict(table)
+
+
+def _parameters(fields, line_number, line):
+    found = {}
+    for field in fields:
+        name, equals, value = field.partition("=")
+        if not equals or number(value) is None:
+            raise ParasiticsError(f"line {line_number}: parameter not read: {line}")
+        found[name.lower()] = value
+    if "m" in found or "mult" in found:
+        raise ParasiticsError(f"line {line_number}: instance already multiplied: {line}")
+    return found
+
+
+def merge_parallel(text):
+    """Join instances on the same nets with the same parameters into one with m.
+
+    Magic writes every finger as an instance of its own. The joined instance also
+    sets the kit's mult, which scales its mismatch as the joined gate area.
+    """
+    counts, names, lines = {}, {}, []
+    for line_number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0][0] not in "Xx":
+            lines.append(line)
+            continue
+        if len(fields) < 7 or any("=" in field for field in fields[1:6]):
+            raise ParasiticsError(f"line {line_number}: instance not read: {line}")
+        _parameters(fields[6:], line_number, line)
+        key = tuple(fields[1:])
+        if key not in counts:
+            counts[key] = 0
+            names[key] = fields[0]
+            lines.append(key)
+        counts[key] += 1
+
+    merged = []
+    for line in lines:
+        if isinstance(line, tuple):
+            merged.append(f"{names[line]} {' '.join(line)} m={counts[line]} mult={counts[line]}")
+        else:
+            merged.append(line)
+    return "\n".join(merged) + "\n"

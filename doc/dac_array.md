@@ -70,4 +70,4 @@ The `mc` bench drives one bottom plate at a time with 1 V AC at 1 MHz while ever
 
 ## Not checked
 
-Density rules are not run, because the cell is not a finished tile. signoff does not run the antenna rules. The extraction holds capacitance only (parasitics `"c"`), so the resistance of the capm top plate and of the straps is not in the figures. Mismatch at the extreme corners was run with `signoff sim` and is not part of the sign-off, which draws its samples at tt.
+Density rules are not run, because the cell is not a finished tile. signoff does not run the antenna rules. The sign-off extraction holds capacitance only (parasitics `"c"`). Magic's resistance extraction of the array was run once beside it, with `signoff extract` on a copy of the tree whose configuration asked for `"rc"`: it added 543 resistors, one of 9.9 to 23.5 Ω on each bottom-plate net and meshes on the two top plates and the dummies' vss, left the 982.4 fF of wiring unchanged, and moved no weight by as much as 0.001 fF at tt, nor the spread or the mismatch sigma of four mismatch samples (the weights are read at 1 MHz, where ωRC of the worst path is 2e-5). Seen from the ports, a unit's bottom plate is at most 23.5 Ω away and its top plate at most 3 Ω, so a unit's own time constant is under 3 ps, and even the whole 3.2 pF of a side behind 3 Ω would give 10 ps, against the 7.51 ns of φ2. The resistive netlist made the weight run six times slower (29 s against 4.8 s on one core), so the array stays on capacitance only. Mismatch at the extreme corners was run with `signoff sim` and is not part of the sign-off, which draws its samples at tt.

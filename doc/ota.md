@@ -1,6 +1,6 @@
 # First-integrator OTA
 
-The `ota` cell is the amplifier of the first integrator. It is a fully differential folded cascode with a pfet input pair, its own bias network fed by one reference current, and continuous-time common-mode feedback. Its input common mode is 0.3 V, which is what lets the charge-transfer switches on the summing node be plain nfets: at 0.3 V an nfet_01v8 with its gate at 1.62 V measures 0.85 to 1.65 kΩ·µm over the five corners in the project's switch tables, where at 0.81 V it measures 166 kΩ·µm at ss and -40 °C (design review DR-6). The cell has a schematic only; its layout comes in its own issue.
+The `ota` cell is the amplifier of the first integrator. It is a fully differential folded cascode with a pfet input pair, its own bias network fed by one reference current, and continuous-time common-mode feedback. Its input common mode is 0.3 V, which is what lets the charge-transfer switches on the summing node be plain nfets: at 0.3 V an nfet_01v8 with its gate at 1.62 V measures 0.85 to 1.65 kΩ·µm over the five corners in the project's switch tables, where at 0.81 V it measures 166 kΩ·µm at ss and -40 °C (design review DR-6). The cell is drawn by the project's own transistor generator and signed off on its extracted netlist.
 
 ## Ports
 
@@ -88,11 +88,45 @@ The switch cell (`cells/switches.spice`, written by `ticas netlist switches` fro
 
 At 0.3 V the summing-node switches are worst at 125 °C, not at -40 °C. The input switches' linearity, the sampling bench and the layout of the cell come in their own issue.
 
+## Layout
+
+![OTA layout](ota.png)
+
+`ticas draw ota` draws the cell from `design/ota.toml` and the wiring table that the schematic writer also reads, so a change of sizes (the halved-pair fault, say) moves the schematic and the layout together. The picture comes from `build/gds/ota.gds` through `doc/layout_picture.py`. The cell is 99.8 µm wide and 281 µm tall (28,052 µm²).
+
+Every transistor is drawn by the project's generator (`ticas/layout/mos.py`) from the kit's layers. A unit is an island of diffusion with two fingers, source, drain and source, contacted on every column, with the two gates joined by a poly strap below the diffusion and contacted there under npc. Gates go down to met2 tracks under the row and sources and drains go up on met1 to met2 tracks over it. A tie stripe of tap, li1, met1 and met2 runs between rows, and stripes and two tap columns close a ring around each group. Each device kind was drawn alone at two sizes and passed drc and lvs in signoff (`tests/test_drawn_devices.py`).
+
+Devices of one model and length share a ring, and the seven rings are stacked from the bottom:
+
+| Ring | Devices | Rows | Size (µm) |
+|---|---|---|---|
+| nfet_01v8, L = 1 | sinks, feedback tails, bias mirror and cascode-bias diode | 8 | 53.3 × 77.0 |
+| nfet_01v8, L = 0.5 | nfet cascodes | 2 | 22.8 × 19.8 |
+| nfet_01v8_lvt, L = 0.35 | feedback pairs | 2 | 27.0 × 23.5 |
+| pfet_01v8_lvt, L = 0.35 | pfet cascodes | 4 | 56.1 × 40.0 |
+| pfet_01v8, L = 0.5 | tail, sources, feedback loads, pfet bias | 6 | 58.0 × 63.4 |
+| pfet_01v8, L = 0.18 | input pair | 2 | 69.6 × 20.5 |
+| pfet_01v8_lvt, L = 1 | pfet cascode-bias diode | 4 | 9.6 × 27.3 |
+
+The pfet rings share one n-well. Inside a ring the units sit on a grid that is point symmetric for every device and mirror symmetric about the vertical axis with each device exchanged for its partner (`pair_p` for `pair_n`, `sink_n` for `sink_p`, `cm_ref1` for `cm_ref2`, and so on). So the input pair and every mirror in the ring are common centroid on the axis, and the two halves of the differential path are mirror images; `tests/test_ota_layout.py` checks both on the drawn units. Bias devices without a partner stand as one-finger units in a centre column, in pairs of rows about the middle, so the reference diode shares its centroid with the sinks and tails it sets. Every row ends in a dummy unit on each side, tied off to the ring's supply.
+
+To fill the symmetric grid the drawn finger counts differ a little from the schematic's: the pair has 88 fingers of 5.005 µm against 89 of 4.95 µm, the pfet cascodes 108 against 107, the nfet cascodes 16 against 15, the feedback pairs 12 against 13, the tail 160 against 159. LVS compares the total widths, and these agree within 0.1%.
+
+Tracks leave each ring on met2 for met3 trunks in both margins. A net of the n side (`inp`, `foldn`, `outn`, `highn`, `cmt2`) has its trunk on the left and its partner the mirrored trunk on the right, and nets without a partner have both. The lower half of each ring takes the upper half's track order with partners exchanged, so `inp` and `inn` (and `outp` and `outn`) run the same lengths beside the same neighbours. In the extraction `inp` carries 59.0 fF of wiring and `inn` 58.9 fF: 22.7 fF to vdd, 17.4 fF between the two, 9.6 fF to its own folding node and 7.8 fF to the tail. That is the wiring's share of the summing-node capacitance that enters β; the pair's gate capacitance comes on top. Each output carries 216 fF of wiring (76 fF of it to the cascode source beside it) and each folding node 338 fF.
+
+The implant enclosure of diffusion and tap (nsd.5a and psd.5a, and nsd.5b and psd.5b, 0.125 µm) is not flagged by the DRC that sign-off runs. The project's own check (`ticas check implant`, KLayout) covers it on the OTA, the DAC array and the single devices in `make test`. That rule is covered by this check alone and not by sign-off.
+
+### Extracted netlist
+
+Magic writes each of the 1122 drawn fingers as an instance of its own, which made the settling bench about three times slower than on the schematic. `make views` therefore runs `signoff extract` on the cell and joins the fingers that share all four nets, their size and their junction areas into one instance with `m` (`ticas merge`), which leaves 73 instances and every capacitor as Magic wrote it. The joined instance also sets the kit's `mult` to the same count, because the kit scales a device's mismatch with `mult` and not with `m`: over twelve mismatch seeds the current of three joined fingers spread 1.00 times as much as that of the three fingers drawn, and 1.74 times as much with `m` alone (`tests/test_parasitics.py`). signoff signs off on that netlist (`extracted` in `signoff/ticas.toml`) after matching it with the schematic. The join is exact. At tt `ota_ac` printed the same power, gain, unity-gain frequency and phase margin to seven digits on both netlists (4.569108 mW, 492.2255 V/V, 488.5525 MHz, 61.7567°), and the settling bench's pair step gave the same settling time within 0.5 ps and window error within 0.0001% at tt, ss 125 °C, ff -40 °C and ff 125 °C (a signoff run of this tree without the join, stopped after the pair's runs, against one with it).
+
+The cell is extracted with capacitance only. Magic's resistance extraction (`parasitics = "rc"`) gave 75,627 resistors, 61,425 of them on vdd where the n-well and the tie contacts are meshed, and ngspice had not finished `ota_ac`'s operating point at tt after six minutes. With the tie contacts thinned to one every 2 µm it still gave 31,441. A reduced copy of that netlist (resistors under 1 Ω shorted, over 1 MΩ opened) took 3 min for `ota_ac` at one corner and read 410 V/V, 451 MHz and 58.2°; that reduction is ours and crude, so those figures are not signed off and the gain's 17% drop against the capacitance-only netlist is not explained yet. For the DAC array the resistance changes no weight by as much as 0.001 fF (`doc/dac_array.md`).
+
 ## Benches
 
 `ota_ac` (`benches/ota_ac.sp`, written by `ticas bench ota_ac`) closes the OTA's differential DC loop through 1e12 Ω into 1 F and reads the open-loop gain at 100 Hz, with the common-mode feedback working and the inputs at 0.3 V (DR-7). It prints `gain_vv`, `power_mw` (all the supply current, the reference current included), the unity-gain frequency and the phase margin, with 2.28 pF on each output. The same circuit gives the OTA gain to `mc` and `loop_tone`, in the run that measures the weights of the corner and mismatch sample. A 5 mV offset source at the input moves that gain by less than 5% (a test).
 
-`settle` (`benches/settle.py`) is the charge-transfer circuit: the extracted DAC array, the switch cell's schematic, the OTA's schematic, Cint of 31 units and the next stage's 400 fF as MIM capacitors, and clocks with 0.3 ns between the phases and φ1e falling 0.2 ns before φ1. The selection changes from the previous code to the new one 0.5 ns after the φ2 edge (the plan's assumed t_sel; the measured one comes with the selection logic). One ngspice process runs four transients: the pair and its mirror (codes 17 then 14, input negated), each with φ2 as drawn and held for 60 ns. They run at reltol 1e-6, vntol 0.1 µV, chgtol 1e-16 and a 10 ps maximum step (DR-8), and `ticas.settling` measures them. The bench prints both signs and the worse of each figure. The run starts from the operating point of φ1 with the plates sampled, and φ2 rises 0.6 ns in.
+`settle` (`benches/settle.py`) is the charge-transfer circuit: the extracted DAC array, the switch cell's schematic, the extracted OTA, Cint of 31 units and the next stage's 400 fF as MIM capacitors, and clocks with 0.3 ns between the phases and φ1e falling 0.2 ns before φ1. The selection changes from the previous code to the new one 0.5 ns after the φ2 edge (the plan's assumed t_sel; the measured one comes with the selection logic). One ngspice process runs four transients: the pair and its mirror (codes 17 then 14, input negated), each with φ2 as drawn and held for 60 ns. They run at reltol 1e-6, vntol 0.1 µV, chgtol 1e-16 and a 10 ps maximum step (DR-8), and `ticas.settling` measures them. The bench prints both signs and the worse of each figure. The run starts from the operating point of φ1 with the plates sampled, and φ2 rises 0.6 ns in.
 
 Two things in the bench are there for cost and correctness:
 
@@ -101,28 +135,30 @@ Two things in the bench are there for cost and correctness:
 
 ## Figures
 
-These come from `.ci/run` on a clean clone of commit 148af9e, pinned to two cores with an empty HOME, with the OTA and switches on their schematics and the DAC array extracted; a run of `signoff run` on eight cores on the same tree gave the same values. Every `/schematic` item of the three OTA rows is met; the rows themselves stay open until the OTA is drawn.
+These come from `signoff run signoff/ticas.toml` on six cores on the working tree of this change (before its commit), with the OTA on its extracted netlist, the DAC array extracted and the switches on their schematic. `ota_gain` and `ota_power` are now judged on the extracted OTA. The settling rows stay open until the switch cell is drawn, and their `/schematic` items hold the extracted OTA and array with the switches' schematic. The schematic's figures beside them are those of the CI run of commit 148af9e.
 
 | Corner | `ota_gain` (V/V) | Unity gain (MHz) | Phase margin | `settling` (ns) | `settling_window` (%) | `ota_power` (mW) |
 |---|---|---|---|---|---|---|
-| tt, 27 °C | 488 | 566 | 69.7° | 5.09 | 0.0050 | 4.57 |
-| ss, 125 °C | 323 | 482 | 71.3° | 6.63 | 0.035 | 4.82 |
-| ss, -40 °C | 478 | 647 | 68.5° | 5.03 | 0.0020 | 4.51 |
-| ff, -40 °C | 585 | 649 | 67.4° | 4.00 | 0.0013 | 4.37 |
-| ff, 125 °C | 388 | 479 | 71.3° | 5.32 | 0.0078 | 4.71 |
+| tt, 27 °C | 492 (488) | 489 (566) | 61.8° (69.7°) | 4.95 (5.09) | 0.0021 (0.0050) | 4.57 (4.57) |
+| ss, 125 °C | 323 (323) | 411 (482) | 62.7° (71.3°) | 6.54 (6.63) | 0.027 (0.035) | 4.81 (4.82) |
+| ss, -40 °C | 477 (478) | 556 (647) | 60.9° (68.5°) | 4.95 (5.03) | 0.0078 (0.0020) | 4.50 (4.51) |
+| ff, -40 °C | 590 (585) | 563 (649) | 60.7° (67.4°) | 3.76 (4.00) | 0.0013 (0.0013) | 4.38 (4.37) |
+| ff, 125 °C | 392 (388) | 415 (479) | 63.5° (71.3°) | 5.24 (5.32) | 0.0021 (0.0078) | 4.72 (4.71) |
 
-Limits: `ota_gain` at least 150 V/V, `settling` at most 7.8 ns, `settling_window` at most 0.1%, `ota_power` at most 1.5 mW (stretch, missed at every corner). The settling figures are the worse of the pair (codes 14 then 17) and its mirror; both signs agree within 0.05 ns and 0.002% at every corner. The unity-gain frequency and phase margin are those of `ota_ac` with 2.28 pF on each output.
+Schematic figures in parentheses. Limits: `ota_gain` at least 150 V/V, `settling` at most 7.8 ns, `settling_window` at most 0.1%, `ota_power` at most 1.5 mW (stretch, missed at every corner). The settling figures are the worse of the pair (codes 14 then 17) and its mirror. The unity-gain frequency and phase margin are those of `ota_ac` with 2.28 pF on each output.
 
-With the measured OTA gain in place of the specification's 150 V/V floor, the loop benches of the same run gave `tone_margin` of 10.96 dB (ss -40 °C, gain 478 V/V) to 13.40 dB (tt), against 11.8 dB to 12.8 dB with the floor, and `sndr_yield` of 1 (40 of 40 samples, peak SNDR 86.2 dB to 87.0 dB, OTA gain 428 V/V to 588 V/V over the samples at tt), with `unit_mismatch` unchanged at 0.053% to 0.089%.
+The extracted OTA keeps its gain and power within 1% of the schematic's, but its unity-gain frequency is 13% to 15% lower and its phase margin 7° to 9° lower at every corner. Both come from capacitance that the schematic does not carry. At tt the extracted netlist with its wiring capacitors removed reads 547 MHz and 67.2°, and with its source and drain junctions removed 507 MHz and 63.5°. So the wiring (216 fF on each output, 338 fF on each folding node) takes about 10% of the unity-gain frequency and the junctions about 3%; the kit's device wrappers default `ad`, `as`, `pd` and `ps` to 0 and the schematic writer gives none (design review O-6). The settling bench moves much less, because there the output also carries the integration and next-stage capacitors and the summing-node switches: the extracted OTA settles 0.08 to 0.24 ns sooner than the schematic, and the error left when φ2 opens is smaller at three corners, equal at ff and -40 °C and larger at ss and -40 °C (0.0078% against 0.0020%), all well inside the bounds.
 
-The lumped deck of the search read the settling time at ss and 125 °C as 6.34 ns (7.04 ns with its allowance), where the bench reads 6.63 ns. The allowance was measured on a design whose common-mode feedback was later found to ring (design review O-5), so it is now larger than the gap it stands for, and the design carries that much more current than it needs.
+With the extracted OTA in the loop benches, `tone_margin` reads 12.24 dB (ff 125 °C) to 13.60 dB (ss -40 °C) and `sndr_yield` 1 (40 of 40 samples, peak SNDR 86.1 dB to 87.0 dB, OTA gain 399 V/V to 641 V/V over the samples at tt), and `unit_mismatch` is unchanged at 0.053% to 0.089%.
+
+The lumped deck of the search read the settling time at ss and 125 °C as 6.34 ns (7.04 ns with its allowance), where the bench read 6.63 ns on the schematic and reads 6.54 ns on the extracted OTA. The allowance was measured on a design whose common-mode feedback was later found to ring (design review O-5), so it is now larger than the gap it stands for, and the design carries that much more current than it needs.
 
 ## Halved input pair
 
-`tests/faults/halved_input_pair.patch` halves the pair's width and fingers in `design/ota.toml` at the same bias, and `make views` writes the faulty schematic from it. The sizing report gives the faulty pair's figures at every corner from the search's decks; the row it moves most is `settling_window` (1.40 times its bound at ss and 125 °C with the allowance, against 1.00 for `settling` and 0.53 for `ota_gain`), so the fault entry names `spec:settling_window/schematic`.
+`tests/faults/halved_input_pair.patch` halves the pair's width and fingers in `design/ota.toml` at the same bias, and `make views` writes the faulty schematic, draws the faulty layout and extracts it. The faulty copy's extracted netlist holds the pair as 44 fingers of 5.005 µm a side (220.2 µm against 440.4 µm). The sizing report gives the faulty pair's figures at every corner from the search's decks; the row it moves most is `settling_window` (1.40 times its bound at ss and 125 °C with the allowance, against 1.00 for `settling` and 0.53 for `ota_gain`), so the fault entry names `spec:settling_window/schematic`.
 
-In the same signoff run the faulty copy was not caught: at ss and 125 °C it settled in 7.42 ns and left 0.091% when φ2 opened, both under their bounds, and the other corners are further inside. The design is not made weaker to catch it, so the fault stays listed as open with these figures until the own check that the plan names for it (the OTA's in-band input noise against the kT/C excess factor) exists.
+In the signoff run of the Figures the faulty copy was not caught: at ss and 125 °C it settled in 7.48 ns and left 0.097% when φ2 opened, both under their bounds (on the schematic, in the CI run of 148af9e, 7.42 ns and 0.091%), and the other corners are further inside. The design is not made weaker to catch it, so the fault stays listed as open with these figures until the own check that the plan names for it (the OTA's in-band input noise against the kT/C excess factor) exists.
 
 ## Time
 
-In the CI run above (two cores, 2511 s in all), `settle` took 274 s to 298 s a corner (four transients of the deck's 838 transistors and 100 MIM units at a 10 ps step), `ota_ac` under 2 s a corner, the spec check 974 s and the fault's five settling runs 1013 s. The test suite took 507 s, against about 100 s before the OTA. Its new tests include a rerun of `ticas size ota` (80 trials at five corners), which holds the committed `design/ota.toml` equal to what the search writes, and the drawn transfer with and without device bypass. The settling bench is the largest single cost of CI, and its fault doubles it; if CI passes 50 minutes, its numerical cost is the first to cut, with a test that shows each cut harmless.
+In the signoff run of the Figures (six cores, 854 s in all), `settle` took 321 s at tt on one core for its four transients of the extracted OTA's 73 instances, the switch cell's 810 transistors and 100 MIM units at a 10 ps step, the spec check 436 s and the fault 417 s. Without the join of the fingers the same transients ran about three times longer. drc, lvs and extraction of the OTA take 15 s, 8 s and 7 s, and `make views` adds the OTA's own extraction, about 9 s. The new tests (the drawn devices through drc and lvs in signoff, the OTA's symmetry and the implant check) take about 30 s.
