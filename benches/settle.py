@@ -18,6 +18,12 @@ from . import common
 # can rise 0.6 ns in, after phi1e and phi1 have fallen in their order.
 EDGE_NS = 0.6
 DRAWN_NS = settling.PHI2_HIGH_NS
+
+# The deck is the same circuit as drawn until phi2 starts to fall, DRAWN_NS after its
+# edge, so the held run also gives the error left when phi2 opens and the drawn run is
+# not simulated. On the extracted OTA both runs gave the same figures to 1e-5 % of the
+# step at every corner and sign.
+RUNS = ("held",)
 SIGNS = {"pair": 1, "mirrored": -1}
 
 # Device bypass skips re-evaluating a transistor whose terminals have not moved, which
@@ -101,9 +107,9 @@ def deck(header, netlist, design, requirements_, signs=SIGNS, runs=("drawn", "he
     return "\n".join(lines + control) + "\n"
 
 
-def measure_sign(folder, name):
-    drawn_time, drawn = settling.read_waveform(folder / f"{name}_drawn.txt")
+def measure_sign(folder, name, runs=RUNS):
     held_time, held = settling.read_waveform(folder / f"{name}_held.txt")
+    drawn_time, drawn = settling.read_waveform(folder / f"{name}_drawn.txt") if "drawn" in runs else (held_time, held)
     before = float(np.interp(EDGE_NS - 0.05, held_time, held))
     settled = float(np.interp(EDGE_NS + settling.HELD_NS, held_time, held))
     return settling.measure(drawn_time, drawn, held_time, held, EDGE_NS, settled - before), settled - before
@@ -116,7 +122,7 @@ def measure(environment):
     for name in SIGNS:
         for run in ("drawn", "held"):
             (folder / f"{name}_{run}.txt").unlink(missing_ok=True)
-    common.ngspice.run(deck(header, netlist, design, requirements_), folder, "settle.sp")
+    common.ngspice.run(deck(header, netlist, design, requirements_, runs=RUNS), folder, "settle.sp")
 
     figures = {}
     for name, sign in SIGNS.items():

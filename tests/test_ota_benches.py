@@ -170,3 +170,22 @@ def test_common_mode_feedback_settles_at_ss_hot(tmp_path, design):
     time, cm = data[:, 0] * 1e9, data[:, 1]
     late = cm[time >= 15]
     assert np.max(np.abs(late - cm[-1])) < 1e-3
+
+
+def clock_levels(line, times):
+    points = re.findall(r"(\S+)n? \{vdd\*(\d)\}", line.split("pwl(", 1)[1])
+    x = [float(time.rstrip("n")) for time, _ in points]
+    return np.interp(times, x, [float(level) for _, level in points])
+
+
+def test_held_run_is_the_drawn_circuit_until_phi2_falls():
+    # The settle bench reads the error when phi2 opens from its held run, so every clock
+    # must be the same as drawn up to the instant the drawn phi2 starts to fall.
+    fall = settle.EDGE_NS + settle.DRAWN_NS
+    times = np.linspace(0, fall, 2001)
+    drawn = settle.decks.clocks(settle.EDGE_NS, settle.DRAWN_NS)
+    held = settle.decks.clocks(settle.EDGE_NS, settle.settling.HELD_NS + 1)
+    for drawn_line, held_line in zip(drawn, held):
+        assert np.array_equal(clock_levels(drawn_line, times), clock_levels(held_line, times)), drawn_line
+    phi2 = next(line for line in drawn if line.startswith("Vphi2 "))
+    assert clock_levels(phi2, [fall, fall + 0.01]) == pytest.approx([1.0, 0.8])

@@ -59,7 +59,7 @@ def test_other_lines_stay():
 
 
 @pytest.mark.parametrize("line", ["X0 d g s b model w", "X0 d g s", "X0 d g s b model w=1 l=two",
-                                  "X0 d g s b model w=1 m=2"])
+                                  "X0 d g s b model w=1 m=2", "X0 d g s b model w=1 l=1\n+ nf=2"])
 def test_garbled_instance_fails(line):
     with pytest.raises(parasitics.ParasiticsError):
         parasitics.merge_parallel(line)

@@ -80,6 +80,8 @@ def merge_parallel(text):
     counts, names, lines = {}, {}, []
     for line_number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
+        if fields and fields[0].startswith("+") and lines and isinstance(lines[-1], tuple):
+            raise ParasiticsError(f"line {line_number}: an instance continued on a further line is not joined: {line}")
         if not fields or fields[0][0] not in "Xx":
             lines.append(line)
             continue

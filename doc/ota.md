@@ -126,7 +126,7 @@ The cell is extracted with capacitance only. Magic's resistance extraction (`par
 
 `ota_ac` (`benches/ota_ac.sp`, written by `ticas bench ota_ac`) closes the OTA's differential DC loop through 1e12 Ω into 1 F and reads the open-loop gain at 100 Hz, with the common-mode feedback working and the inputs at 0.3 V (DR-7). It prints `gain_vv`, `power_mw` (all the supply current, the reference current included), the unity-gain frequency and the phase margin, with 2.28 pF on each output. The same circuit gives the OTA gain to `mc` and `loop_tone`, in the run that measures the weights of the corner and mismatch sample. A 5 mV offset source at the input moves that gain by less than 5% (a test).
 
-`settle` (`benches/settle.py`) is the charge-transfer circuit: the extracted DAC array, the switch cell's schematic, the extracted OTA, Cint of 31 units and the next stage's 400 fF as MIM capacitors, and clocks with 0.3 ns between the phases and φ1e falling 0.2 ns before φ1. The selection changes from the previous code to the new one 0.5 ns after the φ2 edge (the plan's assumed t_sel; the measured one comes with the selection logic). One ngspice process runs four transients: the pair and its mirror (codes 17 then 14, input negated), each with φ2 as drawn and held for 60 ns. They run at reltol 1e-6, vntol 0.1 µV, chgtol 1e-16 and a 10 ps maximum step (DR-8), and `ticas.settling` measures them. The bench prints both signs and the worse of each figure. The run starts from the operating point of φ1 with the plates sampled, and φ2 rises 0.6 ns in.
+`settle` (`benches/settle.py`) is the charge-transfer circuit: the extracted DAC array, the switch cell's schematic, the extracted OTA, Cint of 31 units and the next stage's 400 fF as MIM capacitors, and clocks with 0.3 ns between the phases and φ1e falling 0.2 ns before φ1. The selection changes from the previous code to the new one 0.5 ns after the φ2 edge (the plan's assumed t_sel; the measured one comes with the selection logic). One ngspice process runs two transients: the pair and its mirror (codes 17 then 14, input negated), each with φ2 held for 60 ns. The circuit is the same as drawn until φ2 starts to fall 7.51 ns after its edge, so the held run gives both the error left when φ2 opens and the settled value. In the six-core signoff run behind the Figures, which still ran the drawn transients as well, both gave the same figures to 0.00001% of the step at every corner and sign, and a test holds every clock of the two runs equal up to that instant. They run at reltol 1e-6, vntol 0.1 µV, chgtol 1e-16 and a 10 ps maximum step (DR-8), and `ticas.settling` measures them. The bench prints both signs and the worse of each figure. The run starts from the operating point of φ1 with the plates sampled, and φ2 rises 0.6 ns in.
 
 Two things in the bench are there for cost and correctness:
 
@@ -135,7 +135,7 @@ Two things in the bench are there for cost and correctness:
 
 ## Figures
 
-These come from `signoff run signoff/ticas.toml` on six cores on the working tree of this change (before its commit), with the OTA on its extracted netlist, the DAC array extracted and the switches on their schematic. `ota_gain` and `ota_power` are now judged on the extracted OTA. The settling rows stay open until the switch cell is drawn, and their `/schematic` items hold the extracted OTA and array with the switches' schematic. The schematic's figures beside them are those of the CI run of commit 148af9e.
+These come from `.ci/run` on a clean clone of commit 6451743, pinned to two cores with an empty HOME (a `signoff run` on six cores of the same tree before its commit gave the same values), with the OTA on its extracted netlist, the DAC array extracted and the switches on their schematic. `ota_gain` and `ota_power` are now judged on the extracted OTA. The settling rows stay open until the switch cell is drawn, and their `/schematic` items hold the extracted OTA and array with the switches' schematic. The schematic's figures beside them are those of the CI run of commit 148af9e.
 
 | Corner | `ota_gain` (V/V) | Unity gain (MHz) | Phase margin | `settling` (ns) | `settling_window` (%) | `ota_power` (mW) |
 |---|---|---|---|---|---|---|
@@ -157,8 +157,8 @@ The lumped deck of the search read the settling time at ss and 125 °C as 6.34 n
 
 `tests/faults/halved_input_pair.patch` halves the pair's width and fingers in `design/ota.toml` at the same bias, and `make views` writes the faulty schematic, draws the faulty layout and extracts it. The faulty copy's extracted netlist holds the pair as 44 fingers of 5.005 µm a side (220.2 µm against 440.4 µm). The sizing report gives the faulty pair's figures at every corner from the search's decks; the row it moves most is `settling_window` (1.40 times its bound at ss and 125 °C with the allowance, against 1.00 for `settling` and 0.53 for `ota_gain`), so the fault entry names `spec:settling_window/schematic`.
 
-In the signoff run of the Figures the faulty copy was not caught: at ss and 125 °C it settled in 7.48 ns and left 0.097% when φ2 opened, both under their bounds (on the schematic, in the CI run of 148af9e, 7.42 ns and 0.091%), and the other corners are further inside. The design is not made weaker to catch it, so the fault stays listed as open with these figures until the own check that the plan names for it (the OTA's in-band input noise against the kT/C excess factor) exists.
+In the CI run of the Figures the faulty copy was not caught: at ss and 125 °C it settled in 7.48 ns and left 0.097% when φ2 opened, both under their bounds (on the schematic, in the CI run of 148af9e, 7.42 ns and 0.091%), and the other corners are further inside. The design is not made weaker to catch it, so the fault stays listed as open with these figures until the own check that the plan names for it (the OTA's in-band input noise against the kT/C excess factor) exists.
 
 ## Time
 
-In the signoff run of the Figures (six cores, 854 s in all), `settle` took 321 s at tt on one core for its four transients of the extracted OTA's 73 instances, the switch cell's 810 transistors and 100 MIM units at a 10 ps step, the spec check 436 s and the fault 417 s. Without the join of the fingers the same transients ran about three times longer. drc, lvs and extraction of the OTA take 15 s, 8 s and 7 s, and `make views` adds the OTA's own extraction, about 9 s. The new tests (the drawn devices through drc and lvs in signoff, the OTA's symmetry and the implant check) take about 30 s.
+The CI run of 6451743 took 3048 s on two cores: pytest 622 s (355 passed and one expected failure), views 15 s, and signoff 2399 s, of which the spec check took 1345 s and the fault 1052 s. There `settle` took 327 s to 402 s a corner for four transients of the extracted OTA's 73 instances, the switch cell's 810 transistors and 100 MIM units at a 10 ps step. That passed 50 minutes, so the bench now runs only its two held transients (see Benches), which were about two thirds of its time in the six-core run. Without the join of the fingers the same transients ran about three times longer. drc, lvs and extraction of the OTA take 27 s, 11 s and 10 s for both cells, and `make views` adds the OTA's own extraction, about 9 s. The new tests (the drawn devices through drc and lvs in signoff, the OTA's symmetry and the implant check) take about 30 s.
