@@ -161,4 +161,4 @@ In the CI run of the Figures the faulty copy was not caught: at ss and 125 °C i
 
 ## Time
 
-The CI run of 6451743 took 3048 s on two cores: pytest 622 s (355 passed and one expected failure), views 15 s, and signoff 2399 s, of which the spec check took 1345 s and the fault 1052 s. There `settle` took 327 s to 402 s a corner for four transients of the extracted OTA's 73 instances, the switch cell's 810 transistors and 100 MIM units at a 10 ps step. That passed 50 minutes, so the bench now runs only its two held transients (see Benches), which were about two thirds of its time in the six-core run. Without the join of the fingers the same transients ran about three times longer. drc, lvs and extraction of the OTA take 27 s, 11 s and 10 s for both cells, and `make views` adds the OTA's own extraction, about 9 s. The new tests (the drawn devices through drc and lvs in signoff, the OTA's symmetry and the implant check) take about 30 s.
+The CI run of 6451743 took 3048 s on two cores: pytest 622 s (355 passed and one expected failure), views 15 s, and signoff 2399 s, of which the spec check took 1345 s and the fault 1052 s. There `settle` took 327 s to 402 s a corner for four transients of the extracted OTA's 73 instances, the switch cell's 810 transistors and 100 MIM units at a 10 ps step. That passed 50 minutes, so the bench now runs only its two held transients (see Benches). Measured with `signoff sim` at one corner each on two otherwise idle cores, the bench then took 255 s at tt and 271 s at ss and 125 °C, where the six-core run with all four transients had taken 321 s at tt. Without the join of the fingers the same transients ran about three times longer. drc, lvs and extraction of the OTA take 27 s, 11 s and 10 s for both cells, and `make views` adds the OTA's own extraction, about 9 s. The new tests (the drawn devices through drc and lvs in signoff, the OTA's symmetry and the implant check) take about 30 s.
