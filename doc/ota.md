@@ -112,15 +112,15 @@ The pfet rings share one n-well. Inside a ring the units sit on a grid that is p
 
 To fill the symmetric grid the drawn finger counts differ a little from the schematic's: the pair has 88 fingers of 5.005 µm against 89 of 4.95 µm, the pfet cascodes 108 against 107, the nfet cascodes 16 against 15, the feedback pairs 12 against 13, the tail 160 against 159. LVS compares the total widths, and these agree within 0.1%.
 
-Tracks leave each ring on met2 for met3 trunks in both margins. A net of the n side (`inp`, `foldn`, `outn`, `highn`, `cmt2`) has its trunk on the left and its partner the mirrored trunk on the right, and nets without a partner have both. The lower half of each ring takes the upper half's track order with partners exchanged, so `inp` and `inn` (and `outp` and `outn`) run the same lengths beside the same neighbours. In the extraction `inp` carries 59.0 fF of wiring and `inn` 58.9 fF: 22.7 fF to vdd, 17.4 fF between the two, 9.6 fF to its own folding node and 7.8 fF to the tail. That is the wiring's share of the summing-node capacitance that enters β; the pair's gate capacitance comes on top. Each output carries 216 fF of wiring (76 fF of it to the cascode source beside it) and each folding node 338 fF.
+Tracks leave each ring on met2 for met3 trunks in both margins. A net of the n side (`inp`, `foldn`, `outn`, `highn`, `cmt2`) has its trunk on the left and its partner the mirrored trunk on the right, and nets without a partner have both. The lower half of each ring takes the upper half's track order with partners exchanged, so `inp` and `inn` (and `outp` and `outn`) run the same lengths beside the same neighbours. In the extraction that `make views` writes for this tree, read with `ticas.layout.parasitics`, `inp` carries 59.0 fF of wiring and `inn` 58.9 fF: 22.7 fF to vdd, 17.4 fF between the two, 9.6 fF to its own folding node and 7.8 fF to the tail. That is the wiring's share of the summing-node capacitance that enters β; the pair's gate capacitance comes on top. Each output carries 216 fF of wiring (76 fF of it to the cascode source beside it) and each folding node 338 fF.
 
 The implant enclosure of diffusion and tap (nsd.5a and psd.5a, and nsd.5b and psd.5b, 0.125 µm) is not flagged by the DRC that sign-off runs. The project's own check (`ticas check implant`, KLayout) covers it on the OTA, the DAC array and the single devices in `make test`. That rule is covered by this check alone and not by sign-off.
 
 ### Extracted netlist
 
-Magic writes each of the 1122 drawn fingers as an instance of its own, which made the settling bench about three times slower than on the schematic. `make views` therefore runs `signoff extract` on the cell and joins the fingers that share all four nets, their size and their junction areas into one instance with `m` (`ticas merge`), which leaves 73 instances and every capacitor as Magic wrote it. The joined instance also sets the kit's `mult` to the same count, because the kit scales a device's mismatch with `mult` and not with `m`: over twelve mismatch seeds the current of three joined fingers spread 1.00 times as much as that of the three fingers drawn, and 1.74 times as much with `m` alone (`tests/test_parasitics.py`). signoff signs off on that netlist (`extracted` in `signoff/ticas.toml`) after matching it with the schematic. The join is exact. At tt `ota_ac` printed the same power, gain, unity-gain frequency and phase margin to seven digits on both netlists (4.569108 mW, 492.2255 V/V, 488.5525 MHz, 61.7567°), and the settling bench's pair step gave the same settling time within 0.5 ps and window error within 0.0001% at tt, ss 125 °C, ff -40 °C and ff 125 °C (a signoff run of this tree without the join, stopped after the pair's runs, against one with it).
+Magic writes each of the 1122 drawn fingers as an instance of its own, which made the settling bench about three times slower than on the schematic. `make views` therefore runs `signoff extract` on the cell and joins the fingers that share all four nets, their size and their junction areas into one instance with `m` (`ticas merge`), which leaves 73 instances and every capacitor as Magic wrote it. The joined instance also sets the kit's `mult` to the same count, because the kit scales a device's mismatch with `mult` and not with `m`: over twelve mismatch seeds the current of three joined fingers spread 1.00 times as much as that of the three fingers drawn, and 1.74 times as much with `m` alone (`tests/test_parasitics.py`). signoff signs off on that netlist (`extracted` in `signoff/ticas.toml`) after matching it with the schematic. The join is exact. At tt `ota_ac`'s deck, run by hand in ngspice on both netlists, printed the same power, gain, unity-gain frequency and phase margin to seven digits (4.569108 mW, 492.2255 V/V, 488.5525 MHz, 61.7567°), and the settling bench's pair step gave the same settling time within 0.5 ps and window error within 0.0001% at tt, ss 125 °C, ff -40 °C and ff 125 °C (a signoff run of this tree without the join, stopped after the pair's runs, against one with it).
 
-The cell is extracted with capacitance only. Magic's resistance extraction (`parasitics = "rc"`) gave 75,627 resistors, 61,425 of them on vdd where the n-well and the tie contacts are meshed, and ngspice had not finished `ota_ac`'s operating point at tt after six minutes. With the tie contacts thinned to one every 2 µm it still gave 31,441. A reduced copy of that netlist (resistors under 1 Ω shorted, over 1 MΩ opened) took 3 min for `ota_ac` at one corner and read 410 V/V, 451 MHz and 58.2°; that reduction is ours and crude, so those figures are not signed off and the gain's 17% drop against the capacitance-only netlist is not explained yet. For the DAC array the resistance changes no weight by as much as 0.001 fF (`doc/dac_array.md`).
+The cell is extracted with capacitance only. In `signoff run` and `signoff extract` runs of this tree's first layout with `parasitics = "rc"`, Magic's resistance extraction gave 75,627 resistors, 61,425 of them on vdd where the n-well and the tie contacts are meshed, and ngspice had not finished `ota_ac`'s operating point at tt after six minutes. With the tie contacts thinned to one every 2 µm it still gave 31,441. A reduced copy of that netlist (resistors under 1 Ω shorted, over 1 MΩ opened), run by hand with `ota_ac`'s deck in ngspice, took 3 min at tt and read 410 V/V, 451 MHz and 58.2°; that reduction is ours and crude, so those figures are not signed off and the gain's 17% drop against the capacitance-only netlist is not explained yet. For the DAC array the resistance changes no weight by as much as 0.001 fF (`doc/dac_array.md`).
 
 ## Benches
 
@@ -147,7 +147,7 @@ These come from `.ci/run` on a clean clone of commit 6451743, pinned to two core
 
 Schematic figures in parentheses. Limits: `ota_gain` at least 150 V/V, `settling` at most 7.8 ns, `settling_window` at most 0.1%, `ota_power` at most 1.5 mW (stretch, missed at every corner). The settling figures are the worse of the pair (codes 14 then 17) and its mirror. The unity-gain frequency and phase margin are those of `ota_ac` with 2.28 pF on each output.
 
-The extracted OTA keeps its gain and power within 1% of the schematic's, but its unity-gain frequency is 13% to 15% lower and its phase margin 7° to 9° lower at every corner. Both come from capacitance that the schematic does not carry. At tt the extracted netlist with its wiring capacitors removed reads 547 MHz and 67.2°, and with its source and drain junctions removed 507 MHz and 63.5°. So the wiring (216 fF on each output, 338 fF on each folding node) takes about 10% of the unity-gain frequency and the junctions about 3%; the kit's device wrappers default `ad`, `as`, `pd` and `ps` to 0 and the schematic writer gives none (design review O-6). The settling bench moves much less, because there the output also carries the integration and next-stage capacitors and the summing-node switches: the extracted OTA settles 0.08 to 0.24 ns sooner than the schematic, and the error left when φ2 opens is smaller at three corners, equal at ff and -40 °C and larger at ss and -40 °C (0.0078% against 0.0020%), all well inside the bounds.
+The extracted OTA keeps its gain and power within 1% of the schematic's, but its unity-gain frequency is 13% to 15% lower and its phase margin 7° to 9° lower at every corner. Both come from capacitance that the schematic does not carry. At tt, `ota_ac`'s deck run by hand in ngspice on the extracted netlist with its wiring capacitors removed reads 547 MHz and 67.2°, and with its source and drain junctions removed 507 MHz and 63.5°. So the wiring (216 fF on each output, 338 fF on each folding node) takes about 10% of the unity-gain frequency and the junctions about 3%; the kit's device wrappers default `ad`, `as`, `pd` and `ps` to 0 and the schematic writer gives none (design review O-6). The settling bench moves much less, because there the output also carries the integration and next-stage capacitors and the summing-node switches: the extracted OTA settles 0.08 to 0.24 ns sooner than the schematic, and the error left when φ2 opens is smaller at three corners, equal at ff and -40 °C and larger at ss and -40 °C (0.0078% against 0.0020%), all well inside the bounds.
 
 With the extracted OTA in the loop benches, `tone_margin` reads 12.24 dB (ff 125 °C) to 13.60 dB (ss -40 °C) and `sndr_yield` 1 (40 of 40 samples, peak SNDR 86.1 dB to 87.0 dB, OTA gain 399 V/V to 641 V/V over the samples at tt), and `unit_mismatch` is unchanged at 0.053% to 0.089%.
 
