@@ -52,7 +52,7 @@ def values(requirements_, sign):
     return found
 
 
-def deck(header, netlist, design, requirements_, signs=SIGNS, runs=("drawn", "held"), options=OPTIONS):
+def deck(header, netlist, design, requirements_, signs=SIGNS, runs=RUNS, options=OPTIONS):
     units = requirements_.units
     refp, refn = requirements_.references_v
     tsel = EDGE_NS + requirements_.tsel_ns
@@ -122,7 +122,7 @@ def measure(environment):
     for name in SIGNS:
         for run in ("drawn", "held"):
             (folder / f"{name}_{run}.txt").unlink(missing_ok=True)
-    common.ngspice.run(deck(header, netlist, design, requirements_, runs=RUNS), folder, "settle.sp")
+    common.ngspice.run(deck(header, netlist, design, requirements_), folder, "settle.sp")
 
     figures = {}
     for name, sign in SIGNS.items():

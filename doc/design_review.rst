@@ -360,7 +360,7 @@ test belongs to a later block, the last column says so.
        kit's device wrappers default ``ad``, ``as``, ``pd`` and ``ps`` to 0
        and the netlist writer gives none. Against the extracted OTA at tt,
        ``ota_ac`` read the unity-gain frequency 13.6% lower (489 MHz against
-       566 MHz) and the phase margin 8° lower, because the junctions and
+       566 MHz, CI runs of 6451743 and 148af9e) and the phase margin 8° lower, because the junctions and
        216 fF of wiring load each output and 338 fF of wiring each folding
        node.
      - The rows are judged on the extracted OTA. The sizing does not yet

@@ -2,7 +2,9 @@
 
 from dataclasses import dataclass, field
 
-from .drawing import snap
+import gdstk
+
+from .drawing import Drawing, snap
 
 # A unit is an island with one or two fingers, contacted on every column. Gates go
 # down to met2 tracks under their row, sources and drains up to met2 tracks over it,
@@ -20,8 +22,6 @@ VIA = 0.15
 VIA2 = 0.2
 DIFF_SPACE = 0.27               # difftap.3
 IMPLANT_AROUND = 0.125          # nsd.5a, psd.5a
-NWELL_AROUND = 0.18             # difftap.8, difftap.10
-LVTN_AROUND = 0.18              # lvtn.4b
 END_CAP = 0.13                  # poly.8
 
 # Drawn dimensions (um)
@@ -31,7 +31,6 @@ TRACK_PITCH = 0.6
 STRIPE = 0.8                    # met1 and met2 of a tie stripe
 TAP = 0.41                      # 0.12 of tap each side of a licon (licon.7)
 RING_GAP = 0.5                  # ring side to the first island
-VIA_PITCH = 0.4
 TIE_PITCH = 2.0                 # contacts along a tie; denser ones only add nodes to the extracted supply
 
 # Gate contact below the diffusion, relative to its lower edge. The licon keeps
@@ -169,28 +168,26 @@ def draw_unit(drawing, unit, x, y, columns_reach, gate_reach):
         via1(drawing, gx, reach.via)
 
 
+def spread(low, high, size, margin):
+    """Lower edges of cuts of one size at TIE_PITCH, centred between low and high."""
+    count = int((high - low - margin - size) / TIE_PITCH) + 1
+    first = snap(low + (high - low - (count - 1) * TIE_PITCH - size) / 2)
+    return [first + k * TIE_PITCH for k in range(count)]
+
+
 def tie_stripe(drawing, x0, x1, yc):
     """Horizontal tie: tap, li1, met1 and met2, joined by contacts and vias."""
     drawing.box("tap", x0, yc - TAP / 2, x1, yc + TAP / 2)
     drawing.box("li1", x0, yc - 0.145, x1, yc + 0.145)
-    count = int((x1 - x0 - 0.24 - LICON) / TIE_PITCH) + 1
-    first = snap(x0 + (x1 - x0 - (count - 1) * TIE_PITCH - LICON) / 2)
-    for k in range(count):
-        cx = first + k * TIE_PITCH
+    for cx in spread(x0, x1, LICON, 0.24):
         drawing.box("licon1", cx, yc - LICON / 2, cx + LICON, yc + LICON / 2)
-    count = int((x1 - x0 - 0.2 - MCON) / TIE_PITCH) + 1
-    first = snap(x0 + (x1 - x0 - (count - 1) * TIE_PITCH - MCON) / 2)
-    for k in range(count):
-        cx = first + k * TIE_PITCH
+    for cx in spread(x0, x1, MCON, 0.2):
         drawing.box("mcon", cx, yc - MCON / 2, cx + MCON, yc + MCON / 2)
     drawing.box("met1", x0, yc - STRIPE / 2, x1, yc + STRIPE / 2)
     drawing.box("met2", x0, yc - STRIPE / 2, x1, yc + STRIPE / 2)
-    count = int((x1 - x0 - 0.3 - VIA) / TIE_PITCH) + 1
-    first = snap(x0 + (x1 - x0 - (count - 1) * TIE_PITCH - VIA) / 2)
-    for k in range(count):
-        cx = first + k * TIE_PITCH + VIA / 2
-        via1(drawing, cx, yc - 0.2)
-        via1(drawing, cx, yc + 0.2)
+    for cx in spread(x0, x1, VIA, 0.3):
+        via1(drawing, cx + VIA / 2, yc - 0.2)
+        via1(drawing, cx + VIA / 2, yc + 0.2)
 
 
 def tie_side(drawing, x0, y0, y1):
@@ -198,12 +195,7 @@ def tie_side(drawing, x0, y0, y1):
     drawing.box("tap", x0, y0, x0 + TAP, y1)
     drawing.box("li1", x0 + 0.06, y0, x0 + TAP - 0.06, y1)
     inner0, inner1 = y0 + TAP / 2 + 0.2, y1 - TAP / 2 - 0.2
-    count = int((inner1 - inner0 - LICON) / TIE_PITCH) + 1
-    if count < 1:
-        return
-    first = snap(inner0 + (inner1 - inner0 - (count - 1) * TIE_PITCH - LICON) / 2)
-    for k in range(count):
-        cy = first + k * TIE_PITCH
+    for cy in spread(inner0, inner1, LICON, 0.0):
         drawing.box("licon1", x0 + 0.12, cy, x0 + 0.12 + LICON, cy + LICON)
 
 
@@ -319,7 +311,7 @@ def finger_width(width, fingers):
     return snap(width / fingers)
 
 
-def units_of(model, width, length, fingers, drain, gate, source, name):
+def units_of(width, length, fingers, drain, gate, source, name):
     """Two-finger units sharing the outer source columns; an odd finger count adds a one-finger unit."""
     each = finger_width(width, fingers)
     units = [Unit(2, each, length, (source, drain, source), gate, name)] * (fingers // 2)
@@ -330,14 +322,10 @@ def units_of(model, width, length, fingers, drain, gate, source, name):
 
 def single(model, width, length, fingers, layer_map, name="device"):
     """One transistor with dummies and its tie ring, pins d g s b on met2."""
-    import gdstk
-
-    from .drawing import Drawing
-
     channel, _ = kind(model)
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     drawing = Drawing(library.new_cell(name), layer_map)
-    units = units_of(model, width, length, fingers, "d", "g", "s", "M1")
+    units = units_of(width, length, fingers, "d", "g", "s", "M1")
     tallest = max(unit.width for unit in units)
     row = [dummy(model, tallest, length, "b")] + units + [dummy(model, tallest, length, "b")]
     group = Group(model, [place(row)], rail="b")

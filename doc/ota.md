@@ -92,7 +92,7 @@ At 0.3 V the summing-node switches are worst at 125 °C, not at -40 °C. The inp
 
 ![OTA layout](ota.png)
 
-`ticas draw ota` draws the cell from `design/ota.toml` and the wiring table that the schematic writer also reads, so a change of sizes (the halved-pair fault, say) moves the schematic and the layout together. The picture comes from `build/gds/ota.gds` through `doc/layout_picture.py`. The cell is 99.8 µm wide and 281 µm tall (28,052 µm²).
+`ticas draw ota` draws the cell from `design/ota.toml` and the wiring table that the schematic writer also reads, so a change of sizes (the halved-pair fault, say) moves the schematic and the layout together. The picture comes from `build/gds/ota.gds` through `doc/layout_picture.py`. The cell is 99.8 µm wide and 281 µm tall (28,052 µm², signoff's figure in the CI run of the Figures).
 
 Every transistor is drawn by the project's generator (`ticas/layout/mos.py`) from the kit's layers. A unit is an island of diffusion with two fingers, source, drain and source, contacted on every column, with the two gates joined by a poly strap below the diffusion and contacted there under npc. Gates go down to met2 tracks under the row and sources and drains go up on met1 to met2 tracks over it. A tie stripe of tap, li1, met1 and met2 runs between rows, and stripes and two tap columns close a ring around each group. Each device kind was drawn alone at two sizes and passed drc and lvs in signoff (`tests/test_drawn_devices.py`).
 
