@@ -30,6 +30,7 @@ views:
 	$(TICAS) draw dac_array --out build/gds/dac_array.gds
 	$(TICAS) netlist ota --out build/cells/ota.spice
 	$(TICAS) draw ota --out build/gds/ota.gds
+	$(TICAS) draw devices --gds-dir build/gds --cells-dir build/cells
 	$(TICAS) netlist switches --out build/cells/switches.spice
 	$(TICAS) bench ota_ac --out build/benches/ota_ac.sp
 	signoff extract -D ota_netlist= --out build/signoff/extract --to build/extracted/magic $(CONFIG) ota

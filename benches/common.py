@@ -80,7 +80,7 @@ def gain_lines():
     circuit = [f".param vicm={values['input_cm_v']:g} ibias_a={values['ibias_ua'] * 1e-6:g} load=1p",
                f"Vdd {decks.SUPPLY} 0 {{vdd}}"] + decks.gain_circuit()
     control = [f"ac lin 1 {decks.READ_HZ} {decks.READ_HZ}",
-               "let gain = abs(v(outp) - v(outn))", "echo gain_vv = $&gain"]
+               f"let gain = {decks.SIGNED_GAIN}", "echo gain_vv = $&gain"]
     return circuit, control
 
 
@@ -112,7 +112,12 @@ def loop_coefficients():
 def noise_sigma(measured, temperature_c):
     """kT/C noise of one sample from the extracted Cs of the two sides, at the corner's temperature."""
     parameters = tomlfile.read(MODULATOR)
-    cs_f = (sum(measured.p) + sum(measured.n)) / 2 * 1e-15
+    sides = [np.asarray(side, dtype=float) for side in (measured.p, measured.n)]
+    if sides[0].size == 0 or sides[0].shape != sides[1].shape:
+        raise BenchError(f"the two sides hold {sides[0].size} and {sides[1].size} weights")
+    if not all(np.all(np.isfinite(side)) and np.all(side > 0) for side in sides):
+        raise BenchError("a side holds a weight that is not a finite positive number")
+    cs_f = (sides[0].sum() + sides[1].sum()) / 2 * 1e-15
     return modulator.thermal_sigma(cs_f, temperature_c, parameters.get("excess_noise_factor"),
                                    parameters.get("full_scale_v"))
 

@@ -21,7 +21,8 @@ let power_mw = -i(vdd)*v(supply)*1000
 print power_mw
 ac dec 20 10 10g
 let gain = abs(v(outp) - v(outn))
-meas ac gain_vv find gain at=100
+let signed_gain = real((v(outp) - v(outn))/v(stim))
+meas ac gain_vv find signed_gain at=100
 meas ac ugf_hz when gain=1 fall=1
 let phase = 180/pi*cph(v(outp) - v(outn))
 meas ac phase_deg find phase when gain=1 fall=1

@@ -26,8 +26,11 @@ The first-integrator OTA and its switches now have their sizing, schematics
 and the ``ota_ac`` and ``settle`` benches, judged on the schematic until the
 OTA is drawn; rows O-1 to O-5 were found while they were built. The OTA is
 now drawn by the project's own transistor generator and its benches run on the
-extracted netlist; rows O-6 and O-7 were found while it was laid out. Where a
-test belongs to a later block, the last column says so.
+extracted netlist; rows O-6 and O-7 were found while it was laid out. A
+reading of the project's own checks and their tests, with probes on a copy of
+the tree, then gave rows C-1 to C-9: checks that passed an input they could not
+judge, and figures that were held only against themselves. Where a test belongs
+to a later block, the last column says so.
 
 .. list-table::
    :header-rows: 1
@@ -381,3 +384,91 @@ test belongs to a later block, the last column says so.
      - ``tests/test_parasitics.py`` (the join, and ngspice on fingers as
        drawn and as joined, nominal and over twelve mismatch seeds); the same
        ``ota_ac`` figures to seven digits on both netlists (OTA datasheet).
+   * - C-1
+     - high
+     - ``ticas check implant`` reported a GDS with no diffusion or tap (a
+       metal-only file) as clean and exited 0, so a wrong layer map would
+       have passed every drawn cell.
+     - A cell with nothing to check is refused with a message that says so.
+     - ``tests/test_implant.py``, with the just-past tap case (rule 5b at
+       0.120 µm), the implant chosen by the larger overlap in both
+       directions, and both sides of the butting exemption's 0.125 µm reach.
+   * - C-2
+     - high
+     - ``ticas merge`` joined identical instance lines of two subcircuits
+       across ``.ends``, so the second subcircuit lost its device (in an
+       ngspice operating point the first cell drew 31.5 µA and the second
+       none, against 15.8 µA each as drawn), and an empty file exited 0 and
+       reported one instance.
+     - Fingers are joined only inside their own subcircuit. An empty or
+       instance-free netlist and an unbalanced ``.subckt`` are refused, and
+       the printed count is that of the written file.
+     - ``tests/test_merge.py`` (the command, with fingers that differ in one
+       parameter left apart) and ``tests/test_parasitics.py``. The drawn OTA's
+       1122 fingers join into the same 73 instances as before.
+   * - C-3
+     - medium
+     - ``parasitics.wiring_ff`` returned -5 fF for a negative capacitor,
+       read ``1e999`` as infinity, and added up the capacitors of a net name
+       in every subcircuit of a file.
+     - Negative and non-finite values are refused, and a netlist of several
+       subcircuits needs the cell named.
+     - ``tests/test_parasitics.py``.
+   * - C-4
+     - medium
+     - The OTA gain was read as ``abs(v(outp) - v(outn))``, so an amplifier of
+       the wrong sense read +500 V/V, and the read-out was compared only with
+       figures of the same circuit.
+     - ``gain_vv`` is the in-phase part of the output over the stimulus, so
+       the wrong sense reads negative and fails ``ota_gain``.
+     - ``tests/test_ota_benches.py``: behavioural amplifiers of +500 V/V
+       (offsets 0 and ±10 mV) and -500 V/V through the ``ota_ac`` deck and
+       the gain lines of ``mc`` read within 1%, or are refused. The drawn
+       OTA's schematic reads 488.1485 V/V at tt before and after.
+   * - C-5
+     - medium
+     - The hand figures of the OTA at ss and 125 °C were compared with a
+       number stored beside them, so a doubled gm in the hand calculation
+       still passed.
+     - The test computes the hand figures from the code and compares them
+       with an ngspice operating point of the committed schematic.
+     - ``tests/test_ota_sizing.py``: gm 8.906 against 8.962 mS, Id 849.1
+       against 798.2 µA, power 4.841 against 4.825 mW, within 10%.
+   * - C-6
+     - low
+     - ``settling.measure`` accepted a held run of exactly 17.51 ns, because
+       10 + 7.51 rounds to just under 17.51.
+     - The comparison carries the reach allowance.
+     - ``tests/test_settling.py`` (just inside and just past both limits) and
+       ``tests/test_settle_bench.py`` (the step read on synthetic waveforms of
+       both signs, and a missing, empty or garbled waveform, which fails).
+   * - C-7
+     - low
+     - The kT/C noise of a Monte Carlo sample took Cs from side weights that
+       could be empty, of unequal count or negative, and had no test, so a
+       factor of 2 in Cs passed.
+     - Such weights are refused.
+     - ``tests/test_loop_benches.py`` holds the noise against 4kT/(Cs·OSR)
+       worked in the test within 1%, with unequal sides.
+   * - C-8
+     - low
+     - ``spectrum.peak`` accepted a sweep whose last two points tie for the
+       largest SNDR, which does not pass the peak.
+     - Such a sweep is refused.
+     - ``tests/test_spectrum.py``, with the band and signal edges each moved
+       by one bin and the tone search's exclusion widened by one bin on
+       either side.
+   * - C-9
+     - medium
+     - Four figures had no second method: the error left by a late code
+       change (the t_sel formula), the tone statistic, the switch resistance
+       table and the switches' junction and overlap capacitance.
+     - None needed. Each agrees with its second method.
+     - A single pole of 1 ns with the code changed 0.5 ns late reads
+       0.037716% and 0.131084% against the formula's 0.037707% and
+       0.131049% (``tests/test_settling.py``). The plain per-sample loop
+       gives the vectorized model's tones at -30 dBFS to 1e-12 dB
+       (-96.387 and -108.113 dBFS, ``tests/test_loop_benches.py``). A direct
+       ngspice point at ss and -40 °C is within 1% of the resistance table,
+       and the kit's model cards give the junction and overlap capacitance
+       within 0.3% (``tests/test_switches.py``).

@@ -182,6 +182,21 @@ def test_worst_pair_counts_the_late_selection():
     assert pair["bracket"] == pytest.approx(abs(-levels[1] + 0.5 * levels[0]))
 
 
+@pytest.mark.parametrize("trace, step", [
+    ([0.0, 0.3, 0.4, 0.2], 0.3),
+    ([0.0, 0.1, 0.0, 0.3], 0.3),
+    ([0.0, 0.1, -0.4, -0.3], 0.5),
+], ids=["largest-first", "largest-last", "largest-falling"])
+def test_largest_step_either_order_and_sign(trace, step):
+    assert loop.largest_step(np.array(trace)) == pytest.approx(step)
+
+
+@pytest.mark.parametrize("trace", [[0.2], [0.0, math.nan, 0.1], [[0.0, 0.1], [0.2, 0.3]]])
+def test_largest_step_of_a_garbled_trace_refused(trace):
+    with pytest.raises(ntf.LoopDesignError, match="trace"):
+        loop.largest_step(np.array(trace))
+
+
 def test_committed_pair_matches_its_bracket(designed):
     pair = designed["worst_pair"]
     alpha = 1 - math.exp(-pair["assumed_tsel_ns"] / pair["assumed_tau_ns"])
@@ -201,3 +216,18 @@ def test_vectorized_loop_against_plain_python(coefficients):
         codes = plain_loop.run(coefficients, inputs[row].tolist(), weights[row].tolist(), interval=interval,
                                gain=150)
         assert np.array_equal(fast.codes[:, row], codes)
+
+
+@pytest.mark.parametrize("states, swings", [
+    ([[0.4, 0.1, 0.0], [0.1, -0.2, 0.3]], [0.4, 0.2, 0.3]),
+    ([[0.1, -0.2, 0.3], [0.4, 0.1, 0.0]], [0.4, 0.2, 0.3]),
+    ([[-0.5, 0.1, 0.0], [0.1, 0.3, -0.1]], [0.5, 0.3, 0.1]),
+], ids=["largest-first", "largest-last", "largest-negative"])
+def test_largest_swings_either_order_and_sign(states, swings):
+    assert loop.largest_swings(np.array(states)) == pytest.approx(swings)
+
+
+@pytest.mark.parametrize("states", [[[0.1, 0.2, 0.3]], [[0.1, math.nan, 0.0], [0.2, 0.1, 0.0]], [0.1, 0.2]])
+def test_largest_swings_of_garbled_states_refused(states):
+    with pytest.raises(ntf.LoopDesignError, match="states"):
+        loop.largest_swings(np.array(states))

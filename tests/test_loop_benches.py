@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from benches import common
-from ticas import loop, loopbench, modulator, ngspice, selection, spectrum, tomlfile
+from ticas import loop, loopbench, modulator, ngspice, selection, spectrum, tomlfile, weights
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -56,6 +56,37 @@ def test_margin_agrees_between_lengths(coefficients, draws):
                                  points=2 ** 18)
     assert short["top_dbfs"] == long["top_dbfs"]
     assert short["margin_db"] == pytest.approx(long["margin_db"], abs=1.0)
+
+
+def test_tone_at_one_point_against_plain_loop(coefficients, draws):
+    import plain_loop
+
+    amplitude, points, seed = -30.0, spectrum.TONE_POINTS, 1
+    schemes = {"dwa": 0, "pdwa": selection.INVERSION_INTERVAL}
+    fast, _ = loopbench.tone_sweep(coefficients, draws, [amplitude], schemes, gain=150, noise_sigma=NOISE,
+                                   seed=seed, points=points)
+
+    # The batch holds the DWA draws and then the Pseudo DWA draws, and its
+    # noise is one (cycles, loops) array from the seed, so loop j takes column j.
+    cycles = points + loopbench.WARMUP
+    noise = NOISE * np.random.default_rng(seed).standard_normal((cycles, len(schemes) * len(draws)))
+    step = 2 * math.pi * (points // 2048) / points
+    inputs = [10 ** (amplitude / 20) * math.sin(step * cycle) for cycle in range(cycles)]
+
+    plain = {}
+    for index, (name, interval) in enumerate(schemes.items()):
+        rows = []
+        for row, draw in enumerate(draws):
+            column = noise[:, index * len(draws) + row]
+            codes = plain_loop.run(coefficients, inputs, draw.tolist(), interval=interval, gain=150,
+                                   noise=column.tolist())
+            rows.append(codes[loopbench.WARMUP:])
+        values = (2 * np.array(rows, dtype=float) - 31) / 31
+        plain[name] = spectrum.largest_tone_dbfs(spectrum.averaged_spectrum(values, points), points)
+
+    for name in schemes:
+        assert fast[name][0] == pytest.approx(plain[name], abs=0.5), name
+    assert fast["dwa"][0] - fast["pdwa"][0] == pytest.approx(plain["dwa"] - plain["pdwa"], abs=0.5)
 
 
 def fake_sweep(monkeypatch, pdwa_sndrs):
@@ -110,6 +141,42 @@ def test_missing_weight_refused():
 def test_sweep_with_nan_amplitude_refused(coefficients):
     with pytest.raises(loopbench.LoopBenchError, match="finite"):
         loopbench.sndr_sweep(coefficients, np.ones(31), [np.nan, -1.0, 0.0])
+
+
+def modulator_file(tmp_path, monkeypatch, text):
+    design = tmp_path / "modulator.toml"
+    design.write_text(text)
+    monkeypatch.setattr(common, "MODULATOR", design)
+
+
+def side_weights(p, n):
+    return weights.Weights(p=list(p), n=list(n), cross_p=[0.1] * len(p), cross_n=[0.1] * len(n))
+
+
+def test_noise_sigma_against_hand(tmp_path, monkeypatch):
+    modulator_file(tmp_path, monkeypatch, "full_scale_v = 0.8\nexcess_noise_factor = 2.0\n")
+    # sides of 3100 fF and 3410 fF, so one side alone is 5 % off their mean
+    measured = side_weights(np.linspace(90.0, 110.0, 31), np.linspace(100.0, 120.0, 31))
+    sigma = common.noise_sigma(measured, 40.0)
+
+    # in-band 4kT/(Cs OSR) with the excess factor, over the full scale squared
+    cs, kelvin, osr = 3255e-15, 313.15, 16
+    hand = 2.0 * 4 * 1.380649e-23 * kelvin / (cs * osr) / 0.8 ** 2
+    assert sigma ** 2 / osr == pytest.approx(hand, rel=0.01)
+
+
+@pytest.mark.parametrize("text, p, n, message", [
+    ("full_scale_v = 0.8\n", [100.0] * 31, [100.0] * 31, "excess noise factor"),
+    ('full_scale_v = "0.8"\nexcess_noise_factor = 2.0\n', [100.0] * 31, [100.0] * 31, "full scale"),
+    ("full_scale_v = 0.8\nexcess_noise_factor = 2.0\n", [], [100.0] * 31, "side"),
+    ("full_scale_v = 0.8\nexcess_noise_factor = 2.0\n", [100.0] * 30, [100.0] * 31, "side"),
+    ("full_scale_v = 0.8\nexcess_noise_factor = 2.0\n", [100.0] * 30 + [math.nan], [100.0] * 31, "side"),
+    ("full_scale_v = 0.8\nexcess_noise_factor = 2.0\n", [300.0] + [-1.0] * 30, [100.0] * 31, "side"),
+], ids=["no-excess", "text-full-scale", "empty-side", "short-side", "nan-weight", "negative-weight"])
+def test_noise_sigma_refuses_a_garbled_input(tmp_path, monkeypatch, text, p, n, message):
+    modulator_file(tmp_path, monkeypatch, text)
+    with pytest.raises(common.ERRORS, match=message):
+        common.noise_sigma(side_weights(p, n), 27.0)
 
 
 @pytest.mark.parametrize("text, message", [

@@ -25,7 +25,7 @@ def gain_deck(design, offsets):
              f".param vicm={design['input_cm_v']:g} ibias_a={design['ibias_ua'] * 1e-6:g} load=2p",
              f"Vdd {decks.SUPPLY} 0 {{vdd}}"] + decks.gain_circuit() + [".control"]
     for offset in offsets:
-        lines += [f"alter voffset dc={offset:g}", "ac lin 1 100 100", "let gain = abs(v(outp) - v(outn))",
+        lines += [f"alter voffset dc={offset:g}", "ac lin 1 100 100", f"let gain = {decks.SIGNED_GAIN}",
                   f"echo offset {offset:g} gain $&gain", "destroy all"]
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
@@ -52,20 +52,63 @@ def test_ota_ac_deck_agrees_with_the_sizing_at_tt(tmp_path, design):
 
 # gain read-out
 
+def behavioural_ota(gain, offset_v):
+    """Fully differential amplifier of known gain and input offset, limited at 0.8 V differential."""
+    return "\n".join([
+        ".subckt ota inp inn outp outn vcm ibias vdd vss",
+        "Rbias ibias vss 10k",
+        f"Edrivep drivep vcm vol='0.4*tanh({gain:g}*(v(inp)-v(inn)+{offset_v:g})/0.8)'",
+        f"Edriven driven vcm vol='-0.4*tanh({gain:g}*(v(inp)-v(inn)+{offset_v:g})/0.8)'",
+        "Routp drivep outp 10k",
+        "Routn driven outn 10k",
+        ".ends"])
+
+
+# The inverted amplifier has no offset: its DC loop is positive feedback, and with an
+# offset it latches at the limit, where it reads no gain at all.
+AMPLIFIERS = [(500, 0.0), (500, 0.01), (500, -0.01), (-500, 0.0)]
+
+
+@pytest.mark.parametrize("gain, offset_v", AMPLIFIERS)
+def test_ota_ac_deck_reads_a_known_gain_with_its_sense(tmp_path, gain, offset_v):
+    deck = (ROOT / "benches" / "ota_ac.sp").read_text().splitlines()
+    text = "\n".join([deck[0], ".param vdd=1.62", behavioural_ota(gain, offset_v)] + deck[1:])
+    log = ngspice.run(text + "\n", tmp_path)
+    found = re.findall(r"^gain_vv\s*=\s*(\S+)", log, re.M)
+    assert len(found) == 1
+    assert float(found[0]) == pytest.approx(gain, rel=0.01)
+
+
+@pytest.mark.parametrize("gain, offset_v", AMPLIFIERS)
+def test_weights_gain_lines_read_a_known_gain_or_refuse_its_sense(tmp_path, gain, offset_v):
+    circuit, control = common.gain_lines()
+    text = "\n".join(["* gain read-out", ".param vdd=1.62", behavioural_ota(gain, offset_v)] + circuit
+                     + [".control"] + control + [".endc", ".end"])
+    log = ngspice.run(text + "\n", tmp_path)
+    if gain > 0:
+        assert common.parse_gain(log) == pytest.approx(gain, rel=0.01)
+    else:
+        with pytest.raises(common.BenchError, match="above 1"):
+            common.parse_gain(log)
+
+
 @pytest.mark.parametrize("log, message", [
     ("nothing here\n", "found 0"),
     ("gain_vv = 300\ngain_vv = 301\n", "found 2"),
     ("gain_vv = many\n", "unparsed"),
     ("gain_vv = nan\n", "not a finite"),
     ("gain_vv = 0.5\n", "above 1"),
+    ("gain_vv = 1\n", "above 1"),
+    ("gain_vv = -488.1\n", "above 1"),
 ])
 def test_gain_line_refused(log, message):
     with pytest.raises(common.BenchError, match=message):
         common.parse_gain(log)
 
 
-def test_gain_line_read():
-    assert common.parse_gain("x\n  gain_vv = 3.125e+02\n") == 312.5
+@pytest.mark.parametrize("text, gain", [("x\n  gain_vv = 3.125e+02\n", 312.5), ("gain_vv = 1.001\n", 1.001)])
+def test_gain_line_read(text, gain):
+    assert common.parse_gain(text) == gain
 
 
 # settling bench

@@ -1,19 +1,21 @@
 import dataclasses
 import math
+import re
 import subprocess
 from pathlib import Path
 
 import pytest
 
-from ticas import gmid, tomlfile
+from ticas import gmid, ngspice, tomlfile
 from ticas.ota import design as ota_design
 from ticas.ota import requirements as needs
-from ticas.ota import search, sizing, topology
+from ticas.ota import decks, search, sizing, topology
 from ticas.switches import sizing as switch_sizing
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design"
 LIMITS = ROOT / "signoff" / "ticas.limits.toml"
+CELL = ROOT / "cells" / "ota.spice"
 
 
 @pytest.fixture(scope="module")
@@ -151,8 +153,26 @@ def test_netlist_of_an_unknown_topology_fails(committed):
 
 # the sizing report
 
-def test_hand_calculation_at_ss_hot(committed):
-    hand, simulated = committed["hand"], committed["predicted"][sizing.WORST]
+def operating_point(folder, design, corner):
+    """Input pair's gm and Id and the supply power of the committed schematic, DC loop closed."""
+    probe = search._inner("Mpair_p", design["device"]["pair"]["model"])
+    header = ngspice.model_header(corner.process, temp=corner.temp_c, res=corner.res, cap=corner.cap)
+    lines = [f"* OTA operating point at {corner.name}", header, f".param vdd={corner.vdd:g}", CELL.read_text(),
+             f".param vicm={design['input_cm_v']:g} ibias_a={design['ibias_ua'] * 1e-6:g} load=1p",
+             f"Vdd {decks.SUPPLY} 0 {{vdd}}"] + decks.gain_circuit()
+    lines += [".control", "op", f"let power_mw = -i(vdd)*v({decks.SUPPLY})*1000",
+              f"let gm_pair_ms = {probe}[gm]*1000", f"let id_pair_ua = abs({probe}[id])*1e6",
+              "print power_mw gm_pair_ms id_pair_ua", ".endc", ".end"]
+    log = ngspice.run("\n".join(lines) + "\n", folder)
+    found = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", log, re.M))
+    return {key: float(found[key]) for key in ("gm_pair_ms", "id_pair_ua", "power_mw")}
+
+
+def test_hand_calculation_agrees_with_ngspice_at_ss_hot(tmp_path, committed, tables):
+    hand = ota_design.hand(committed, tables)
+    assert hand["corner"] == sizing.WORST
+    corner = next(corner for corner in gmid.corners(LIMITS) if corner.name == sizing.WORST)
+    simulated = operating_point(tmp_path, committed, corner)
     for key in ("gm_pair_ms", "id_pair_ua", "power_mw"):
         assert hand[key] == pytest.approx(simulated[key], rel=0.10), key
 
@@ -173,6 +193,29 @@ def test_halved_pair_has_half_the_width(committed):
     assert faulty["device"]["pair"]["nf"] == max(1, committed["device"]["pair"]["nf"] // 2)
     assert {key: value for key, value in faulty["device"].items() if key != "pair"} == \
         {key: value for key, value in committed["device"].items() if key != "pair"}
+
+
+@pytest.mark.parametrize("order", [("settling", "ota_gain", "settling_window"),
+                                   ("settling_window", "settling", "ota_gain")])
+def test_most_sensitive_row_in_both_orders(order):
+    values = {"settling_window": 1.40, "settling": 0.99, "ota_gain": 0.53}
+    assert ota_design.most_sensitive({row: values[row] for row in order}) == "settling_window"
+
+
+@pytest.mark.parametrize("sensitivity", [{}, {"ota_gain": 0.5, "settling": float("nan")}])
+def test_most_sensitive_row_refuses_an_empty_or_nan_report(sensitivity):
+    with pytest.raises(ota_design.DesignError):
+        ota_design.most_sensitive(sensitivity)
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_hot"), ("ss_hot", "tt")])
+def test_sensitivities_take_the_worst_corner_in_both_orders(requirements, order):
+    found = {"tt": figures(gain=400.0, settle=5.0, window=0.01),
+             "ss_hot": figures(gain=300.0, settle=7.0, window=0.05)}
+    result = ota_design.sensitivities(requirements, {corner: found[corner] for corner in order})
+    assert result["ota_gain"] == pytest.approx(requirements.gain_min / 300.0)
+    assert result["settling"] == pytest.approx(7.0 / requirements.settle_max_ns)
+    assert result["settling_window"] == pytest.approx(0.05 / requirements.window_max_pct)
 
 
 def test_predicted_figures_meet_the_targets(committed, requirements):

@@ -7,7 +7,8 @@ import pytest
 from ticas import ngspice
 from ticas.layout import parasitics
 
-CASE = Path(__file__).parent / "cases" / "parasitics" / "three_nets.spice"
+CASES = Path(__file__).parent / "cases" / "parasitics"
+CASE = CASES / "three_nets.spice"
 
 
 def test_pieces_join_their_net():
@@ -24,10 +25,23 @@ def test_missing_net_fails():
         parasitics.wiring_ff(CASE.read_text(), "d")
 
 
-@pytest.mark.parametrize("line", ["Cw0 a b ten", "Cw0 a b 1e-15q", "Cw0 a b"])
+@pytest.mark.parametrize("line", ["Cw0 a b ten", "Cw0 a b 1e-15q", "Cw0 a b", "Cw0 a b 1e999", "Cw0 a b 1e999f"])
 def test_garbled_capacitor_fails(line):
     with pytest.raises(parasitics.ParasiticsError):
         parasitics.capacitors(line)
+
+
+@pytest.mark.parametrize("value", ["-5f", "-1e-21", "-0.001p"])
+def test_negative_capacitor_fails(value):
+    text = f"Cw0 a b 10f\nCw1 a c {value}\n"
+    with pytest.raises(parasitics.ParasiticsError, match="negative"):
+        parasitics.capacitors(text)
+    with pytest.raises(parasitics.ParasiticsError, match="negative"):
+        parasitics.wiring_ff(text, "a")
+
+
+def test_zero_capacitor_is_read():
+    assert parasitics.wiring_ff("Cw0 a b 10f\nCw1 a c 0\n", "a") == pytest.approx({"b": 10.0, "c": 0.0})
 
 
 # joining parallel fingers
@@ -58,7 +72,74 @@ def test_other_lines_stay():
     assert "C0 d1 0 1f" in parasitics.merge_parallel(FINGERS)
 
 
+def cells(text):
+    """Instance lines of each subcircuit by name."""
+    found, name = {}, None
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:1] == [".subckt"]:
+            name = fields[1]
+            found[name] = []
+        elif fields[:1] == [".ends"]:
+            name = None
+        elif line.startswith("X"):
+            found[name].append(line)
+    return found
+
+
+def test_identical_lines_of_two_cells_stay_apart():
+    joined = cells(parasitics.merge_parallel((CASES / "two_cells.spice").read_text()))
+    assert joined == {"left": ["X0 d g s s sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=1 mult=1"],
+                      "right": ["X0 d g s s sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=1 mult=1"]}
+
+
+NESTED = """* a cell defined inside another, with the outer cell's line
+.subckt outer d g s
+X0 d g s s sky130_fd_pr__nfet_01v8 w=2 l=0.5
+.subckt inner d g s
+X0 d g s s sky130_fd_pr__nfet_01v8 w=2 l=0.5
+.ends inner
+X1 d g s s sky130_fd_pr__nfet_01v8 w=2 l=0.5
+.ends outer
+"""
+
+
+def test_nested_cell_keeps_its_own_device():
+    lines = parasitics.merge_parallel(NESTED).splitlines()
+    assert lines[2] == "X0 d g s s sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2 mult=2"
+    assert lines[4] == "X0 d g s s sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=1 mult=1"
+    assert instances("\n".join(lines)) == [lines[2], lines[4]]
+
+
+@pytest.mark.parametrize("text", [".ends pair\n", ".subckt pair d g s\nX0 d g s s model w=1\n",
+                                  ".subckt a d\n.ends a\n.ends b\nX0 d g s s model w=1\n"])
+def test_unbalanced_cells_fail(text):
+    with pytest.raises(parasitics.ParasiticsError, match="ends"):
+        parasitics.merge_parallel(text)
+
+
+@pytest.mark.parametrize("text", ["", "\n\n", "* title alone\n", (CASES / "no_instances.spice").read_text()])
+def test_netlist_without_instances_fails(text):
+    with pytest.raises(parasitics.ParasiticsError, match="no instance"):
+        parasitics.merge_parallel(text)
+
+
+def test_one_instance_is_enough():
+    assert instances(parasitics.merge_parallel("X0 d g s s model w=1\n")) == ["X0 d g s s model w=1 m=1 mult=1"]
+
+
+@pytest.mark.parametrize("first, second", [("w=5 l=0.5", "w=5 l=0.6"), ("w=5 l=0.6", "w=5 l=0.5"),
+                                           ("w=5 l=0.5", "w=4 l=0.5"), ("w=4 l=0.5", "w=5 l=0.5"),
+                                           ("ad=0.7 w=5", "ad=1.4 w=5")])
+def test_fingers_with_one_parameter_apart_stay_apart(first, second):
+    text = f"X0 d g s b sky130_fd_pr__nfet_01v8 {first}\nX1 d g s b sky130_fd_pr__nfet_01v8 {second}\n"
+    assert instances(parasitics.merge_parallel(text)) == [
+        f"X0 d g s b sky130_fd_pr__nfet_01v8 {first} m=1 mult=1",
+        f"X1 d g s b sky130_fd_pr__nfet_01v8 {second} m=1 mult=1"]
+
+
 @pytest.mark.parametrize("line", ["X0 d g s b model w", "X0 d g s", "X0 d g s b model w=1 l=two",
+                                  "X0 d g s b model w=1e999",
                                   "X0 d g s b model w=1 m=2", "X0 d g s b model w=1 l=1\n+ nf=2"])
 def test_garbled_instance_fails(line):
     with pytest.raises(parasitics.ParasiticsError):
@@ -92,3 +173,40 @@ def test_joined_fingers_keep_the_mismatch_of_their_area(tmp_path):
                     for seed in range(1, 13)]
         spreads.append(float(np.std(currents)))
     assert 0.6 < spreads[1] / spreads[0] < 1.45
+
+
+def test_two_cells_draw_the_same_current_joined(tmp_path):
+    # second method: ngspice on the two cells as drawn and as joined
+    header = ngspice.model_header("tt")
+    results = []
+    for name, text in (("drawn", (CASES / "two_cells.spice").read_text()),
+                       ("joined", parasitics.merge_parallel((CASES / "two_cells.spice").read_text()))):
+        deck = "\n".join(["* two cells", header, text, "Vl dl 0 0.9", "Vr dr 0 0.9", "Vg g 0 0.8",
+                          "Xleft dl g 0 left", "Xright dr g 0 right", ".control", "option numdgt=9", "op",
+                          "print i(vl) i(vr)", ".endc", ".end"])
+        log = ngspice.run(deck + "\n", tmp_path / name, "op.sp")
+        results.append([float(value) for value in re.findall(r"^i\(v[lr]\) = (\S+)", log, re.MULTILINE)])
+    drawn, joined = results
+    assert len(drawn) == 2 and drawn[0] < -1e-6 and drawn[1] == pytest.approx(drawn[0], rel=1e-9)
+    assert joined == pytest.approx(drawn, rel=1e-6)
+
+
+TWO_CELLS = """.subckt left a b
+Cw0 a b 10f
+.ends left
+.subckt right a c
+Cw1 a c 4f
+.ends right
+"""
+
+
+def test_wiring_of_one_cell_of_several():
+    assert parasitics.wiring_ff(TWO_CELLS, "a", cell="left") == pytest.approx({"b": 10.0})
+    assert parasitics.wiring_ff(TWO_CELLS, "a", cell="right") == pytest.approx({"c": 4.0})
+
+
+def test_wiring_of_several_cells_needs_a_cell():
+    with pytest.raises(parasitics.ParasiticsError, match="name the cell"):
+        parasitics.wiring_ff(TWO_CELLS, "a")
+    with pytest.raises(parasitics.ParasiticsError, match="no subcircuit 'middle'"):
+        parasitics.wiring_ff(TWO_CELLS, "a", cell="middle")

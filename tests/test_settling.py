@@ -245,3 +245,41 @@ def test_time_in_seconds_refused():
     held = pole(1.0)
     with pytest.raises(settling.SettlingError, match="drawn waveform ends at"):
         settling.measure(GRID * 1e-9, drawn(held), GRID * 1e-9, held, EDGE_NS, 1.0)
+
+
+# held length and dwell limits
+
+@pytest.mark.parametrize("held_ns, passes", [(17.5, False), (17.51, False), (17.52, True)])
+def test_held_length_must_exceed_phi2_and_the_dwell(held_ns, passes):
+    held = pole(0.5)
+    if passes:
+        result = settling.measure(GRID, drawn(held), GRID, held, EDGE_NS, 1.0, held_ns)
+        assert result.settle_ns == pytest.approx(0.5 * LN_1000, abs=1e-3)
+    else:
+        with pytest.raises(settling.SettlingError, match="leaves no room to settle and dwell"):
+            settling.measure(GRID, drawn(held), GRID, held, EDGE_NS, 1.0, held_ns)
+
+
+def tau_settling_in(settle_ns, held_ns):
+    """Single pole whose last exit, against its value at the end of the held phase, is settle_ns."""
+    low, high = 0.1, 20.0
+    for _ in range(100):
+        tau = (low + high) / 2
+        if -tau * math.log(settling.BAND + math.exp(-held_ns / tau)) < settle_ns:
+            low = tau
+        else:
+            high = tau
+    return low
+
+
+@pytest.mark.parametrize("held_ns", [30, settling.HELD_NS])
+@pytest.mark.parametrize("offset_ns", [-0.01, 0.01])
+def test_settling_within_the_dwell_of_the_end(held_ns, offset_ns):
+    limit_ns = held_ns - settling.DWELL_NS
+    held = pole(tau_settling_in(limit_ns + offset_ns, held_ns))
+    if offset_ns < 0:
+        result = settling.measure(GRID, drawn(held), GRID, held, EDGE_NS, 1.0, held_ns)
+        assert result.settle_ns == pytest.approx(limit_ns + offset_ns, abs=1e-3)
+    else:
+        with pytest.raises(settling.SettlingError, match="within 10 ns of the end of the held phase"):
+            settling.measure(GRID, drawn(held), GRID, held, EDGE_NS, 1.0, held_ns)

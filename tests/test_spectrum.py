@@ -44,6 +44,36 @@ def test_sndr_against_hand_value():
     assert np.mean(spectrum.sndr_db(rows)) == pytest.approx(expected, abs=0.15)
 
 
+# SNDR band edges
+# Under the Hann window a sine of amplitude B on bin k reads B^2 there and B^2 / 4 in bins
+# k - 1 and k + 1. The signal (A on bin 16) then holds 1.5 A^2, a reference tone (C on bin 512)
+# gives 1.5 C^2 of noise, and a probe (B on the bin under test) shares its 1.5 B^2 between the
+# signal bins 13 to 19, the rest of the band 4 to 1024 and the bins outside.
+
+@pytest.mark.parametrize("probe, signal_share, noise_share", [
+    (3, 0.0, 0.25),      # 2 and 3 outside, 4 noise
+    (4, 0.0, 1.25),      # 3 outside, 4 and 5 noise
+    (12, 0.25, 1.25),    # 11 and 12 noise, 13 signal
+    (13, 1.25, 0.25),    # 12 noise, 13 and 14 signal
+    (19, 1.25, 0.25),    # 18 and 19 signal, 20 noise
+    (20, 0.25, 1.25),    # 19 signal, 20 and 21 noise
+    (1024, 0.0, 1.25),   # 1023 and 1024 noise, 1025 outside
+    (1025, 0.0, 0.25),   # 1024 noise, 1025 and 1026 outside
+])
+def test_sndr_band_edges(probe, signal_share, noise_share):
+    signal, reference, level = 0.5, 1e-3, 1e-3
+    values = sine(signal, SNDR, 16) + sine(reference, SNDR, 512) + sine(level, SNDR, probe)
+    expected = 10 * math.log10((1.5 * signal ** 2 + signal_share * level ** 2)
+                               / (1.5 * reference ** 2 + noise_share * level ** 2))
+    assert spectrum.sndr_db(values) == pytest.approx(expected, abs=1e-6)
+
+
+def test_sndr_band_edge_hand_value():
+    # probe on bin 4: 0.375 / (1.5e-6 + 1.25e-6)
+    values = sine(0.5, SNDR, 16) + sine(1e-3, SNDR, 512) + sine(1e-3, SNDR, 4)
+    assert spectrum.sndr_db(values) == pytest.approx(51.3470, abs=1e-4)
+
+
 def test_bins_scale_with_length():
     assert spectrum.bins(SNDR) == {"low": 4, "high": 1024, "signal": 16, "signal_low": 13, "signal_high": 19}
     assert spectrum.bins(TONES) == {"low": 16, "high": 4096, "signal": 64, "signal_low": 61, "signal_high": 67}
@@ -71,6 +101,18 @@ def test_signal_bins_and_out_of_band_are_left_out():
     assert spectrum.largest_tone_dbfs(power) == pytest.approx(-120)
     power[4096] = 1e-11
     assert spectrum.largest_tone_dbfs(power) == pytest.approx(-110)
+
+
+@pytest.mark.parametrize("index, found", [
+    (15, False), (16, True),
+    (60, True), (61, False), (67, False), (68, True),
+    (4096, True), (4097, False),
+])
+def test_tone_search_edges(index, found):
+    power = np.full(TONES // 2 + 1, 1e-14)
+    power[61:68] = 1.0
+    power[index] = 1e-10
+    assert spectrum.largest_tone_dbfs(power) == pytest.approx(-100 if found else -140)
 
 
 @pytest.mark.parametrize("index", [16, 4096])
@@ -119,6 +161,11 @@ def test_peak_either_order():
 def test_peak_at_the_top_refused():
     with pytest.raises(spectrum.MeasurementError, match="does not pass the peak"):
         spectrum.peak([-3.0, -2.0, -1.0], [80.0, 84.0, 85.0])
+
+
+def test_peak_tied_at_the_top_refused():
+    with pytest.raises(spectrum.MeasurementError, match="does not pass the peak"):
+        spectrum.peak([-3.0, -2.0, -1.0], [80.0, 85.0, 85.0])
 
 
 @pytest.mark.parametrize("where", [0, -1])

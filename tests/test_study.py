@@ -1,9 +1,10 @@
+import math
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from ticas import cli, loop, modulator, selection, study, tomlfile
+from ticas import cli, loop, modulator, selection, spectrum, study, tomlfile
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -127,3 +128,14 @@ def test_counts_out_of_range_fail(tmp_path, capsys, option, value):
     assert status == 1
     assert option[2:] in capsys.readouterr().err
     assert not any(tmp_path.iterdir())
+
+
+def test_tone_over_the_mean_bin_by_hand():
+    # 4074 in-band bins at 131072 points (16 to 4096 less the seven signal bins)
+    power = np.full(spectrum.TONE_POINTS // 2 + 1, 1e-12)
+    power[61:68] = 1.0
+    power[100] = 1e-10
+    largest, relative = study.tone_figures(power, spectrum.TONE_POINTS)
+    mean = (4073 * 1e-12 + 1e-10) / 4074
+    assert largest == pytest.approx(-100.0)
+    assert relative == pytest.approx(-100.0 - 10 * math.log10(mean), abs=1e-9)

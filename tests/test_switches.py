@@ -8,7 +8,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from ticas import gmid, ngspice, tomlfile
+from ticas import gmid, kit, ngspice, tomlfile
 from ticas.switches import netlist, sizing
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -68,6 +68,50 @@ def test_worst_agrees_with_direct_lookups(sizes, tables):
     for table in tables:
         direct = table.switch_resistance("nfet_01v8", TOP_CM_V + 0.05) / SUM_WIDTH_UM * sum_load * 1e-6
         assert results["sum"][table.corner.name]["rc_ns"] == pytest.approx(direct, rel=1e-9)
+
+
+# second method
+# Each switch alone in a plain .op at ss -40 C, gate at the supply, with a small current
+# forced through it. The input gate is measured at its worst level, the top of its
+# resistance hump, where a few mV of drop do not move the reading.
+
+FORCED_A = 1e-6
+DIRECT_WIDTH_UM = 5.0
+
+
+def table_of(tables, name):
+    return next(table for table in tables if table.corner.name == name)
+
+
+def resistance_deck(corner, points, lengths):
+    lines = [f"* switch resistance at {corner.name}", ngspice.model_header(corner.process, temp=corner.temp_c),
+             f"Vhigh high 0 {corner.vdd:g}"]
+    for kind, (device, level) in points.items():
+        lines += [f"Vlevel_{kind} level_{kind} 0 {level:g}", f"Iforce_{kind} 0 drain_{kind} {FORCED_A:g}"]
+        for part, length in zip(gmid.TRANSMISSION_GATES.get(device, (device,)), lengths[kind]):
+            gate, body = ("0", "high") if part.startswith("p") else ("high", "0")
+            lines.append(f"X{kind}_{part} drain_{kind} {gate} level_{kind} {body} {gmid.PREFIX}{part} "
+                         f"w={DIRECT_WIDTH_UM:g} l={length:g}")
+    lines += [".control", "option numdgt=9", "op"]
+    lines += [f"print v(drain_{kind})-v(level_{kind})" for kind in points]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def test_resistance_table_against_direct_op(sizes, tables, tmp_path):
+    table = table_of(tables, "ss_cold")
+    worst_input = run_check(sizes, tables)["input"]["ss_cold"]["level_v"]
+    assert 0.8 < worst_input < 1.0
+    points = {"input": (sizing.DEVICES["input"], worst_input),
+              "refp": (sizing.DEVICES["refp"], sizing.REFP_V),
+              "refn": (sizing.DEVICES["refn"], sizing.REFN_V)}
+    lengths = {kind: table.switch_length_um(device) for kind, (device, _) in points.items()}
+    log = ngspice.run(resistance_deck(table.corner, points, lengths), tmp_path)
+    drops = dict(re.findall(r"^v\(drain_(\w+)\)-v\(level_\w+\) = (\S+)", log, re.MULTILINE))
+    assert set(drops) == set(points)
+    for kind, (device, level) in points.items():
+        direct = float(drops[kind]) / FORCED_A * DIRECT_WIDTH_UM
+        assert table.switch_resistance(device, level) == pytest.approx(direct, rel=0.05), kind
 
 
 # thresholds
@@ -213,6 +257,35 @@ def test_unreachable_budget_raises(tables):
         sizing.size(UNIT_FF, UNITS, TOP_CM_V, SUM_WIDTH_UM, tables, budgets={"reset": 0.001})
 
 
+# width cap
+# The reset budget is set so that the reset switch, margin included, needs a given
+# width before rounding to the grid.
+
+def reset_budget_for(tables, width_um):
+    load = sizing.load_ff("reset", UNIT_FF, UNITS)
+    need = max(table.switch_resistance("nfet_01v8", level) for table in tables
+               for level in sizing.levels_v("reset", TOP_CM_V))
+    return need * load / sizing.FEMTO * sizing.NANO * (1 + sizing.MARGIN) / width_um
+
+
+@pytest.mark.parametrize("raw_um, drawn_um", [
+    (sizing.MAX_WIDTH_UM - 1.2 * sizing.GRID_UM, sizing.MAX_WIDTH_UM - sizing.GRID_UM),
+    (sizing.MAX_WIDTH_UM - 0.2 * sizing.GRID_UM, sizing.MAX_WIDTH_UM),
+])
+def test_reset_width_up_to_the_cap(tables, raw_um, drawn_um):
+    budget = reset_budget_for(tables, raw_um)
+    found = sizing.size(UNIT_FF, UNITS, TOP_CM_V, SUM_WIDTH_UM, tables, budgets={"reset": budget})
+    assert found["reset"]["w_um"] == pytest.approx(drawn_um)
+
+
+def test_reset_width_just_past_the_cap_raises(tables):
+    budget = reset_budget_for(tables, sizing.MAX_WIDTH_UM + 0.2 * sizing.GRID_UM)
+    with pytest.raises(sizing.SwitchError, match=rf"^reset switch at corner \w+, [0-9.]+ V needs "
+                                                 rf"{sizing.MAX_WIDTH_UM + sizing.GRID_UM:g} um for its .* ns "
+                                                 rf"budget, beyond the {sizing.MAX_WIDTH_UM:g} um cap$"):
+        sizing.size(UNIT_FF, UNITS, TOP_CM_V, SUM_WIDTH_UM, tables, budgets={"reset": budget})
+
+
 @pytest.mark.parametrize("budgets, message", [
     ({"refernce": 0.1}, "unknown budget 'refernce'"),
     ({"input": 0}, "budget input must be a positive number"),
@@ -244,6 +317,125 @@ def test_summing_node_capacitance(sizes, tables):
     # near Cox W L plus overlaps for the 60 um sum switch
     assert 0.8 * 60 < closed["on_gate_ff"] < 2.5 * 60
     assert 100 < total < 400
+
+
+# capacitance from the kit's model cards
+# The bin at the table's width and length gives the overlap (cgdo, the fringe cf and
+# the bias-dependent cgdl) and the drain junction (area, outer sidewall and gate-edge
+# sidewall, permod = 1), both reverse biased by the table's lowest Vds.
+
+FOLDER = Path("libs.tech") / "combined" / "continuous"
+MODEL_SWITCHES = {"corner_factor": 1.0, "MC_MM_SWITCH": 0.0, "MC_PR_SWITCH": 0.0,
+                  "process_mc_factor": 0.0, "mismatch_factor": 0.0}
+
+
+def kit_text(name):
+    return (kit.kit_root(gmid.KIT) / FOLDER / name).read_text()
+
+
+def evaluate(expression, known, pending):
+    names = set(re.findall(r"(?<![\w.])[A-Za-z_]\w*", expression))
+    for name in names - set(known):
+        known[name] = evaluate(pending[name], known, pending)
+    return float(eval(expression, {"__builtins__": {}}, {name: known[name] for name in names}))
+
+
+def kit_parameters(process):
+    pending = {}
+    for name in (f"parameters_fet_{process}.spice", "models_global.spice"):
+        for line in kit_text(name).splitlines():
+            if line.startswith((".param", "+")):
+                for key, braced, plain in re.findall(r"(\w+)\s*=\s*(?:\{([^}]*)\}|([-+0-9.eE]+))", line):
+                    pending[key] = braced or plain
+    return pending
+
+
+def model_card(device, length_um, width_um, process):
+    """The bin's parameters, evaluated when asked for."""
+    text = kit_text("models_fet.spice")
+    model = re.search(rf"^M{gmid.PREFIX}{device}\s+d g s b (\w+)", text, re.MULTILINE).group(1)
+    pending = kit_parameters(process)
+    known = dict(MODEL_SWITCHES)
+    for match in re.finditer(rf"^\.model\s+{model}\.\d+\s+\w+\s*\n((?:\+.*\n)*)", text, re.MULTILINE):
+        card = {key.lower(): value.strip("{}")
+                for key, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|[-+0-9.eE]+)", match.group(1))}
+
+        def value(key, *default):
+            if key not in card and default:
+                return default[0]
+            return evaluate(card[key], known, pending)
+
+        if (value("lmin") <= length_um * 1e-6 * (1 + 1e-9) < value("lmax")
+                and value("wmin") <= width_um * 1e-6 * (1 + 1e-9) < value("wmax")):
+            return value
+    raise AssertionError(f"no bin of {model} at L = {length_um} um, W = {width_um} um")
+
+
+def hand_per_um(device, length_um, process, reverse_v):
+    """Off overlap and drain junction of the table's device, F per um of width."""
+    card = model_card(device, length_um, gmid.WIDTH_UM, process)
+    width = gmid.WIDTH_UM * 1e-6
+    assert card("permod") == 1
+    effective = width + card("xw", 0.0) - 2 * card("dwc", 0.0)
+    junction_width = width + card("xw", 0.0) - 2 * card("dwj", card("dwc", 0.0))
+
+    kappa = card("ckappad", card("ckappas", 0.6))
+    bias = card("cgdl", 0.0) / math.sqrt(1 + 4 * reverse_v / kappa)
+    overlap = (card("cgdo") + card("cf") + bias) * effective
+
+    area = gmid.DIFFUSION_UM * gmid.WIDTH_UM * 1e-12
+    perimeter = 2 * (gmid.WIDTH_UM + gmid.DIFFUSION_UM) * 1e-6
+    junction = (card("cjs") * area * (1 + reverse_v / card("pbs")) ** -card("mjs")
+                + card("cjsws") * (perimeter - junction_width) * (1 + reverse_v / card("pbsws")) ** -card("mjsws")
+                + card("cjswgs") * junction_width * (1 + reverse_v / card("pbswgs")) ** -card("mjswgs"))
+    return {"off_overlap": overlap / gmid.WIDTH_UM, "junction": junction / gmid.WIDTH_UM}
+
+
+def test_junction_and_overlap_against_model_cards(sizes, tables):
+    table = table_of(tables, "tt")
+    found = sizing.capacitance(sizes, table)
+    for kind in sizing.KINDS:
+        switch = sizing.entry(sizes, kind)
+        expected = {"off_overlap": 0.0, "junction": 0.0}
+        for device, length in zip(switch["parts"], switch["l_um"]):
+            for name, value in hand_per_um(device, length, table.corner.process, table.vds[0]).items():
+                expected[name] += value * switch["w_um"] * sizing.FEMTO
+        for name, value in expected.items():
+            assert found[kind][f"{name}_ff"] == pytest.approx(value, rel=0.02), f"{kind} {name}"
+
+
+def test_model_card_of_the_nfet():
+    card = model_card("nfet_01v8", 0.15, gmid.WIDTH_UM, "tt")
+    assert card("lmin") == pytest.approx(0.15e-6) and card("wmin") == pytest.approx(5e-6)
+    assert card("cjs") == pytest.approx(1.35e-3)
+    assert card("cgdo") == pytest.approx(2.449068e-10)
+    found = hand_per_um("nfet_01v8", 0.15, "tt", 0.1)
+    assert 0.2 < found["off_overlap"] * sizing.FEMTO < 0.3
+    assert 0.5 < found["junction"] * sizing.FEMTO < 0.8
+
+
+# bottom plate
+# One unit's plate in φ2 carries the off input gate, both reference switches, and half
+# the channel of whichever reference switch is on, so the larger of the two counts.
+
+@pytest.mark.parametrize("refp_um, refn_um, larger", [(40.0, 4.0, "refp"), (4.0, 40.0, "refn")])
+def test_bottom_plate_takes_the_larger_reference_channel(sizes, tables, refp_um, refn_um, larger):
+    changed = copy.deepcopy(sizes)
+    changed["refp"]["w_um"], changed["refn"]["w_um"] = refp_um, refn_um
+    found = sizing.capacitance(changed, tables[0])
+    smaller = "refn" if larger == "refp" else "refp"
+    assert found[larger]["on_gate_ff"] > 2 * found[smaller]["on_gate_ff"]
+    fixed = (found["input"]["off_overlap_ff"] + found["input"]["junction_ff"]
+             + sum(found[kind]["off_overlap_ff"] + found[kind]["junction_ff"] for kind in ("refp", "refn")))
+    assert sizing.bottom_plate_ff(changed, tables[0]) == pytest.approx(fixed + found[larger]["on_gate_ff"] / 2,
+                                                                      rel=1e-12)
+
+
+def test_bottom_plate_without_a_reference_switch_raises(sizes, tables):
+    spoiled = copy.deepcopy(sizes)
+    del spoiled["refn"]
+    with pytest.raises(sizing.SwitchError, match="sizes have no refn switch"):
+        sizing.bottom_plate_ff(spoiled, tables[0])
 
 
 # netlist

@@ -85,6 +85,8 @@ def test_parse_orders_units():
     ("duplicate", r"botp\[9\] is reported twice"),
     ("nan", "non-finite"),
     ("zero", "non-positive weight"),
+    ("negative", r"non-positive weight in line 'weight botn\[6\] -101\.9000 0'"),
+    ("negative_coupling", r"negative coupling in line 'weight botp\[21\] 102\.1000 -0\.0001'"),
     ("garbled", "garbled weight line"),
 ])
 def test_bad_log_refused(name, message):

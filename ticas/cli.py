@@ -106,6 +106,12 @@ def draw_ota(arguments):
     print(arguments.out)
 
 
+def draw_devices(arguments):
+    from .layout import samples
+    for path in samples.write(arguments.gds_dir, arguments.cells_dir):
+        print(path)
+
+
 def merge_fingers(arguments):
     try:
         text = Path(arguments.netlist).read_text()
@@ -114,7 +120,7 @@ def merge_fingers(arguments):
     merged = parasitics.merge_parallel(text)
     Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
     Path(arguments.out).write_text(merged)
-    print(f"{arguments.out}: {sum(1 for line in merged.splitlines() if line[:1] in 'Xx')} instances")
+    print(f"{arguments.out}: {sum(1 for line in merged.splitlines() if line[:1] in ('X', 'x'))} instances")
 
 
 def study_pdwa(arguments):
@@ -222,6 +228,10 @@ def main(argv=None):
     command.add_argument("--design", default=OTA)
     command.add_argument("--out", default="build/gds/ota.gds")
     command.set_defaults(run=draw_ota)
+    command = draw.add_parser("devices", help="the device generator's single transistors, as cells to sign off")
+    command.add_argument("--gds-dir", default="build/gds")
+    command.add_argument("--cells-dir", default="build/cells")
+    command.set_defaults(run=draw_devices)
 
     command = commands.add_parser("merge", help="join the parallel fingers of an extracted netlist")
     command.add_argument("netlist")

@@ -36,6 +36,26 @@ def run_sweep(coefficients, amplitudes_dbfs, points=spectrum.SNDR_POINTS, keep_s
     return inputs, result, sndrs
 
 
+def largest_step(trace):
+    """Largest change of a trace from one cycle to the next, rising or falling."""
+    trace = np.asarray(trace, dtype=float)
+    if trace.ndim != 1 or trace.size < 2:
+        raise ntf.LoopDesignError(f"a step needs a trace of two or more cycles, got shape {trace.shape}")
+    if not np.all(np.isfinite(trace)):
+        raise ntf.LoopDesignError("the trace holds a non-finite value")
+    return float(np.abs(np.diff(trace)).max())
+
+
+def largest_swings(states):
+    """Largest magnitude of each integrator's output over the cycles (one row a cycle)."""
+    states = np.asarray(states, dtype=float)
+    if states.ndim != 2 or states.shape[0] < 2:
+        raise ntf.LoopDesignError(f"states need two or more cycles of each integrator, got shape {states.shape}")
+    if not np.all(np.isfinite(states)):
+        raise ntf.LoopDesignError("the states hold a non-finite value")
+    return np.abs(states).max(axis=0)
+
+
 def worst_pair(inputs, codes, a1, alpha, full_scale_v):
     """Cycle whose charge transfer leaves the most error when sel arrives late.
 
@@ -77,7 +97,7 @@ def design(parameters):
     _, result, sndrs = run_sweep(unscaled, amplitudes, keep_states=True)
     peak_sndr, peak_dbfs = spectrum.peak(amplitudes, sndrs)
     best = int(np.argmax(sndrs))
-    reached = np.abs(result.states[loopbench.WARMUP:, best, :]).max(axis=0) * full_scale
+    reached = largest_swings(result.states[loopbench.WARMUP:, best, :]) * full_scale
 
     # integrator 1 keeps the chosen a1; integrators 2 and 3 fill the swing
     factors = (a1 / unscaled.a[0], swing / reached[1], swing / reached[2])
@@ -86,8 +106,8 @@ def design(parameters):
     # the scaled loop at the peak input gives the swings, the step and the pair
     inputs, result, sndrs = run_sweep(scaled, [peak_dbfs], keep_states=True)
     states = result.states[loopbench.WARMUP:, 0, :] * full_scale
-    swings = np.abs(states).max(axis=0)
-    largest_step = float(np.abs(np.diff(states[:, 0])).max())
+    swings = largest_swings(states)
+    step = largest_step(states[:, 0])
     alpha = 1 - math.exp(-_number(parameters, "assumed_tsel_ns") / _number(parameters, "assumed_tau_ns"))
     pair = worst_pair(inputs[0, loopbench.WARMUP:], result.codes[loopbench.WARMUP:, 0], scaled.a[0], alpha, full_scale)
     margin = _number(parameters, "settling_step_margin")
@@ -116,8 +136,8 @@ def design(parameters):
         "swing": {
             "limit_v": swing,
             "x1_v": float(swings[0]), "x2_v": float(swings[1]), "x3_v": float(swings[2]),
-            "largest_step_v": largest_step,
-            "settling_step_v": largest_step * (1 + margin),
+            "largest_step_v": step,
+            "settling_step_v": step * (1 + margin),
         },
         "worst_pair": {
             "assumed_tsel_ns": _number(parameters, "assumed_tsel_ns"),

@@ -166,7 +166,9 @@ def measure(drawn_time, drawn_v, held_time, held_v, edge_ns, step_v, held_ns=HEL
 
     end_ns = edge_ns + PHI2_HIGH_NS
     held_ns = _number("held length", held_ns)
-    if held_ns <= DWELL_NS + PHI2_HIGH_NS:
+    # The sum rounds to just under 17.51, so compare with the allowance, or a held
+    # length of exactly 17.51 ns would pass.
+    if held_ns <= DWELL_NS + PHI2_HIGH_NS + REACH_NS:
         raise SettlingError(f"held length {held_ns:g} ns leaves no room to settle and dwell")
     stop_ns = edge_ns + held_ns
     _spans("drawn", drawn_time, edge_ns, end_ns, "phi2 opens")

@@ -67,6 +67,15 @@ def averaged_spectrum(values, points=TONE_POINTS):
     return power_spectrum(values).mean(axis=0)
 
 
+def tone_bins(points=TONE_POINTS):
+    """Mask of the in-band bins of a one-sided spectrum, the signal's bins left out."""
+    band = bins(points)
+    inside = np.zeros(points // 2 + 1, dtype=bool)
+    inside[band["low"]:band["high"] + 1] = True
+    inside[band["signal_low"]:band["signal_high"] + 1] = False
+    return inside
+
+
 def largest_tone_dbfs(power, points=TONE_POINTS):
     """Largest bin in the band, the signal's bins left out, in dBFS."""
     power = np.asarray(power, dtype=float)
@@ -74,11 +83,7 @@ def largest_tone_dbfs(power, points=TONE_POINTS):
         raise MeasurementError(f"expected a spectrum of {points // 2 + 1} bins, got {power.shape}")
     if not np.all(np.isfinite(power)) or np.any(power < 0):
         raise MeasurementError("spectrum holds a non-finite or negative bin")
-    band = bins(points)
-    inside = np.zeros(power.shape, dtype=bool)
-    inside[band["low"]:band["high"] + 1] = True
-    inside[band["signal_low"]:band["signal_high"] + 1] = False
-    largest = power[inside].max()
+    largest = power[tone_bins(points)].max()
     if largest <= 0:
         raise MeasurementError("the band holds no power")
     return 10 * math.log10(largest)
@@ -97,9 +102,9 @@ def peak(amplitudes_dbfs, sndrs_db):
     if np.any(np.diff(amplitudes) <= 0):
         raise MeasurementError("sweep amplitudes must rise")
     best = int(np.argmax(values))
-    if best == values.size - 1:
-        raise MeasurementError(f"the sweep ends at its largest SNDR ({values[best]:.1f} dB at "
-                               f"{amplitudes[best]:g} dBFS), so it does not pass the peak")
+    if values[-1] >= values[best]:
+        raise MeasurementError(f"the sweep ends at its largest SNDR ({values[-1]:.1f} dB at "
+                               f"{amplitudes[-1]:g} dBFS), so it does not pass the peak")
     return float(values[best]), float(amplitudes[best])
 
 

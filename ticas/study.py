@@ -280,10 +280,7 @@ def peak(amplitudes, sndrs):
 
 def tone_figures(power, points):
     """Largest in-band bin in dBFS and over the mean in-band bin, signal bins left out."""
-    band = spectrum.bins(points)
-    inside = np.zeros(power.shape, dtype=bool)
-    inside[band["low"]:band["high"] + 1] = True
-    inside[band["signal_low"]:band["signal_high"] + 1] = False
+    inside = spectrum.tone_bins(points)
     largest = spectrum.largest_tone_dbfs(power, points)
     return largest, largest - 10 * math.log10(power[inside].mean())
 

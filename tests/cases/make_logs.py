@@ -14,18 +14,20 @@ def spread(step):
 
 
 def log(sides, edit=None):
-    runs = [(f"bot{side}[{index}]", f"{value:.4f}") for side, values in sides for index, value in enumerate(values)]
+    runs = [(f"bot{side}[{index}]", f"{value:.4f}", "0")
+            for side, values in sides for index, value in enumerate(values)]
     if edit:
         runs = edit(runs)
     text = "* written by tests/cases/make_logs.py\n\nNote: Compatibility modes selected: hs a\n\n\n"
     text += "Circuit: * dac_array bottom plate capacitances\n\n"
-    for port, value in runs:
-        text += FRAME + f"weight {port} {value} 0\n"
+    for port, own, other in runs:
+        text += FRAME + f"weight {port} {own} {other}\n"
     return text + "Note: Simulation executed from .control section \n"
 
 
-def replace(port, value):
-    return lambda runs: [(name, value if name == port else old) for name, old in runs]
+def replace(port, own=None, other=None):
+    return lambda runs: [(name, own or old_own, other or old_other) if name == port
+                         else (name, old_own, old_other) for name, old_own, old_other in runs]
 
 
 CASES = {
@@ -34,9 +36,12 @@ CASES = {
     "missing": log([("p", spread(0.1)), ("n", spread(0.1))],
                    lambda runs: [run for run in runs if run[0] != "botn[17]"]),
     "duplicate": log([("p", spread(0.1)), ("n", spread(0.1))],
-                     lambda runs: runs[:10] + [("botp[9]", "102.0500")] + runs[10:]),
+                     lambda runs: runs[:10] + [("botp[9]", "102.0500", "0")] + runs[10:]),
     "nan": log([("p", spread(0.1)), ("n", spread(0.1))], replace("botn[9]", "nan")),
     "zero": log([("p", spread(0.1)), ("n", spread(0.1))], replace("botp[3]", "0")),
+    "negative": log([("p", spread(0.1)), ("n", spread(0.1))], replace("botn[6]", "-101.9000")),
+    # the smallest coupling below zero that the case format prints
+    "negative_coupling": log([("p", spread(0.1)), ("n", spread(0.1))], replace("botp[21]", other="-0.0001")),
     # a result line cut short and run into the next run's first line
     "garbled": log([("p", spread(0.1)), ("n", spread(0.1))]).replace(
         "weight botp[12] 101.9000 0\nDoing", "weight botp[12] 10Doing"),

@@ -130,6 +130,11 @@ def check(path, cell=None):
     layout, top = _read(path, cell)
     dbu = layout.dbu
     diff, tap, nsdm, psdm = (_flat(layout, top, name, table) for name in ("diff", "tap", "nsdm", "psdm"))
+
+    # A cell with neither layer, such as one read with a wrong layer map, would pass unseen.
+    if diff.is_empty() and tap.is_empty():
+        raise ImplantError(f"{path}: cell {top.name} has no diffusion or tap to check")
+
     margin = round(ENCLOSURE_UM / dbu)
 
     found = (_check_layer("diff", diff, tap.sized(margin), nsdm, psdm, dbu)

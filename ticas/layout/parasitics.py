@@ -1,5 +1,6 @@
 """Wiring capacitance of a net in an extracted netlist, and the join of its parallel fingers."""
 
+import math
 import re
 from collections import defaultdict
 
@@ -19,13 +20,16 @@ def number(text):
     suffix = match.group(2).lower() if match else None
     if suffix not in SCALE:
         return None
-    return float(match.group(1)) * SCALE[suffix]
+    value = float(match.group(1)) * SCALE[suffix]
+    return value if math.isfinite(value) else None
 
 
 def _farads(text, line):
     value = number(text)
     if value is None:
         raise ParasiticsError(f"capacitor value {text!r} not read in: {line}")
+    if value < 0:
+        raise ParasiticsError(f"negative capacitor value {text!r} in: {line}")
     return value
 
 
@@ -43,11 +47,33 @@ def capacitors(text):
     return found
 
 
-def wiring_ff(text, net):
+def cell_text(text, cell=None):
+    """The lines of one subcircuit; a netlist of several needs the cell named."""
+    bodies, current = {}, None
+    for line in text.splitlines():
+        fields = line.split()
+        keyword = fields[0].lower() if fields else ""
+        if keyword == ".subckt" and len(fields) > 1:
+            current = fields[1]
+            bodies[current] = []
+        elif keyword == ".ends":
+            current = None
+        elif current is not None:
+            bodies[current].append(line)
+    if cell is not None:
+        if cell not in bodies:
+            raise ParasiticsError(f"no subcircuit {cell!r} in the netlist")
+        return "\n".join(bodies[cell])
+    if len(bodies) > 1:
+        raise ParasiticsError(f"the netlist holds {len(bodies)} subcircuits ({', '.join(bodies)}), name the cell")
+    return text
+
+
+def wiring_ff(text, net, cell=None):
     """Capacitance from the net to each other net in fF; the net's own pieces are left out."""
     table = defaultdict(float)
     seen = False
-    for a, b, farads in capacitors(text):
+    for a, b, farads in capacitors(cell_text(text, cell)):
         if net not in (a, b):
             continue
         seen = True
@@ -72,33 +98,50 @@ def _parameters(fields, line_number, line):
 
 
 def merge_parallel(text):
-    """Join instances on the same nets with the same parameters into one with m.
+    """Join instances of one subcircuit on the same nets with the same parameters into one with m.
 
     Magic writes every finger as an instance of its own. The joined instance also
     sets the kit's mult, which scales its mismatch as the joined gate area.
     """
     counts, names, lines = {}, {}, []
+    cells, opened = [0], 0
     for line_number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
         if fields and fields[0].startswith("+") and lines and isinstance(lines[-1], tuple):
             raise ParasiticsError(f"line {line_number}: an instance continued on a further line is not joined: {line}")
+
+        # subcircuit scope
+        keyword = fields[0].lower() if fields else ""
+        if keyword == ".subckt":
+            opened += 1
+            cells.append(opened)
+        elif keyword == ".ends":
+            if len(cells) == 1:
+                raise ParasiticsError(f"line {line_number}: .ends without a subcircuit: {line}")
+            cells.pop()
+
         if not fields or fields[0][0] not in "Xx":
             lines.append(line)
             continue
         if len(fields) < 7 or any("=" in field for field in fields[1:6]):
             raise ParasiticsError(f"line {line_number}: instance not read: {line}")
         _parameters(fields[6:], line_number, line)
-        key = tuple(fields[1:])
+        key = (cells[-1], *fields[1:])
         if key not in counts:
             counts[key] = 0
             names[key] = fields[0]
             lines.append(key)
         counts[key] += 1
 
+    if len(cells) > 1:
+        raise ParasiticsError("a subcircuit has no .ends")
+    if not counts:
+        raise ParasiticsError("no instance in the netlist")
+
     merged = []
     for line in lines:
         if isinstance(line, tuple):
-            merged.append(f"{names[line]} {' '.join(line)} m={counts[line]} mult={counts[line]}")
+            merged.append(f"{names[line]} {' '.join(line[1:])} m={counts[line]} mult={counts[line]}")
         else:
             merged.append(line)
     return "\n".join(merged) + "\n"

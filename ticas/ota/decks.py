@@ -34,9 +34,15 @@ def gain_circuit():
             "Cloadn outn 0 {load}"]
 
 
+# The gain is read as the in-phase part of the output over the stimulus, so an OTA of the
+# wrong sense reads negative. At the read-out the phase is under a milliradian.
+SIGNED_GAIN = "real((v(outp) - v(outn))/v(stim))"
+
+
 def gain_measures():
     return ["let gain = abs(v(outp) - v(outn))",
-            f"meas ac gain_vv find gain at={READ_HZ}",
+            f"let signed_gain = {SIGNED_GAIN}",
+            f"meas ac gain_vv find signed_gain at={READ_HZ}",
             "meas ac ugf_hz when gain=1 fall=1",
             "let phase = 180/pi*cph(v(outp) - v(outn))",
             "meas ac phase_deg find phase when gain=1 fall=1"]

@@ -1,6 +1,7 @@
 """The OTA design file: both topologies searched, the better one kept with its figures."""
 
 import dataclasses
+import math
 
 from ..switches import sizing as switch_sizing
 from . import requirements as needs
@@ -52,6 +53,16 @@ def sensitivities(requirements, figures):
             "settling": max(found.settle_ns / requirements.settle_max_ns for found in figures.values()),
             "settling_window": max(found.error_end_pct / requirements.window_max_pct
                                    for found in figures.values())}
+
+
+def most_sensitive(sensitivity):
+    """The row that lands furthest past its bound."""
+    if not sensitivity:
+        raise DesignError("no row in the sensitivity report")
+    garbled = [row for row, value in sensitivity.items() if not math.isfinite(value)]
+    if garbled:
+        raise DesignError(f"sensitivity of {', '.join(garbled)} is not a finite number")
+    return max(sensitivity, key=sensitivity.get)
 
 
 def _pair_point(chosen, table):
@@ -119,4 +130,4 @@ def size(requirements, tables, folder, trials=TRIALS, seed=SEED, jobs=1, log=Non
             "topologies": topologies,
             "predicted": _figures(chosen.figures),
             "halved": {**_figures(faulty), "sensitivity": sensitivity,
-                       "most_sensitive_row": max(sensitivity, key=sensitivity.get)}}
+                       "most_sensitive_row": most_sensitive(sensitivity)}}

@@ -9,7 +9,7 @@ The first cell is the 31-unit DAC array of the first integrator (`doc/dac_array.
     make            # install if needed, rebuild every view, run sign-off
     make test       # the project's own tests
 
-`make install` installs the package with its test and study extras (`pip install -e '.[test,study]'`). `make size` reruns the sizing and rewrites `design/`, the committed schematics under `cells/` and the generated bench deck `benches/ota_ac.sp`. The OTA's seeded search runs ngspice at every corner for 40 trials of each of two topologies and takes about eight minutes on two cores (`ticas size ota --jobs N` simulates N corners at once, and the result does not depend on N). `make views` builds the netlists under `build/cells/` and the layouts under `build/gds/` from the committed sizes only, and the OTA's extracted netlist under `build/extracted/`: it runs `signoff extract` on the drawn OTA and joins the fingers that Magic writes one by one into instances with `m` (`ticas merge`), which is the netlist signoff signs the OTA off on. `ticas check implant GDS` checks the implant enclosure of diffusion and tap (0.125 µm), which the DRC of sign-off does not flag; `make test` runs it on every drawn cell. `make study` runs the full comparison of the reference paper (about 100 runs of nine schemes, outside CI), and `make benchmark` prints how much faster the vectorized loop runs than a plain Python loop.
+`make install` installs the package with its test and study extras (`pip install -e '.[test,study]'`). `make size` reruns the sizing and rewrites `design/`, the committed schematics under `cells/` and the generated bench deck `benches/ota_ac.sp`. The OTA's seeded search runs ngspice at every corner for 40 trials of each of two topologies and takes about eight minutes on two cores (`ticas size ota --jobs N` simulates N corners at once, and the result does not depend on N). `make views` builds the netlists under `build/cells/` and the layouts under `build/gds/` from the committed sizes only, and the OTA's extracted netlist under `build/extracted/`: it runs `signoff extract` on the drawn OTA and joins the fingers that Magic writes one by one into instances with `m` (`ticas merge`), which is the netlist signoff signs the OTA off on. `ticas check implant GDS` checks the implant enclosure of diffusion and tap (0.125 µm), which the DRC of sign-off does not flag, and refuses a cell that holds neither; `make test` runs it on the OTA and on the device generator's single transistors, which `ticas draw devices` draws and `signoff run` holds to drc and lvs beside the blocks. The DAC array holds no diffusion, and the check refuses it. `make study` runs the full comparison of the reference paper (about 100 runs of nine schemes, outside CI), and `make benchmark` prints how much faster the vectorized loop runs than a plain Python loop.
 
 ## Tools
 
@@ -22,7 +22,7 @@ The NTF poles come from pydsm's port of Schreier's `synthesizeNTF`, which we cal
 | Path | Contents |
 |---|---|
 | `ticas/` | The package: kit facts, sizing, netlist writers, gdstk generators, measurements |
-| `design/` | Committed sizes, written by `ticas size` (`modulator.toml` is written by hand) |
+| `design/` | Committed sizes, written by `ticas size` (`modulator.toml` is an input that no command writes) |
 | `cells/` | Committed schematics, written by `ticas netlist` |
 | `benches/` | Bench scripts that `signoff` runs |
 | `signoff/` | `ticas.toml`, the locked specification `ticas.limits.toml`, and `pending` |

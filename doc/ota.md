@@ -94,7 +94,7 @@ At 0.3 V the summing-node switches are worst at 125 °C, not at -40 °C. The inp
 
 `ticas draw ota` draws the cell from `design/ota.toml` and the wiring table that the schematic writer also reads, so a change of sizes (the halved-pair fault, say) moves the schematic and the layout together. The picture comes from `build/gds/ota.gds` through `doc/layout_picture.py`. The cell is 99.8 µm wide and 281 µm tall (28,052 µm², signoff's figure in the CI run of the Figures).
 
-Every transistor is drawn by the project's generator (`ticas/layout/mos.py`) from the kit's layers. A unit is an island of diffusion with two fingers, source, drain and source, contacted on every column, with the two gates joined by a poly strap below the diffusion and contacted there under npc. Gates go down to met2 tracks under the row and sources and drains go up on met1 to met2 tracks over it. A tie stripe of tap, li1, met1 and met2 runs between rows, and stripes and two tap columns close a ring around each group. Each device kind was drawn alone at two sizes and passed drc and lvs in signoff (`tests/test_drawn_devices.py`).
+Every transistor is drawn by the project's generator (`ticas/layout/mos.py`) from the kit's layers. A unit is an island of diffusion with two fingers, source, drain and source, contacted on every column, with the two gates joined by a poly strap below the diffusion and contacted there under npc. Gates go down to met2 tracks under the row and sources and drains go up on met1 to met2 tracks over it. A tie stripe of tap, li1, met1 and met2 runs between rows, and stripes and two tap columns close a ring around each group. Each device kind is also drawn alone at two sizes (`ticas draw devices`), and `signoff run` holds these eight cells to drc and lvs beside the blocks.
 
 Devices of one model and length share a ring, and the seven rings are stacked from the bottom:
 
@@ -118,13 +118,13 @@ The implant enclosure of diffusion and tap (nsd.5a and psd.5a, and nsd.5b and ps
 
 ### Extracted netlist
 
-Magic writes each of the 1122 drawn fingers as an instance of its own, which made the settling bench about three times slower than on the schematic. `make views` therefore runs `signoff extract` on the cell and joins the fingers that share all four nets, their size and their junction areas into one instance with `m` (`ticas merge`), which leaves 73 instances and every capacitor as Magic wrote it. The joined instance also sets the kit's `mult` to the same count, because the kit scales a device's mismatch with `mult` and not with `m`: over twelve mismatch seeds the current of three joined fingers spread 1.00 times as much as that of the three fingers drawn, and 1.74 times as much with `m` alone (`tests/test_parasitics.py`). signoff signs off on that netlist (`extracted` in `signoff/ticas.toml`) after matching it with the schematic. The join is exact. At tt `ota_ac`'s deck, run by hand in ngspice on both netlists, printed the same power, gain, unity-gain frequency and phase margin to seven digits (4.569108 mW, 492.2255 V/V, 488.5525 MHz, 61.7567°), and the settling bench's pair step gave the same settling time within 0.5 ps and window error within 0.0001% at tt, ss 125 °C, ff -40 °C and ff 125 °C (a signoff run of this tree without the join, stopped after the pair's runs, against one with it).
+Magic writes each of the 1122 drawn fingers as an instance of its own, which made the settling bench about three times slower than on the schematic. `make views` therefore runs `signoff extract` on the cell and joins the fingers that share all four nets, their size and their junction areas into one instance with `m` (`ticas merge`), which leaves 73 instances and every capacitor as Magic wrote it. Fingers are joined only inside their own subcircuit (design review C-2). The joined instance also sets the kit's `mult` to the same count, because the kit scales a device's mismatch with `mult` and not with `m`: over twelve mismatch seeds the current of three joined fingers spread 1.00 times as much as that of the three fingers drawn, and 1.74 times as much with `m` alone (`tests/test_parasitics.py`). signoff signs off on that netlist (`extracted` in `signoff/ticas.toml`) after matching it with the schematic. The join is exact. At tt `ota_ac`'s deck, run in ngspice outside sign-off on both netlists, printed the same power, gain, unity-gain frequency and phase margin to seven digits (4.569108 mW, 492.2255 V/V, 488.5525 MHz, 61.7567°), and the settling bench's pair step gave the same settling time within 0.5 ps and window error within 0.0001% at tt, ss 125 °C, ff -40 °C and ff 125 °C (a signoff run of this tree without the join, stopped after the pair's runs, against one with it).
 
-The cell is extracted with capacitance only. In `signoff run` and `signoff extract` runs of this tree's first layout with `parasitics = "rc"`, Magic's resistance extraction gave 75,627 resistors, 61,425 of them on vdd where the n-well and the tie contacts are meshed, and ngspice had not finished `ota_ac`'s operating point at tt after six minutes. With the tie contacts thinned to one every 2 µm it still gave 31,441. A reduced copy of that netlist (resistors under 1 Ω shorted, over 1 MΩ opened), run by hand with `ota_ac`'s deck in ngspice, took 3 min at tt and read 410 V/V, 451 MHz and 58.2°; that reduction is ours and crude, so those figures are not signed off and the gain's 17% drop against the capacitance-only netlist is not explained yet. For the DAC array the resistance changes no weight by as much as 0.001 fF (`doc/dac_array.md`).
+The cell is extracted with capacitance only. In `signoff run` and `signoff extract` runs of this tree's first layout with `parasitics = "rc"`, Magic's resistance extraction gave 75,627 resistors, 61,425 of them on vdd where the n-well and the tie contacts are meshed, and ngspice had not finished `ota_ac`'s operating point at tt after six minutes. With the tie contacts thinned to one every 2 µm it still gave 31,441. A reduced copy of that netlist (resistors under 1 Ω shorted, over 1 MΩ opened), run with `ota_ac`'s deck in ngspice outside sign-off, took 3 min at tt and read 410 V/V, 451 MHz and 58.2°; that reduction is ours and crude, so those figures are not signed off and the gain's 17% drop against the capacitance-only netlist is not explained yet. For the DAC array the resistance changes no weight by as much as 0.001 fF (`doc/dac_array.md`).
 
 ## Benches
 
-`ota_ac` (`benches/ota_ac.sp`, written by `ticas bench ota_ac`) closes the OTA's differential DC loop through 1e12 Ω into 1 F and reads the open-loop gain at 100 Hz, with the common-mode feedback working and the inputs at 0.3 V (DR-7). It prints `gain_vv`, `power_mw` (all the supply current, the reference current included), the unity-gain frequency and the phase margin, with 2.28 pF on each output. The same circuit gives the OTA gain to `mc` and `loop_tone`, in the run that measures the weights of the corner and mismatch sample. A 5 mV offset source at the input moves that gain by less than 5% (a test).
+`ota_ac` (`benches/ota_ac.sp`, written by `ticas bench ota_ac`) closes the OTA's differential DC loop through 1e12 Ω into 1 F and reads the open-loop gain at 100 Hz, with the common-mode feedback working and the inputs at 0.3 V (DR-7). The gain is the in-phase part of the differential output over the stimulus, so an OTA of the wrong sense reads negative and fails the row (design review C-4). It prints `gain_vv`, `power_mw` (all the supply current, the reference current included), the unity-gain frequency and the phase margin, with 2.28 pF on each output. The same circuit gives the OTA gain to `mc` and `loop_tone`, in the run that measures the weights of the corner and mismatch sample. A 5 mV offset source at the input moves that gain by less than 5% (a test).
 
 `settle` (`benches/settle.py`) is the charge-transfer circuit: the extracted DAC array, the switch cell's schematic, the extracted OTA, Cint of 31 units and the next stage's 400 fF as MIM capacitors, and clocks with 0.3 ns between the phases and φ1e falling 0.2 ns before φ1. The selection changes from the previous code to the new one 0.5 ns after the φ2 edge (the plan's assumed t_sel; the measured one comes with the selection logic). One ngspice process runs two transients: the pair and its mirror (codes 17 then 14, input negated), each with φ2 held for 60 ns. The circuit is the same as drawn until φ2 starts to fall 7.51 ns after its edge, so the held run gives both the error left when φ2 opens and the settled value. In the six-core signoff run behind the Figures, which still ran the drawn transients as well, both gave the same figures to 0.00001% of the step at every corner and sign, and a test holds every clock of the two runs equal up to that instant. They run at reltol 1e-6, vntol 0.1 µV, chgtol 1e-16 and a 10 ps maximum step (DR-8), and `ticas.settling` measures them. The bench prints both signs and the worse of each figure. The run starts from the operating point of φ1 with the plates sampled, and φ2 rises 0.6 ns in.
 
@@ -147,7 +147,7 @@ These come from `.ci/run` on a clean clone of commit 6451743, pinned to two core
 
 Schematic figures in parentheses. Limits: `ota_gain` at least 150 V/V, `settling` at most 7.8 ns, `settling_window` at most 0.1%, `ota_power` at most 1.5 mW (stretch, missed at every corner). The settling figures are the worse of the pair (codes 14 then 17) and its mirror. The unity-gain frequency and phase margin are those of `ota_ac` with 2.28 pF on each output.
 
-The extracted OTA keeps its gain and power within 1% of the schematic's, but its unity-gain frequency is 13% to 15% lower and its phase margin 7° to 9° lower at every corner. Both come from capacitance that the schematic does not carry. At tt, `ota_ac`'s deck run by hand in ngspice on the extracted netlist with its wiring capacitors removed reads 547 MHz and 67.2°, and with its source and drain junctions removed 507 MHz and 63.5°. So the wiring (216 fF on each output, 338 fF on each folding node) takes about 10% of the unity-gain frequency and the junctions about 3%; the kit's device wrappers default `ad`, `as`, `pd` and `ps` to 0 and the schematic writer gives none (design review O-6). The settling bench moves much less, because there the output also carries the integration and next-stage capacitors and the summing-node switches: the extracted OTA settles 0.08 to 0.24 ns sooner than the schematic, and the error left when φ2 opens is smaller at three corners, equal at ff and -40 °C and larger at ss and -40 °C (0.0078% against 0.0020%), all well inside the bounds.
+The extracted OTA keeps its gain and power within 1% of the schematic's, but its unity-gain frequency is 13% to 15% lower and its phase margin 7° to 9° lower at every corner. Both come from capacitance that the schematic does not carry. At tt, `ota_ac`'s deck run in ngspice outside sign-off on the extracted netlist with its wiring capacitors removed reads 547 MHz and 67.2°, and with its source and drain junctions removed 507 MHz and 63.5°. So the wiring (216 fF on each output, 338 fF on each folding node) takes about 10% of the unity-gain frequency and the junctions about 3%; the kit's device wrappers default `ad`, `as`, `pd` and `ps` to 0 and the schematic writer gives none (design review O-6). The settling bench moves much less, because there the output also carries the integration and next-stage capacitors and the summing-node switches: the extracted OTA settles 0.08 to 0.24 ns sooner than the schematic, and the error left when φ2 opens is smaller at three corners, equal at ff and -40 °C and larger at ss and -40 °C (0.0078% against 0.0020%), all well inside the bounds.
 
 With the extracted OTA in the loop benches, `tone_margin` reads 12.24 dB (ff 125 °C) to 13.60 dB (ss -40 °C) and `sndr_yield` 1 (40 of 40 samples, peak SNDR 86.1 dB to 87.0 dB, OTA gain 399 V/V to 641 V/V over the samples at tt), and `unit_mismatch` is unchanged at 0.053% to 0.089%.
 
