@@ -396,9 +396,10 @@ to a later block, the last column says so.
    * - C-2
      - high
      - ``ticas merge`` joined identical instance lines of two subcircuits
-       across ``.ends``, so the second subcircuit lost its device (in an
-       ngspice operating point the first cell drew 31.5 µA and the second
-       none, against 15.8 µA each as drawn), and an empty file exited 0 and
+       across ``.ends``, so the second subcircuit lost its device (in the
+       ngspice operating point of ``test_two_cells_draw_the_same_current_joined``
+       on the old join, the first cell drew 31.5 µA and the second none,
+       against 15.8 µA each as drawn), and an empty file exited 0 and
        reported one instance.
      - Fingers are joined only inside their own subcircuit. An empty or
        instance-free netlist and an unbalanced ``.subckt`` are refused, and
@@ -423,8 +424,12 @@ to a later block, the last column says so.
        the wrong sense reads negative and fails ``ota_gain``.
      - ``tests/test_ota_benches.py``: behavioural amplifiers of +500 V/V
        (offsets 0 and ±10 mV) and -500 V/V through the ``ota_ac`` deck and
-       the gain lines of ``mc`` read within 1%, or are refused. The drawn
-       OTA's schematic reads 488.1485 V/V at tt before and after.
+       the gain lines of ``mc`` read within 1%, or are refused. The
+       ``ota_ac`` deck on the OTA's schematic at tt, run in ngspice outside
+       sign-off with the old and the new read-out, gives 488.1485 V/V both
+       times. The CI run of 6f8507c gives the extracted OTA 322.59 to
+       589.53 V/V, the 322.6 to 589.5 V/V of the CI run of 135aa57 to the
+       digits recorded for that run.
    * - C-5
      - medium
      - The hand figures of the OTA at ss and 125 °C were compared with a
