@@ -72,23 +72,9 @@ def test_other_lines_stay():
     assert "C0 d1 0 1f" in parasitics.merge_parallel(FINGERS)
 
 
-def cells(text):
-    """Instance lines of each subcircuit by name."""
-    found, name = {}, None
-    for line in text.splitlines():
-        fields = line.split()
-        if fields[:1] == [".subckt"]:
-            name = fields[1]
-            found[name] = []
-        elif fields[:1] == [".ends"]:
-            name = None
-        elif line.startswith("X"):
-            found[name].append(line)
-    return found
-
-
 def test_identical_lines_of_two_cells_stay_apart():
-    joined = cells(parasitics.merge_parallel((CASES / "two_cells.spice").read_text()))
+    text = parasitics.merge_parallel((CASES / "two_cells.spice").read_text())
+    joined = {name: instances(parasitics.cell_text(text, name)) for name in ("left", "right")}
     assert joined == {"left": ["X0 d g s s sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=1 mult=1"],
                       "right": ["X0 d g s s sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=1 mult=1"]}
 
