@@ -16,12 +16,14 @@ size:
 	$(TICAS) size unitcap
 	$(TICAS) size loop
 	$(TICAS) size ota
+	$(TICAS) size logic
 	$(MAKE) cells
 
 cells:
 	$(TICAS) netlist dac_array --out cells/dac_array.spice
 	$(TICAS) netlist ota --out cells/ota.spice
 	$(TICAS) netlist switches --out cells/switches.spice
+	$(TICAS) netlist pdwa_logic --out cells/pdwa_logic.spice
 	$(TICAS) bench ota_ac --out benches/ota_ac.sp
 
 # from the committed sizes only, so a patch to design/ survives
@@ -32,6 +34,7 @@ views:
 	$(TICAS) draw ota --out build/gds/ota.gds
 	$(TICAS) draw devices --gds-dir build/gds --cells-dir build/cells
 	$(TICAS) netlist switches --out build/cells/switches.spice
+	$(TICAS) netlist pdwa_logic --out build/cells/pdwa_logic.spice
 	$(TICAS) bench ota_ac --out build/benches/ota_ac.sp
 	signoff extract -D ota_netlist= --out build/signoff/extract --to build/extracted/magic $(CONFIG) ota
 	$(TICAS) merge build/extracted/magic/ota.spice --out build/extracted/ota_merged.spice

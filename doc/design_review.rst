@@ -26,7 +26,9 @@ The first-integrator OTA and its switches now have their sizing, schematics
 and the ``ota_ac`` and ``settle`` benches, judged on the schematic until the
 OTA is drawn; rows O-1 to O-5 were found while they were built. The OTA is
 now drawn by the project's own transistor generator and its benches run on the
-extracted netlist; rows O-6 and O-7 were found while it was laid out. A
+extracted netlist; rows O-6 and O-7 were found while it was laid out. The
+Pseudo DWA selection logic has its schematic and its ``pdwa_function`` bench,
+judged on the schematic until it is drawn. A
 reading of the project's own checks and their tests, with probes on a copy of
 the tree, then gave rows C-1 to C-9: checks that passed an input they could not
 judge, and figures that were held only against themselves. Where a test belongs
@@ -63,8 +65,10 @@ to a later block, the last column says so.
        and their complements, with buffers after the third and fifth stages
        (about 1.1 ns with the same loads). This departs from the reference
        paper's NMOS shifter, which the statement of work does not require.
-     - Not built yet. It comes with the selection logic, as ``pdwa_delay``
-       and ``pdwa_function`` on the extracted cell at ss and -40 °C.
+     - Partly. The logic's shifter uses transmission gates with inverting
+       buffers after the third and fifth stages, and ``pdwa_function`` meets
+       its row on the schematic at ss and -40 °C (the runs named in the selection logic's datasheet). ``pdwa_delay``
+       and the extracted cell come with the next issues.
    * - DR-3
      - high
      - The fault build reran the sizing search, which undid the halved-pair
@@ -153,9 +157,10 @@ to a later block, the last column says so.
        second on carry out, with no loop. The delay bench prints the pointer
        at each timed edge and fails unless both edges were taken at 31.
      - The reference model holds the pointer at 31 for y = 31, 0, 31, 0 from
-       reset (``tests/test_selection.py``). The logic is not built yet, and
-       its function bench must run the same case with the pointer register
-       read back.
+       reset (``tests/test_selection.py``). The logic's adder is carry select
+       (``ticas/pdwa/description.py``), and the ``pdwa_function`` bench opens
+       with the same four codes and reads the pointer register back every
+       cycle, on the schematic at all five corners (the runs named in the selection logic's datasheet).
    * - DR-10
      - medium
      - A NaN weight or a missing gain made ``peak_ok`` print 0, so 36 good
@@ -178,8 +183,11 @@ to a later block, the last column says so.
      - The transition detector pads the code with a 1 below bit 0 and a 0
        above bit 30.
      - The reference model of Pseudo DWA passes these directed cases against
-       hand-worked pointers (``tests/test_selection.py``). The logic itself
-       is not built yet, and its function bench must run the same cases.
+       hand-worked pointers (``tests/test_selection.py``). The same six cases
+       (y = 0 and y = 31 on the inversion cycle from pointers 0, 5 and 31)
+       run through the transistor netlist at tt in ``tests/test_pdwa_sim.py``
+       and agree with the model, and the ``pdwa_function`` bench puts 0 on
+       its first inversion cycle and 31 on its second (the runs named in the selection logic's datasheet).
    * - DR-12
      - low
      - At ss, 125 °C and high capacitance the input pair alone needs about
@@ -221,7 +229,12 @@ to a later block, the last column says so.
        numpy model inverts every 128 cycles, still pass.
      - The function bench must run at least 144 cycles and fail unless it saw
        two inversions 128 cycles apart. CI time is saved elsewhere.
-     - Not built yet. It comes with the selection logic's function bench.
+     - ``pdwa_function`` runs 144 cycles whenever the first 16 agree with the
+       model and counts an error unless it saw two inversions 128 cycles
+       apart; ``tests/test_pdwa_function.py`` gives errors for traces of a
+       counter of period 256, one that inverts once, and inversions 127
+       cycles apart. The schematic saw inversions at cycles 8 and 136 at
+       every corner (the runs named in the selection logic's datasheet).
    * - DR-13
      - high
      - Once the new benches were costed, the plan's CI budget came to 54
@@ -231,7 +244,9 @@ to a later block, the last column says so.
        and the sampling bench uses 96 samples. Each bench's time is measured
        when it is added.
      - Partly. ``loop_tone`` and the loop part of ``mc`` are timed in the
-       behavioural loop's datasheet. The other benches are not built yet.
+       behavioural loop's datasheet, and ``pdwa_function`` at each corner in
+       the selection logic's datasheet (the runs named in the selection logic's datasheet). The other benches are
+       not built yet.
    * - DR-14
      - high
      - The ``no_lsb_inversion`` patch removed the mux from the netlist writer
@@ -239,7 +254,11 @@ to a later block, the last column says so.
        read no error.
      - The patch changes the one description that both the netlist writer
        and the layout generator read.
-     - Not built yet. It comes with the selection logic and its fault entry.
+     - ``tests/faults/no_lsb_inversion.patch`` edits the logic's description
+       (``ticas/pdwa/description.py``), from which ``make views`` writes the
+       schematic; its entry is caught by ``spec:selection_function`` on the
+       schematic (the run named in the selection logic's datasheet). The layout generator, still to come, is to read
+       the same description.
    * - DR-15
      - high
      - A settling bench that holds the code steady pays nothing for t_sel,

@@ -12,6 +12,10 @@ from .ota import requirements as ota_requirements
 from .ota import search as ota_search
 from .ota import sizing as ota_sizing
 from .ota import topology as ota_topology
+from .pdwa import cells as pdwa_cells
+from .pdwa import description as pdwa_description
+from .pdwa import netlist as pdwa_netlist
+from .pdwa import sizing as pdwa_sizing
 from .switches import sizing as switch_sizing
 
 MODULATOR = "design/modulator.toml"
@@ -19,6 +23,7 @@ UNITCAP = "design/unitcap.toml"
 LOOP = "design/loop.toml"
 OTA = "design/ota.toml"
 LIMITS = "signoff/ticas.limits.toml"
+PDWA_LOGIC = "design/pdwa_logic.toml"
 
 
 def size_unitcap(arguments):
@@ -59,6 +64,17 @@ def size_ota(arguments):
         print(f"  {name}: {entry['power_mw']:.2f} mW, {state}")
 
 
+def size_logic(arguments):
+    design = tomlfile.read(arguments.design)
+    tables = [gmid.table(corner, limits=arguments.limits) for corner in gmid.corners(arguments.limits)]
+    result = pdwa_sizing.size(design, tables, source=arguments.design)
+    tomlfile.write(arguments.out, result, f"Pseudo DWA selection logic, written by ticas size logic "
+                                          f"from {arguments.design}, {arguments.limits}")
+    loads = result["loads"]
+    print(f"{arguments.out}: sel load {result['sel_load_ff']:g} fF, shift lines {loads['pointer_driver_ff']:g} fF, "
+          f"clocks {loads['clock_driver_ff']:g} fF")
+
+
 def netlist_ota(arguments):
     text = ota_topology.netlist(tomlfile.read(arguments.design),
                             header=f"ota, written by ticas netlist ota from {arguments.design}")
@@ -74,6 +90,13 @@ def netlist_switches(arguments):
         raise tomlfile.DesignFileError(f"{arguments.design} has no [switches] table")
     units = tomlfile.read(arguments.unitcap).get("units_per_side")
     text = switch_netlist.netlist(design["switches"], units, source=arguments.design)
+    Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(arguments.out).write_text(text)
+    print(arguments.out)
+
+
+def netlist_pdwa_logic(arguments):
+    text = pdwa_netlist.netlist(tomlfile.read(arguments.sizes), source=arguments.sizes)
     Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
     Path(arguments.out).write_text(text)
     print(arguments.out)
@@ -193,6 +216,11 @@ def main(argv=None):
     command.add_argument("--out", default=OTA)
     command.add_argument("--verbose", action="store_true", help="print every trial")
     command.set_defaults(run=size_ota)
+    command = size.add_parser("logic", help="first sizes of the Pseudo DWA selection logic")
+    command.add_argument("--design", default=OTA)
+    command.add_argument("--limits", default=LIMITS)
+    command.add_argument("--out", default=PDWA_LOGIC)
+    command.set_defaults(run=size_logic)
 
     netlist = commands.add_parser("netlist").add_subparsers(dest="block", required=True)
     command = netlist.add_parser("dac_array")
@@ -208,6 +236,10 @@ def main(argv=None):
     command.add_argument("--unitcap", default=UNITCAP)
     command.add_argument("--out", default="cells/switches.spice")
     command.set_defaults(run=netlist_switches)
+    command = netlist.add_parser("pdwa_logic")
+    command.add_argument("--sizes", default=PDWA_LOGIC)
+    command.add_argument("--out", default="cells/pdwa_logic.spice")
+    command.set_defaults(run=netlist_pdwa_logic)
 
     bench = commands.add_parser("bench").add_subparsers(dest="bench", required=True)
     command = bench.add_parser("ota_ac")
@@ -264,7 +296,9 @@ def main(argv=None):
             spectrum.MeasurementError, gmid.GmidError, ngspice.SimulationError, settling.SettlingError,
             ota_requirements.RequirementError, ota_design.DesignError, ota_search.SearchError,
             ota_sizing.SizingError, ota_topology.TopologyError, switch_sizing.SwitchError,
-            mos.LayoutError, ota_layout.LayoutError, parasitics.ParasiticsError, ValueError) as error:
+            mos.LayoutError, ota_layout.LayoutError, parasitics.ParasiticsError, pdwa_netlist.NetlistError,
+            pdwa_description.DescriptionError, pdwa_cells.CellError, pdwa_sizing.SizingError,
+            ValueError) as error:
         print(f"ticas: {error}", file=sys.stderr)
         return 1
     return status or 0

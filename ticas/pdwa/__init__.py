@@ -1,0 +1,1 @@
+"""Pseudo DWA selection logic: leaf cells, block description, netlist, sizing and bench helpers."""
