@@ -67,7 +67,7 @@ to a later block, the last column says so.
        paper's NMOS shifter, which the statement of work does not require.
      - Partly. The logic's shifter uses transmission gates with inverting
        buffers after the third and fifth stages, and ``pdwa_function`` meets
-       its row on the schematic at ss and -40 °C (the runs named in the selection logic's datasheet). ``pdwa_delay``
+       its row on the schematic at ss and -40 °C (``.ci/run`` of commit 2b42aa7). ``pdwa_delay``
        and the extracted cell come with the next issues.
    * - DR-3
      - high
@@ -160,7 +160,7 @@ to a later block, the last column says so.
        reset (``tests/test_selection.py``). The logic's adder is carry select
        (``ticas/pdwa/description.py``), and the ``pdwa_function`` bench opens
        with the same four codes and reads the pointer register back every
-       cycle, on the schematic at all five corners (the runs named in the selection logic's datasheet).
+       cycle, on the schematic at all five corners (``.ci/run`` of commit 2b42aa7).
    * - DR-10
      - medium
      - A NaN weight or a missing gain made ``peak_ok`` print 0, so 36 good
@@ -187,7 +187,7 @@ to a later block, the last column says so.
        (y = 0 and y = 31 on the inversion cycle from pointers 0, 5 and 31)
        run through the transistor netlist at tt in ``tests/test_pdwa_sim.py``
        and agree with the model, and the ``pdwa_function`` bench puts 0 on
-       its first inversion cycle and 31 on its second (the runs named in the selection logic's datasheet).
+       its first inversion cycle and 31 on its second (``.ci/run`` of commit 2b42aa7).
    * - DR-12
      - low
      - At ss, 125 °C and high capacitance the input pair alone needs about
@@ -234,7 +234,7 @@ to a later block, the last column says so.
        apart; ``tests/test_pdwa_function.py`` gives errors for traces of a
        counter of period 256, one that inverts once, and inversions 127
        cycles apart. The schematic saw inversions at cycles 8 and 136 at
-       every corner (the runs named in the selection logic's datasheet).
+       every corner (``.ci/run`` of commit 2b42aa7).
    * - DR-13
      - high
      - Once the new benches were costed, the plan's CI budget came to 54
@@ -245,7 +245,7 @@ to a later block, the last column says so.
        when it is added.
      - Partly. ``loop_tone`` and the loop part of ``mc`` are timed in the
        behavioural loop's datasheet, and ``pdwa_function`` at each corner in
-       the selection logic's datasheet (the runs named in the selection logic's datasheet). The other benches are
+       the selection logic's datasheet (``.ci/run`` of commit 2b42aa7). The other benches are
        not built yet.
    * - DR-14
      - high
@@ -257,7 +257,7 @@ to a later block, the last column says so.
      - ``tests/faults/no_lsb_inversion.patch`` edits the logic's description
        (``ticas/pdwa/description.py``), from which ``make views`` writes the
        schematic; its entry is caught by ``spec:selection_function`` on the
-       schematic (the run named in the selection logic's datasheet). The layout generator, still to come, is to read
+       schematic (``.ci/run`` of commit 2b42aa7). The layout generator, still to come, is to read
        the same description.
    * - DR-15
      - high

@@ -10,8 +10,10 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from ticas import cli, gmid, kit, tomlfile
+from ticas import cli, gmid, tomlfile
 from ticas.pdwa import cells, description, netlist, sizing
+
+from kit_cards import kit_text, model_card
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "ticas.limits.toml"
@@ -50,13 +52,6 @@ def element_lines(text):
 
 
 # kit devices
-
-FOLDER = Path("libs.tech") / "combined" / "continuous"
-
-
-def kit_text(name):
-    return (kit.kit_root(gmid.KIT) / FOLDER / name).read_text()
-
 
 def kit_bins(device, text):
     line = re.search(rf"^M{gmid.PREFIX}{device}\s+d g s b (\w+)", text, re.MULTILINE)
@@ -253,45 +248,11 @@ def test_switch_logic_on_a_device_without_a_table_raises(design, tables):
 # and the overlap on each side (cgso, cgdo, each with the fringe cf). Bins at the widths
 # of the switch cell's select inverter, so the 5 um of the tables is checked too.
 
-MODEL_SWITCHES = {"corner_factor": 1.0, "MC_MM_SWITCH": 0.0, "MC_PR_SWITCH": 0.0,
-                  "process_mc_factor": 0.0, "mismatch_factor": 0.0}
 EPSILON_0 = 8.8541878128e-12
 
 
-def evaluate(expression, known, pending):
-    names = set(re.findall(r"(?<![\w.])[A-Za-z_]\w*", expression))
-    for name in names - set(known):
-        known[name] = evaluate(pending[name], known, pending)
-    return float(eval(expression, {"__builtins__": {}}, {name: known[name] for name in names}))
-
-
-def model_card(device, length_um, width_um, process="tt"):
-    pending = {}
-    for name in (f"parameters_fet_{process}.spice", "models_global.spice"):
-        for line in kit_text(name).splitlines():
-            if line.startswith((".param", "+")):
-                for key, braced, plain in re.findall(r"(\w+)\s*=\s*(?:\{([^}]*)\}|([-+0-9.eE]+))", line):
-                    pending[key] = braced or plain
-    text = kit_text("models_fet.spice")
-    model = re.search(rf"^M{gmid.PREFIX}{device}\s+d g s b (\w+)", text, re.MULTILINE).group(1)
-    known = dict(MODEL_SWITCHES)
-    for match in re.finditer(rf"^\.model\s+{model}\.\d+\s+\w+\s*\n((?:\+.*\n)*)", text, re.MULTILINE):
-        card = {key.lower(): value.strip("{}")
-                for key, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|[-+0-9.eE]+)", match.group(1))}
-
-        def value(key, *default):
-            if key not in card and default:
-                return default[0]
-            return evaluate(card[key], known, pending)
-
-        if (value("lmin") <= length_um * 1e-6 * (1 + 1e-9) < value("lmax")
-                and value("wmin") <= width_um * 1e-6 * (1 + 1e-9) < value("wmax")):
-            return value
-    raise AssertionError(f"no bin of {model} at L = {length_um} um, W = {width_um} um")
-
-
 def hand_gate_ff_per_um(device, length_um, width_um):
-    card = model_card(device, length_um, width_um)
+    card = model_card(device, length_um, width_um, "tt")
     cox = card("epsrox", 3.9) * EPSILON_0 / card("toxe")
     length = length_um * 1e-6 - 2 * card("dlc", 0.0) + card("xl", 0.0)
     width = (width_um * 1e-6 + card("xw", 0.0) - 2 * card("dwc", 0.0)) / (width_um * 1e-6)

@@ -52,45 +52,47 @@ The bench `pdwa_function` (`benches/pdwa_function.py`, `ticas/pdwa/function.py`)
 
 Each cycle's selection is read mid φ2 and just before φ2 falls, and the pointer it leaves just before the next φ1 falls. A level counts above 90% or below 10% of the supply, and anything between is a wrong bit. A cycle is an error when either reading of its selection or its pointer differs from the Pseudo DWA reference model (`ticas/selection.py`). The bench reads the inversions from the pointer: a cycle inverted when its pointer moved by the code with its LSB flipped. The run counts one more error unless it saw exactly two inversions, 128 cycles apart (design review SR-3). It first runs 16 cycles; when they already differ it stops there and says so, and otherwise it goes on to all 144.
 
-| Corner | Errors | Inversions seen | Analysis |
-|---|---|---|---|
-| tt, 27 °C | 0 | 8, 136 | 648 s |
-| ss, -40 °C | 0 | 8, 136 | 709 s |
-| ss, 125 °C | 0 | 8, 136 | 634 s |
-| ff, -40 °C | 0 | 8, 136 | 667 s |
-| ff, 125 °C | 0 | 8, 136 | 605 s |
+| Corner | Errors | Inversions seen | Analysis | Analysis, `signoff sim` |
+|---|---|---|---|---|
+| tt, 27 °C | 0 | 8, 136 | 526 s | 648 s |
+| ss, -40 °C | 0 | 8, 136 | 624 s | 709 s |
+| ss, 125 °C | 0 | 8, 136 | 498 s | 634 s |
+| ff, -40 °C | 0 | 8, 136 | 609 s | 667 s |
+| ff, 125 °C | 0 | 8, 136 | 589 s | 605 s |
 
-These come from `signoff sim signoff/ticas.toml pdwa_function --schematic`, one corner at a time with all five started together on the eight-core machine beside a pytest run, on the working tree of the commit that added the logic; they are not a sign-off. The analysis time is the bench's own count from the first `tran` to the last reading, without the 10 to 15 s that ngspice takes to read and expand the deck. Its cost is about 4.4 s a cycle: some 120 time points and 4.6 Newton iterations each over 2048 devices. The plan's budget assumed about 250 s a corner.
+The errors, inversions and the first analysis column come from `.ci/run` on a clean clone of commit 2b42aa7, pinned to two cores with an empty HOME, whose `signoff run signoff/ticas.toml` ended in SIGNOFF OPEN with `selection_function/schematic` met at every corner. The last column is from `signoff sim signoff/ticas.toml pdwa_function --schematic` on the same tree before the commit, all five corners started together on the eight-core machine beside a pytest run, and gives the same errors and inversions; it is not a sign-off. The analysis time is the bench's own count from the first `tran` to the last reading, without the 5 to 10 s that ngspice takes to read and expand the deck. A cycle costs 3.4 to 4.3 s with two runs on two cores: some 120 time points with 4.6 Newton iterations each over 2048 devices, most of them spent on the settling of the shifter after the φ1 edge and after the code, and on the latches at the φ2 edge. The plan's budget assumed about 250 s a corner, and the five corners add about 24 minutes to the spec check on two cores (2136 s in that run against 684 s in the run of a543341, before the logic).
 
 ## Transient settings
 
-The bench runs with KLU, device bypass, vntol 1 mV, abstol 1 nA, trtol 20 and a 1 ns step, and ngspice's defaults otherwise (reltol 1e-3, chgtol 1e-14). The trials below ran seven cycles (the reset cycle and six more, `ngspice -b` with `rusage`) at tt on one thread each, several at once, before the commit; they are not runs of CI, and their seconds move by a fifth with the load beside them.
+The bench runs with KLU, device bypass, vntol 1 mV, abstol 1 nA and a 1 ns step, and ngspice's defaults otherwise (reltol 1e-3, chgtol 1e-14, trtol 7). The trials below ran seven cycles (the reset cycle and six more, `ngspice -b` with `rusage`) at tt on one thread each, several at once, before the commit; they are not runs of CI, and their seconds move by a fifth with the load beside them.
 
 | Settings, besides KLU, vntol 1 mV and abstol 1 nA | Newton iterations | Analysis | Outcome |
 |---|---|---|---|
-| ngspice's defaults, no bypass | 3865 | 51.1 s | correct over 144 cycles at tt and ss -40 °C |
-| bypass | 3908 | 39.7 s | not run for function |
-| bypass, trtol 20 (taken) | 3143 | 32.5 s | correct over 10 cycles; see below for 144 |
+| ngspice's defaults, no bypass | 3865 | 51.1 s | correct over 144 cycles at all five corners (`signoff sim`) |
+| bypass (taken) | 3908 | 39.7 s | correct over 144 cycles at all five corners (the runs above) |
+| bypass, trtol 20 | 3143 | 32.5 s | correct at tt, 14 wrong cycles of 16 at ss -40 °C (`signoff sim`) |
 | bypass, trtol 20, reltol 2e-3 | 2980 | 28.9 s | not tried for function |
 | bypass, maximum step 2 ns | 3854 | 40.8 s | no gain |
 | bypass, vntol 5 mV, abstol 10 nA | 3800 | 39.3 s | no gain |
 | bypass, chgtol 1e-13 | | | wrong from cycle 5 (10 cycles), and from cycle 8 with trtol 20 (16 cycles) |
 | bypass, reltol 1e-2, chgtol 1e-13 (first draft, two latches a column) | | | a pointer flip-flop in the wrong state from cycle 1 |
 
-The charge tolerance is what fails first: a logic node holds a few fC, and ngspice's step control scales chgtol by trtol, so the taken settings allow 2e-13 C against the 7e-13 C that failed. They are 3.5 times from that edge, which the test below watches at tt only.
+The charge tolerance is what fails first: a logic node holds a few fC, and ngspice's step control scales chgtol by trtol. The taken settings allow 7e-14 C. Trtol 20 allowed 2e-13 C and failed at ss -40 °C, and chgtol 1e-13 allowed 7e-13 C and failed at tt.
 
-`tests/test_pdwa_sim.py` holds the settings to a tight run of the same first 16 cycles at tt (reltol 1e-4, vntol 1 µV, abstol 1 pA, chgtol 1e-15, 50 ps step), which `tests/cases/make_pdwa_tight.py` writes to `tests/cases/pdwa_tight_tt.json`. It must be written again when the netlist changes, and the test fails on a netlist whose hash differs. The tight run took 684 s of analysis, beside five other ngspice runs. Both runs read the same level for every selection bit and pointer bit of every cycle. The bench's settings put each `sel` crossing of half the supply after the φ2 edge 23 ps later than the tight run on average and 26 ps at most (351 crossings; the test allows 50 ps). The tight run's crossings lie from 0.306 ns to 0.360 ns after the φ2 edge at tt.
+`tests/test_pdwa_sim.py` holds the settings to a tight run of the same first 16 cycles at tt (reltol 1e-4, vntol 1 µV, abstol 1 pA, chgtol 1e-15, 50 ps step), which `tests/cases/make_pdwa_tight.py` writes to `tests/cases/pdwa_tight_tt.json`. It must be written again when the netlist changes, and the test fails on a netlist whose hash differs. The tight run took 684 s of analysis, beside five other ngspice runs. Both runs read the same level for every selection bit and pointer bit of every cycle. In the pytest step of the CI run of 2b42aa7 the bench's settings put each `sel` crossing of half the supply after the φ2 edge 24 ps later than the tight run on average, 15 ps to 26 ps (351 crossings; the test allows 50 ps). The tight run's crossings lie from 0.306 ns to 0.360 ns after the φ2 edge at tt.
 
 ## Directed cases
 
-`tests/test_pdwa_sim.py` also runs the directed cases of design review DR-11 through the transistor netlist at tt: y = 0 and y = 31 on the inversion cycle from pointers 0, 5 and 31, each in a segment of ten cycles that sets the pointer on cycle 7, inverts on cycle 8, shows the next selection on cycle 9 and resets. All six agree with the model in every cycle, and the inversions fall on each segment's cycle 8. The two halves of the cases and the bench's first 16 cycles run as three decks, two at a time, in about 260 s (beside other runs).
+`tests/test_pdwa_sim.py` also runs the directed cases of design review DR-11 through the transistor netlist at tt: y = 0 and y = 31 on the inversion cycle from pointers 0, 5 and 31, each in a segment of ten cycles that sets the pointer on cycle 7, inverts on cycle 8, shows the next selection on cycle 9 and resets. All six agree with the model in every cycle, and the inversions fall on each segment's cycle 8. The cases run in two decks beside the bench's first 16 cycles, three decks two at a time. With three cases a deck they took 202 s in a pytest run before the commit, beside five corner runs, and the whole pytest step of the CI run of 2b42aa7 took 460 s against 427 s before the logic. The committed split of four and two cases evens the two threads.
 
 ## Fault
 
-`tests/faults/no_lsb_inversion.patch` removes the inversion mux from the description, so the code's LSB reaches the adder unchanged, and with it the counter's terminal-count gate, which only the mux used. The netlist writer and the layout generator both read the description, so the drawn cell will agree with the faulty schematic (design review DR-14). Its `[[fault]]` entry names `spec:selection_function`, and the faulty copy costs only the first 16 cycles at each corner.
+`tests/faults/no_lsb_inversion.patch` removes the inversion mux from the description, so the code's LSB reaches the adder unchanged, and with it the counter's terminal-count gate, which only the mux used. The netlist writer and the layout generator both read the description, so the drawn cell will agree with the faulty schematic (design review DR-14). Its `[[fault]]` entry names `spec:selection_function`. In the CI run of 2b42aa7 the faulty copy read 9 errors at every corner: cycles 8 to 15 differ, no inversion was seen, and the bench stopped after 16 cycles, with 66 to 84 s of analysis a corner. The faults check counted the entry caught; with the halved input pair it took 564 s.
 
 ## Open
 
+- CI took 3179 s (53 minutes) on two cores in the run of 2b42aa7, against 1504 s before the logic, which is past the plan's 50 minutes. The plan's next numerical cuts (the OTA search's test as a replay, the settling bench's φ2 held 30 ns) come before the delay bench.
+- The transient settings are held to a tight run at tt only. A trial with trtol 20 read every bit as the tight run at tt, and failed the test only by its crossings, up to 57 ps late against the 50 ps allowed, while at ss -40 °C it read 14 wrong cycles of 16; the committed settings passed 144 cycles at all five corners in the runs above, and a tight run at ss -40 °C is not made.
 - Layout, extraction and the rows on the extracted cell: the layout generator's issue.
 - `selection_delay` and the sizing search: the next issue. The sizes here meet the function row but no delay figure.
 - The two select lines of a shifter stage are skewed by one inverter (`shiftb` takes one stage more than `shift`), so both legs of a mux conduct or neither does for a moment after the φ1 edge; the code arrives 1.5 ns later.
