@@ -8,6 +8,7 @@ import numpy as np
 
 from ticas import loop, loopbench, modulator, ngspice, tomlfile, weights
 from ticas.ota import decks
+from ticas.pdwa import sizing as logic_sizing
 
 ROOT = Path(__file__).resolve().parent.parent
 UNITCAP = ROOT / "design" / "unitcap.toml"
@@ -39,15 +40,32 @@ def settings(environment):
     return Path(environment["SIGNOFF_HEADER"]), Path(environment["SIGNOFF_NETLIST"]), folder
 
 
-def temperature(environment):
-    text = environment.get("SIGNOFF_TEMP", "").strip()
+def _number(environment, name):
+    text = environment.get(name, "").strip()
     try:
         value = float(text)
     except ValueError:
-        raise BenchError(f"SIGNOFF_TEMP is not a number: {text!r}") from None
+        raise BenchError(f"{name} is not a number: {text!r}") from None
     if not math.isfinite(value):
-        raise BenchError(f"SIGNOFF_TEMP is not finite: {text!r}")
+        raise BenchError(f"{name} is not finite: {text!r}")
     return value
+
+
+def temperature(environment):
+    return _number(environment, "SIGNOFF_TEMP")
+
+
+def supply(environment):
+    value = _number(environment, "SIGNOFF_VDD")
+    if value <= 0:
+        raise BenchError(f"SIGNOFF_VDD is not a positive number: {environment['SIGNOFF_VDD'].strip()!r}")
+    return value
+
+
+def logic_inputs(environment, sizes):
+    """Header, netlist, folder, supply and sel load of a selection logic bench."""
+    header, netlist, folder = settings(environment)
+    return header, netlist, folder, supply(environment), logic_sizing.sel_load_ff(tomlfile.read(sizes), sizes)
 
 
 def seed(environment):

@@ -2,11 +2,9 @@
 
 # Run as python3 -m benches.pdwa_function from the project root (see benches/mc.py).
 
-import math
 import os
 import sys
 
-from ticas import tomlfile
 from ticas.pdwa import function, sizing
 
 from . import common
@@ -14,22 +12,9 @@ from . import common
 SIZES = common.ROOT / "design" / "pdwa_logic.toml"
 
 
-def supply(environment):
-    text = environment.get("SIGNOFF_VDD", "").strip()
-    try:
-        value = float(text)
-    except ValueError:
-        raise common.BenchError(f"SIGNOFF_VDD is not a number: {text!r}") from None
-    if not math.isfinite(value) or value <= 0:
-        raise common.BenchError(f"SIGNOFF_VDD is not a positive number: {text!r}")
-    return value
-
-
 def main():
     try:
-        header, netlist, folder = common.settings(os.environ)
-        vdd = supply(os.environ)
-        load_ff = sizing.sel_load_ff(tomlfile.read(SIZES), SIZES)
+        header, netlist, folder, vdd, load_ff = common.logic_inputs(os.environ, SIZES)
         stimulus = function.Stimulus(function.codes())
         run = function.simulate(header, netlist, folder, vdd, stimulus, load_ff)
     except (common.ERRORS + (function.FunctionError, sizing.SizingError)) as error:

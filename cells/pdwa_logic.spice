@@ -40,6 +40,25 @@ Xtbn y s b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 Xtbp y sb b vdd sky130_fd_pr__pfet_01v8 w=2.74 l=0.15
 .ends pdwa_mux2
 
+.subckt pdwa_encoder_inv a y vdd vss
+Xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.48 l=0.15
+.ends pdwa_encoder_inv
+
+.subckt pdwa_encoder_nand2 a b y vdd vss
+Xn1 y a stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xn2 stack b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.48 l=0.15
+Xp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.48 l=0.15
+.ends pdwa_encoder_nand2
+
+.subckt pdwa_encoder_nor2 a b y vdd vss
+Xn1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xn2 y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xp1 y a stack vdd sky130_fd_pr__pfet_01v8 w=0.95 l=0.15
+Xp2 stack b vdd vdd sky130_fd_pr__pfet_01v8 w=0.95 l=0.15
+.ends pdwa_encoder_nor2
+
 .subckt pdwa_flop d cka ckab ckb ckbb q vdd vss
 Xti1n x1 cka d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xti1p x1 ckab d vdd sky130_fd_pr__pfet_01v8 w=1.37 l=0.15
@@ -71,25 +90,25 @@ Xtfp x en q vdd sky130_fd_pr__pfet_01v8 w=1.37 l=0.15
 .ends pdwa_latch
 
 .subckt pdwa_shift_mux a b s sb y vdd vss
-Xtan y sb a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-Xtap y s a vdd sky130_fd_pr__pfet_01v8 w=2.74 l=0.15
-Xtbn y s b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-Xtbp y sb b vdd sky130_fd_pr__pfet_01v8 w=2.74 l=0.15
+Xtan y sb a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xtap y s a vdd sky130_fd_pr__pfet_01v8 w=1.37 l=0.15
+Xtbn y s b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xtbp y sb b vdd sky130_fd_pr__pfet_01v8 w=1.37 l=0.15
 .ends pdwa_shift_mux
 
 .subckt pdwa_shift_buffer a y vdd vss
-Xn y a vss vss sky130_fd_pr__nfet_01v8 w=1.02 l=0.15
-Xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=3.31 l=0.15
+Xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.71 l=0.15
+Xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2.31 l=0.15
 .ends pdwa_shift_buffer
 
 .subckt pdwa_sel_pre a y vdd vss
-Xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.37 l=0.15
+Xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15
+Xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.83 l=0.15
 .ends pdwa_sel_pre
 
 .subckt pdwa_sel_driver a y vdd vss
-Xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.82 l=0.15
-Xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2.68 l=0.15
+Xn y a vss vss sky130_fd_pr__nfet_01v8 w=1.63 l=0.15
+Xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=5.34 l=0.15
 .ends pdwa_sel_driver
 
 .subckt pdwa_pointer_pre a y vdd vss
@@ -103,8 +122,8 @@ Xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=21.24 l=0.15
 .ends pdwa_pointer_driver
 
 .subckt pdwa_clock_driver a y vdd vss
-Xn y a vss vss sky130_fd_pr__nfet_01v8 w=6.02 l=0.15
-Xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=19.64 l=0.15
+Xn y a vss vss sky130_fd_pr__nfet_01v8 w=8.07 l=0.15
+Xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=26.33 l=0.15
 .ends pdwa_clock_driver
 
 .subckt pdwa_logic
@@ -432,77 +451,77 @@ Xseldrive29 selb29 sel[29] vdd vss pdwa_sel_driver
 Xlatch30 b4_30 ck2 ck2b latched30 vdd vss pdwa_latch
 Xselpre30 latched30 selb30 vdd vss pdwa_sel_pre
 Xseldrive30 selb30 sel[30] vdd vss pdwa_sel_driver
-Xthermb1 therm[1] thermb1 vdd vss pdwa_inv
-Xthermb3 therm[3] thermb3 vdd vss pdwa_inv
-Xthermb5 therm[5] thermb5 vdd vss pdwa_inv
-Xthermb7 therm[7] thermb7 vdd vss pdwa_inv
-Xthermb9 therm[9] thermb9 vdd vss pdwa_inv
-Xthermb11 therm[11] thermb11 vdd vss pdwa_inv
-Xthermb13 therm[13] thermb13 vdd vss pdwa_inv
-Xthermb15 therm[15] thermb15 vdd vss pdwa_inv
-Xthermb17 therm[17] thermb17 vdd vss pdwa_inv
-Xthermb19 therm[19] thermb19 vdd vss pdwa_inv
-Xthermb21 therm[21] thermb21 vdd vss pdwa_inv
-Xthermb23 therm[23] thermb23 vdd vss pdwa_inv
-Xthermb25 therm[25] thermb25 vdd vss pdwa_inv
-Xthermb27 therm[27] thermb27 vdd vss pdwa_inv
-Xthermb29 therm[29] thermb29 vdd vss pdwa_inv
-Xthermb30 therm[30] thermb30 vdd vss pdwa_inv
-Xterm0_1 therm[0] thermb1 term0_1 vdd vss pdwa_nand2
-Xterm0_3 therm[2] thermb3 term0_3 vdd vss pdwa_nand2
-Xterm0_5 therm[4] thermb5 term0_5 vdd vss pdwa_nand2
-Xterm0_7 therm[6] thermb7 term0_7 vdd vss pdwa_nand2
-Xterm0_9 therm[8] thermb9 term0_9 vdd vss pdwa_nand2
-Xterm0_11 therm[10] thermb11 term0_11 vdd vss pdwa_nand2
-Xterm0_13 therm[12] thermb13 term0_13 vdd vss pdwa_nand2
-Xterm0_15 therm[14] thermb15 term0_15 vdd vss pdwa_nand2
-Xterm0_17 therm[16] thermb17 term0_17 vdd vss pdwa_nand2
-Xterm0_19 therm[18] thermb19 term0_19 vdd vss pdwa_nand2
-Xterm0_21 therm[20] thermb21 term0_21 vdd vss pdwa_nand2
-Xterm0_23 therm[22] thermb23 term0_23 vdd vss pdwa_nand2
-Xterm0_25 therm[24] thermb25 term0_25 vdd vss pdwa_nand2
-Xterm0_27 therm[26] thermb27 term0_27 vdd vss pdwa_nand2
-Xterm0_29 therm[28] thermb29 term0_29 vdd vss pdwa_nand2
-Xenc0_1_0 term0_1 term0_3 enc0_1_0 vdd vss pdwa_nand2
-Xenc0_1_1 term0_5 term0_7 enc0_1_1 vdd vss pdwa_nand2
-Xenc0_1_2 term0_9 term0_11 enc0_1_2 vdd vss pdwa_nand2
-Xenc0_1_3 term0_13 term0_15 enc0_1_3 vdd vss pdwa_nand2
-Xenc0_1_4 term0_17 term0_19 enc0_1_4 vdd vss pdwa_nand2
-Xenc0_1_5 term0_21 term0_23 enc0_1_5 vdd vss pdwa_nand2
-Xenc0_1_6 term0_25 term0_27 enc0_1_6 vdd vss pdwa_nand2
-Xenc0_1_7 term0_29 thermb30 enc0_1_7 vdd vss pdwa_nand2
-Xenc0_2_0 enc0_1_0 enc0_1_1 enc0_2_0 vdd vss pdwa_nor2
-Xenc0_2_1 enc0_1_2 enc0_1_3 enc0_2_1 vdd vss pdwa_nor2
-Xenc0_2_2 enc0_1_4 enc0_1_5 enc0_2_2 vdd vss pdwa_nor2
-Xenc0_2_3 enc0_1_6 enc0_1_7 enc0_2_3 vdd vss pdwa_nor2
-Xenc0_3_0 enc0_2_0 enc0_2_1 enc0_3_0 vdd vss pdwa_nand2
-Xenc0_3_1 enc0_2_2 enc0_2_3 enc0_3_1 vdd vss pdwa_nand2
-Xenc0_4_0 enc0_3_0 enc0_3_1 codeb0 vdd vss pdwa_nor2
-Xcode0 codeb0 code0 vdd vss pdwa_inv
-Xterm1_2 therm[1] thermb3 term1_2 vdd vss pdwa_nand2
-Xterm1_6 therm[5] thermb7 term1_6 vdd vss pdwa_nand2
-Xterm1_10 therm[9] thermb11 term1_10 vdd vss pdwa_nand2
-Xterm1_14 therm[13] thermb15 term1_14 vdd vss pdwa_nand2
-Xterm1_18 therm[17] thermb19 term1_18 vdd vss pdwa_nand2
-Xterm1_22 therm[21] thermb23 term1_22 vdd vss pdwa_nand2
-Xterm1_26 therm[25] thermb27 term1_26 vdd vss pdwa_nand2
-Xenc1_1_0 term1_2 term1_6 enc1_1_0 vdd vss pdwa_nand2
-Xenc1_1_1 term1_10 term1_14 enc1_1_1 vdd vss pdwa_nand2
-Xenc1_1_2 term1_18 term1_22 enc1_1_2 vdd vss pdwa_nand2
-Xenc1_1_3 term1_26 thermb29 enc1_1_3 vdd vss pdwa_nand2
-Xenc1_2_0 enc1_1_0 enc1_1_1 enc1_2_0 vdd vss pdwa_nor2
-Xenc1_2_1 enc1_1_2 enc1_1_3 enc1_2_1 vdd vss pdwa_nor2
-Xenc1_3_0 enc1_2_0 enc1_2_1 code1 vdd vss pdwa_nand2
-Xterm2_4 therm[3] thermb7 term2_4 vdd vss pdwa_nand2
-Xterm2_12 therm[11] thermb15 term2_12 vdd vss pdwa_nand2
-Xterm2_20 therm[19] thermb23 term2_20 vdd vss pdwa_nand2
-Xenc2_1_0 term2_4 term2_12 enc2_1_0 vdd vss pdwa_nand2
-Xenc2_1_1 term2_20 thermb27 enc2_1_1 vdd vss pdwa_nand2
-Xenc2_2_0 enc2_1_0 enc2_1_1 codeb2 vdd vss pdwa_nor2
-Xcode2 codeb2 code2 vdd vss pdwa_inv
-Xterm3_8 therm[7] thermb15 term3_8 vdd vss pdwa_nand2
-Xenc3_1_0 term3_8 thermb23 code3 vdd vss pdwa_nand2
-Xcode4 thermb15 code4 vdd vss pdwa_inv
+Xthermb1 therm[1] thermb1 vdd vss pdwa_encoder_inv
+Xthermb3 therm[3] thermb3 vdd vss pdwa_encoder_inv
+Xthermb5 therm[5] thermb5 vdd vss pdwa_encoder_inv
+Xthermb7 therm[7] thermb7 vdd vss pdwa_encoder_inv
+Xthermb9 therm[9] thermb9 vdd vss pdwa_encoder_inv
+Xthermb11 therm[11] thermb11 vdd vss pdwa_encoder_inv
+Xthermb13 therm[13] thermb13 vdd vss pdwa_encoder_inv
+Xthermb15 therm[15] thermb15 vdd vss pdwa_encoder_inv
+Xthermb17 therm[17] thermb17 vdd vss pdwa_encoder_inv
+Xthermb19 therm[19] thermb19 vdd vss pdwa_encoder_inv
+Xthermb21 therm[21] thermb21 vdd vss pdwa_encoder_inv
+Xthermb23 therm[23] thermb23 vdd vss pdwa_encoder_inv
+Xthermb25 therm[25] thermb25 vdd vss pdwa_encoder_inv
+Xthermb27 therm[27] thermb27 vdd vss pdwa_encoder_inv
+Xthermb29 therm[29] thermb29 vdd vss pdwa_encoder_inv
+Xthermb30 therm[30] thermb30 vdd vss pdwa_encoder_inv
+Xterm0_1 therm[0] thermb1 term0_1 vdd vss pdwa_encoder_nand2
+Xterm0_3 therm[2] thermb3 term0_3 vdd vss pdwa_encoder_nand2
+Xterm0_5 therm[4] thermb5 term0_5 vdd vss pdwa_encoder_nand2
+Xterm0_7 therm[6] thermb7 term0_7 vdd vss pdwa_encoder_nand2
+Xterm0_9 therm[8] thermb9 term0_9 vdd vss pdwa_encoder_nand2
+Xterm0_11 therm[10] thermb11 term0_11 vdd vss pdwa_encoder_nand2
+Xterm0_13 therm[12] thermb13 term0_13 vdd vss pdwa_encoder_nand2
+Xterm0_15 therm[14] thermb15 term0_15 vdd vss pdwa_encoder_nand2
+Xterm0_17 therm[16] thermb17 term0_17 vdd vss pdwa_encoder_nand2
+Xterm0_19 therm[18] thermb19 term0_19 vdd vss pdwa_encoder_nand2
+Xterm0_21 therm[20] thermb21 term0_21 vdd vss pdwa_encoder_nand2
+Xterm0_23 therm[22] thermb23 term0_23 vdd vss pdwa_encoder_nand2
+Xterm0_25 therm[24] thermb25 term0_25 vdd vss pdwa_encoder_nand2
+Xterm0_27 therm[26] thermb27 term0_27 vdd vss pdwa_encoder_nand2
+Xterm0_29 therm[28] thermb29 term0_29 vdd vss pdwa_encoder_nand2
+Xenc0_1_0 term0_1 term0_3 enc0_1_0 vdd vss pdwa_encoder_nand2
+Xenc0_1_1 term0_5 term0_7 enc0_1_1 vdd vss pdwa_encoder_nand2
+Xenc0_1_2 term0_9 term0_11 enc0_1_2 vdd vss pdwa_encoder_nand2
+Xenc0_1_3 term0_13 term0_15 enc0_1_3 vdd vss pdwa_encoder_nand2
+Xenc0_1_4 term0_17 term0_19 enc0_1_4 vdd vss pdwa_encoder_nand2
+Xenc0_1_5 term0_21 term0_23 enc0_1_5 vdd vss pdwa_encoder_nand2
+Xenc0_1_6 term0_25 term0_27 enc0_1_6 vdd vss pdwa_encoder_nand2
+Xenc0_1_7 term0_29 thermb30 enc0_1_7 vdd vss pdwa_encoder_nand2
+Xenc0_2_0 enc0_1_0 enc0_1_1 enc0_2_0 vdd vss pdwa_encoder_nor2
+Xenc0_2_1 enc0_1_2 enc0_1_3 enc0_2_1 vdd vss pdwa_encoder_nor2
+Xenc0_2_2 enc0_1_4 enc0_1_5 enc0_2_2 vdd vss pdwa_encoder_nor2
+Xenc0_2_3 enc0_1_6 enc0_1_7 enc0_2_3 vdd vss pdwa_encoder_nor2
+Xenc0_3_0 enc0_2_0 enc0_2_1 enc0_3_0 vdd vss pdwa_encoder_nand2
+Xenc0_3_1 enc0_2_2 enc0_2_3 enc0_3_1 vdd vss pdwa_encoder_nand2
+Xenc0_4_0 enc0_3_0 enc0_3_1 codeb0 vdd vss pdwa_encoder_nor2
+Xcode0 codeb0 code0 vdd vss pdwa_encoder_inv
+Xterm1_2 therm[1] thermb3 term1_2 vdd vss pdwa_encoder_nand2
+Xterm1_6 therm[5] thermb7 term1_6 vdd vss pdwa_encoder_nand2
+Xterm1_10 therm[9] thermb11 term1_10 vdd vss pdwa_encoder_nand2
+Xterm1_14 therm[13] thermb15 term1_14 vdd vss pdwa_encoder_nand2
+Xterm1_18 therm[17] thermb19 term1_18 vdd vss pdwa_encoder_nand2
+Xterm1_22 therm[21] thermb23 term1_22 vdd vss pdwa_encoder_nand2
+Xterm1_26 therm[25] thermb27 term1_26 vdd vss pdwa_encoder_nand2
+Xenc1_1_0 term1_2 term1_6 enc1_1_0 vdd vss pdwa_encoder_nand2
+Xenc1_1_1 term1_10 term1_14 enc1_1_1 vdd vss pdwa_encoder_nand2
+Xenc1_1_2 term1_18 term1_22 enc1_1_2 vdd vss pdwa_encoder_nand2
+Xenc1_1_3 term1_26 thermb29 enc1_1_3 vdd vss pdwa_encoder_nand2
+Xenc1_2_0 enc1_1_0 enc1_1_1 enc1_2_0 vdd vss pdwa_encoder_nor2
+Xenc1_2_1 enc1_1_2 enc1_1_3 enc1_2_1 vdd vss pdwa_encoder_nor2
+Xenc1_3_0 enc1_2_0 enc1_2_1 code1 vdd vss pdwa_encoder_nand2
+Xterm2_4 therm[3] thermb7 term2_4 vdd vss pdwa_encoder_nand2
+Xterm2_12 therm[11] thermb15 term2_12 vdd vss pdwa_encoder_nand2
+Xterm2_20 therm[19] thermb23 term2_20 vdd vss pdwa_encoder_nand2
+Xenc2_1_0 term2_4 term2_12 enc2_1_0 vdd vss pdwa_encoder_nand2
+Xenc2_1_1 term2_20 thermb27 enc2_1_1 vdd vss pdwa_encoder_nand2
+Xenc2_2_0 enc2_1_0 enc2_1_1 codeb2 vdd vss pdwa_encoder_nor2
+Xcode2 codeb2 code2 vdd vss pdwa_encoder_inv
+Xterm3_8 therm[7] thermb15 term3_8 vdd vss pdwa_encoder_nand2
+Xenc3_1_0 term3_8 thermb23 code3 vdd vss pdwa_encoder_nand2
+Xcode4 thermb15 code4 vdd vss pdwa_encoder_inv
 Xrunb2 count0 count1 runb2 vdd vss pdwa_nand2
 Xrun2 runb2 run2 vdd vss pdwa_inv
 Xrunb3 run2 count2 runb3 vdd vss pdwa_nand2

@@ -66,9 +66,13 @@ to a later block, the last column says so.
        (about 1.1 ns with the same loads). This departs from the reference
        paper's NMOS shifter, which the statement of work does not require.
      - Partly. The logic's shifter uses transmission gates with inverting
-       buffers after the third and fifth stages, and ``pdwa_function`` meets
-       its row on the schematic at ss and -40 °C (``.ci/run`` of commit 2b42aa7). ``pdwa_delay``
-       and the extracted cell come with the next issues.
+       buffers after the third and fifth stages. On the schematic with the
+       searched sizes, ``pdwa_delay`` reads the shifter at 0.43 ns and
+       encoder plus shifter at 1.53 ns at ss and -40 °C, the worst corner,
+       and ``pdwa_function`` meets its row at every corner (``signoff sim``
+       of both benches before the commit of the sizing search, in the
+       selection logic's datasheet). The extracted cell comes with its
+       layout.
    * - DR-3
      - high
      - The fault build reran the sizing search, which undid the halved-pair
@@ -208,8 +212,13 @@ to a later block, the last column says so.
      - The settling bench must switch the DAC bits from the previous code to
        the new one after the φ2-to-``sel`` delay of the extracted logic at the
        same corner, with the real switch gates as its load.
-     - Not built yet. It comes with the settling bench and the extracted
-       selection logic.
+     - Partly. ``pdwa_delay`` measures t_sel on the logic's schematic with
+       the switch gates as capacitors: 0.29 ns to 0.42 ns over the corners,
+       under the 0.5 ns that the settling bench still assumes, and the
+       logic's sizing search holds t_sel to that 0.5 ns at the slow corners
+       (``signoff sim`` before the commit of the sizing search, in the
+       selection logic's datasheet). The settling bench does not switch at
+       the measured t_sel yet.
    * - SR-2
      - high
      - Input switches sized only for 0.1% settling (RC up to 1.08 ns at ss and
@@ -244,9 +253,11 @@ to a later block, the last column says so.
        and the sampling bench uses 96 samples. Each bench's time is measured
        when it is added.
      - Partly. ``loop_tone`` and the loop part of ``mc`` are timed in the
-       behavioural loop's datasheet, and ``pdwa_function`` at each corner in
-       the selection logic's datasheet (``.ci/run`` of commit 2b42aa7). The other benches are
-       not built yet.
+       behavioural loop's datasheet, and ``pdwa_function`` and
+       ``pdwa_delay`` at each corner in the selection logic's datasheet
+       (``.ci/run`` of commit 2b42aa7 and ``signoff sim`` runs of the
+       searched sizes). The sampling bench and the t_sel runs of the
+       settling bench are not built yet.
    * - DR-14
      - high
      - The ``no_lsb_inversion`` patch removed the mux from the netlist writer

@@ -12,25 +12,12 @@ from ticas.ota import requirements as needs
 from ticas.ota import decks, search, sizing, topology
 from ticas.switches import sizing as switch_sizing
 
+from ota_fixtures import committed, requirements, tables  # noqa: F401
+
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design"
 LIMITS = ROOT / "signoff" / "ticas.limits.toml"
 CELL = ROOT / "cells" / "ota.spice"
-
-
-@pytest.fixture(scope="module")
-def requirements():
-    return needs.read(DESIGN / "modulator.toml", DESIGN / "unitcap.toml", DESIGN / "loop.toml", LIMITS)
-
-
-@pytest.fixture(scope="module")
-def tables():
-    return {corner.name: gmid.table(corner) for corner in gmid.corners(LIMITS)}
-
-
-@pytest.fixture(scope="module")
-def committed():
-    return tomlfile.read(DESIGN / "ota.toml")
 
 
 def figures(gain=300.0, settle=6.0, window=0.05, power=3.0, cm=0.81):

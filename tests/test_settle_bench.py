@@ -1,3 +1,5 @@
+import hashlib
+import json
 import math
 import types
 from pathlib import Path
@@ -5,8 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import settle
-from ticas import loop, ngspice, settling
+from benches import common, settle
+from ticas import gmid, loop, ngspice, settling, tomlfile
 from ticas.ota import requirements as needs
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -186,3 +188,179 @@ def test_bench_fails_without_figures_on_a_bad_waveform(monkeypatch, capsys, envi
     printed = capsys.readouterr()
     assert BAD[kind] in printed.err
     assert printed.out == ""
+
+
+# phi2 held 30 ns against 60 ns
+
+LONG_NS = 60
+HOLD = CASES / "settle_hold.json"
+LIMITS = ROOT / "signoff" / "ticas.limits.toml"
+HOLD_TOLERANCES = {"settle_ns": 0.005, "error_end_pct": 0.001}   # ns, % of the step
+REMAKE = "run tests/cases/make_settle_hold.py"
+
+
+class HoldError(Exception):
+    pass
+
+
+def read_hold(path):
+    try:
+        data = json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise HoldError(f"{path} is missing; {REMAKE}") from None
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise HoldError(f"cannot read {path}: {error}") from None
+    if not isinstance(data, dict):
+        raise HoldError(f"{path} does not hold a table")
+    return data
+
+
+def hold_figure(data, corner, sign, held_ns, key):
+    try:
+        value = data["corners"][corner][sign][f"held_{held_ns}"][key]
+    except (KeyError, TypeError):
+        raise HoldError(f"{corner} {sign}: no {key} read at {held_ns} ns; {REMAKE}") from None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise HoldError(f"{corner} {sign}: {key} read at {held_ns} ns is not a finite number: {value!r}")
+    return value
+
+
+def hold_moves(data, corners, deck, held_ns):
+    """Largest move of each figure between the reads at 60 ns and at held_ns, over every corner and sign."""
+    if not held_ns < LONG_NS:
+        raise HoldError(f"phi2 is held {held_ns} ns, which the {LONG_NS} ns run does not cover")
+    if data.get("deck_sha256") != hashlib.sha256(deck.encode()).hexdigest():
+        raise HoldError(f"the fixture was made with another deck; {REMAKE}")
+    if not corners:
+        raise HoldError("no corners to compare")
+    table = data.get("corners")
+    missing = [corner for corner in corners if not isinstance(table, dict) or corner not in table]
+    if missing:
+        raise HoldError(f"corners missing from the fixture: {', '.join(missing)}; {REMAKE}")
+
+    moves = dict.fromkeys(HOLD_TOLERANCES, 0.0)
+    for corner in corners:
+        for sign in settle.SIGNS:
+            for key, tolerance in HOLD_TOLERANCES.items():
+                move = abs(hold_figure(data, corner, sign, held_ns, key)
+                           - hold_figure(data, corner, sign, LONG_NS, key))
+                if move > tolerance:
+                    raise HoldError(f"{corner} {sign}: {key} moved by {move:.3g} between {LONG_NS} ns "
+                                    f"and {held_ns} ns, more than {tolerance:g}")
+                moves[key] = max(moves[key], move)
+    return moves
+
+
+def bench_deck(monkeypatch, held_ns):
+    monkeypatch.setattr(settling, "HELD_NS", held_ns)
+    return settle.deck("header.spice", "cells.spice", tomlfile.read(common.OTA), settle.requirements())
+
+
+def test_phi2_held_30_ns_reads_the_figures_of_60_ns(monkeypatch):
+    held_ns = settling.HELD_NS
+    corners = [corner.name for corner in gmid.corners(LIMITS)]
+    moves = hold_moves(read_hold(HOLD), corners, bench_deck(monkeypatch, LONG_NS), held_ns)
+    assert moves["settle_ns"] <= HOLD_TOLERANCES["settle_ns"]
+    assert moves["error_end_pct"] <= HOLD_TOLERANCES["error_end_pct"]
+
+
+def test_hold_fixture_is_not_the_deck_of_the_short_hold(monkeypatch):
+    with pytest.raises(HoldError, match="made with another deck"):
+        hold_moves(read_hold(HOLD), ["tt"], bench_deck(monkeypatch, 30), 30)
+
+
+# short cases of the comparison
+
+DECK = "* deck\n"
+FIGURES = {"settle_ns": 6.5, "error_end_pct": 0.02}
+
+
+def hold_data(corners=("tt", "ss_hot"), moves=None):
+    """Fixture whose 30 ns reads differ from the 60 ns ones by moves[corner][key]."""
+    moves = moves or {}
+    table = {}
+    for corner in corners:
+        table[corner] = {}
+        for sign in settle.SIGNS:
+            short = {key: value + moves.get(corner, {}).get(key, 0.0) for key, value in FIGURES.items()}
+            table[corner][sign] = {f"held_{LONG_NS}": dict(FIGURES), "held_30": short}
+    return {"deck_sha256": hashlib.sha256(DECK.encode()).hexdigest(), "corners": table}
+
+
+@pytest.mark.parametrize("key", list(HOLD_TOLERANCES))
+@pytest.mark.parametrize("sense", [1, -1])
+def test_hold_move_just_inside_passes(key, sense):
+    move = sense * 0.99 * HOLD_TOLERANCES[key]
+    found = hold_moves(hold_data(moves={"ss_hot": {key: move}}), ["tt", "ss_hot"], DECK, 30)
+    assert found[key] == pytest.approx(abs(move), rel=1e-6)
+
+
+@pytest.mark.parametrize("key", list(HOLD_TOLERANCES))
+@pytest.mark.parametrize("sense", [1, -1])
+def test_hold_move_just_past_fails(key, sense):
+    move = sense * 1.01 * HOLD_TOLERANCES[key]
+    with pytest.raises(HoldError, match=f"ss_hot pair: {key} moved by"):
+        hold_moves(hold_data(moves={"ss_hot": {key: move}}), ["tt", "ss_hot"], DECK, 30)
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_hot"), ("ss_hot", "tt")])
+def test_hold_reports_the_largest_move_in_either_order(order):
+    small, large = 0.001, 0.003
+    data = hold_data(moves={order[0]: {"settle_ns": small, "error_end_pct": -large / 10},
+                            order[1]: {"settle_ns": -large, "error_end_pct": small / 10}})
+    found = hold_moves(data, list(order), DECK, 30)
+    assert found["settle_ns"] == pytest.approx(large)
+    assert found["error_end_pct"] == pytest.approx(large / 10)
+
+
+def test_hold_missing_corner_fails():
+    with pytest.raises(HoldError, match="corners missing from the fixture: ss_cold;"):
+        hold_moves(hold_data(), ["tt", "ss_hot", "ss_cold"], DECK, 30)
+
+
+def test_hold_missing_sign_fails():
+    data = hold_data()
+    del data["corners"]["tt"]["mirrored"]
+    with pytest.raises(HoldError, match="tt mirrored: no settle_ns read at 30 ns"):
+        hold_moves(data, ["tt", "ss_hot"], DECK, 30)
+
+
+def test_hold_without_a_read_at_the_bench_length_fails():
+    with pytest.raises(HoldError, match="tt pair: no settle_ns read at 25 ns"):
+        hold_moves(hold_data(), ["tt"], DECK, 25)
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), "6.5", True, None])
+def test_hold_figure_that_is_no_number_fails(value):
+    data = hold_data()
+    data["corners"]["ss_hot"]["mirrored"]["held_30"]["error_end_pct"] = value
+    with pytest.raises(HoldError, match="ss_hot mirrored: error_end_pct read at 30 ns is not a finite number"):
+        hold_moves(data, ["tt", "ss_hot"], DECK, 30)
+
+
+def test_hold_from_another_deck_fails():
+    with pytest.raises(HoldError, match="made with another deck"):
+        hold_moves(hold_data(), ["tt"], DECK.replace("deck", "held"), 30)
+
+
+def test_hold_no_shorter_than_the_long_run_fails():
+    with pytest.raises(HoldError, match="held 60 ns, which the 60 ns run does not cover"):
+        hold_moves(hold_data(), ["tt"], DECK, LONG_NS)
+
+
+def test_hold_without_corners_fails():
+    with pytest.raises(HoldError, match="no corners"):
+        hold_moves(hold_data(), [], DECK, 30)
+
+
+def test_missing_hold_fixture_fails(tmp_path):
+    with pytest.raises(HoldError, match="settle_hold.json is missing"):
+        read_hold(tmp_path / "settle_hold.json")
+
+
+@pytest.mark.parametrize("text", ['{"deck_sha256": "0", "corners": {', "[1, 2]", ""])
+def test_garbled_hold_fixture_fails(tmp_path, text):
+    path = tmp_path / "settle_hold.json"
+    path.write_text(text)
+    with pytest.raises(HoldError, match="cannot read|does not hold a table"):
+        read_hold(path)

@@ -62,7 +62,7 @@ def test_slow_pole_over_bound():
 
 def test_slow_pole_read_past_phi2():
     # the drawn run stops moving at 7.51 ns, the held run does not
-    assert figures(pole(5.0)).settle_ns == pytest.approx(34.5, abs=0.05)
+    assert figures(pole(2.0)).settle_ns == pytest.approx(2.0 * LN_1000, abs=0.01)
 
 
 # 0.1% window
@@ -185,7 +185,7 @@ def test_drawn_run_short_of_phi2_end(rc_files, tmp_path):
 
 def test_held_run_short_of_its_end(rc_files, tmp_path):
     drawn_path, held_path = rc_files
-    short = cut_before(held_path, tmp_path / "held.txt", EDGE_NS + 59)
+    short = cut_before(held_path, tmp_path / "held.txt", EDGE_NS + settling.HELD_NS - 1)
     with pytest.raises(settling.SettlingError, match="held waveform ends at .* the end of the held phase"):
         measure_files(drawn_path, short)
 

@@ -13,8 +13,11 @@ from .ota import search as ota_search
 from .ota import sizing as ota_sizing
 from .ota import topology as ota_topology
 from .pdwa import cells as pdwa_cells
+from .pdwa import delay as pdwa_delay
 from .pdwa import description as pdwa_description
+from .pdwa import function as pdwa_function
 from .pdwa import netlist as pdwa_netlist
+from .pdwa import search as pdwa_search
 from .pdwa import sizing as pdwa_sizing
 from .switches import sizing as switch_sizing
 
@@ -51,11 +54,13 @@ def size_ota(arguments):
     needs = ota_requirements.read(arguments.modulator, arguments.unitcap, arguments.loop, arguments.limits)
     tables = {corner.name: gmid.table(corner, limits=arguments.limits) for corner in gmid.corners(arguments.limits)}
     log = (lambda line: print(line, file=sys.stderr)) if arguments.verbose else None
-    result = ota_design.size(needs, tables, arguments.work, trials=arguments.trials, seed=arguments.seed,
-                         jobs=arguments.jobs, log=log)
+    result, histories = ota_design.size(needs, tables, arguments.work, trials=arguments.trials,
+                                        seed=arguments.seed, jobs=arguments.jobs, log=log)
     sources = ", ".join((arguments.modulator, arguments.unitcap, arguments.loop, arguments.limits))
     tomlfile.write(arguments.out, result, f"First-integrator OTA and its summing-node switch, "
                                           f"written by ticas size ota from {sources}")
+    trace = Path(arguments.trace or Path(arguments.out).parent) / ota_design.TRACE
+    ota_design.write_trace(trace, histories, arguments.seed, arguments.trials)
     worst = max(result["predicted"].values(), key=lambda found: found["power_mw"])
     print(f"{arguments.out}: {result['topology']} stage, input common mode {result['input_cm_v']:g} V, "
           f"{worst['power_mw']:.2f} mW at the worst corner")
@@ -66,13 +71,40 @@ def size_ota(arguments):
 
 def size_logic(arguments):
     design = tomlfile.read(arguments.design)
-    tables = [gmid.table(corner, limits=arguments.limits) for corner in gmid.corners(arguments.limits)]
-    result = pdwa_sizing.size(design, tables, source=arguments.design)
-    tomlfile.write(arguments.out, result, f"Pseudo DWA selection logic, written by ticas size logic "
-                                          f"from {arguments.design}, {arguments.limits}")
-    loads = result["loads"]
-    print(f"{arguments.out}: sel load {result['sel_load_ff']:g} fF, shift lines {loads['pointer_driver_ff']:g} fF, "
+    corners = gmid.corners(arguments.limits)
+    tables = [gmid.table(corner, limits=arguments.limits) for corner in corners]
+    first = pdwa_sizing.size(design, tables, source=arguments.design)
+    bounds = pdwa_search.limits(pdwa_search.delay_row(tomlfile.read(arguments.limits), arguments.limits),
+                                pdwa_search.assumed_t_sel(tomlfile.read(arguments.loop), arguments.loop))
+    caps = pdwa_sizing.capacitance(tables)
+    slow = [corner for corner in corners if corner.process == pdwa_search.SLOW]
+    log = print if arguments.verbose else None
+    result = pdwa_search.run(first, bounds, slow, first["sel_load_ff"], caps, f"{arguments.work}/search",
+                             arguments.seed, jobs=arguments.jobs, log=log)
+    pdwa_search.require_feasible(result, bounds)
+    with pdwa_search.Evaluator(corners, result.sizes, first["sel_load_ff"], caps, f"{arguments.work}/corners",
+                               arguments.jobs) as evaluator:
+        predicted = evaluator.evaluate(result.sizes)
+        first_predicted = evaluator.evaluate(first)
+    data = pdwa_search.design(first, result, bounds, predicted, first_predicted, arguments.seed)
+
+    trace = Path(arguments.trace or Path(arguments.out).parent) / pdwa_search.TRACE
+    tomlfile.write(arguments.out, data, f"Pseudo DWA selection logic, written by ticas size logic "
+                                        f"from {arguments.design}, {arguments.loop}, {arguments.limits}")
+    pdwa_search.write_trace(trace, result.history, arguments.seed)
+    loads = data["loads"]
+    print(f"{arguments.out}: sel load {data['sel_load_ff']:g} fF, shift lines {loads['pointer_driver_ff']:g} fF, "
           f"clocks {loads['clock_driver_ff']:g} fF")
+    search = data["search"]
+    print(f"  {search['trials']} trials, area {search['first_area_um2']:g} um2 first cut, "
+          f"{search['area_um2']:g} um2 searched, {search['area_nine_tenths_um2']:g} um2 after nine tenths "
+          f"of the trials")
+    for corner, found in search["predicted"].items():
+        before = search["first_cut"][corner]
+        print(f"  {corner}: encoder {found['encoder_ns']:.3f} ns, shifter {found['shifter_ns']:.3f} ns, "
+              f"t_sel {found['t_sel_ns']:.3f} ns, total {found['total_ns']:.3f} ns "
+              f"(first cut {before['encoder_ns']:.3f}, {before['shifter_ns']:.3f}, {before['t_sel_ns']:.3f}, "
+              f"{before['total_ns']:.3f})")
 
 
 def netlist_ota(arguments):
@@ -214,12 +246,19 @@ def main(argv=None):
     command.add_argument("--jobs", type=int, default=2, help="corners simulated at once")
     command.add_argument("--work", default="build/size/ota", help="folder of the search's ngspice runs")
     command.add_argument("--out", default=OTA)
+    command.add_argument("--trace", help=f"folder of {ota_design.TRACE}, the --out file's folder if not given")
     command.add_argument("--verbose", action="store_true", help="print every trial")
     command.set_defaults(run=size_ota)
-    command = size.add_parser("logic", help="first sizes of the Pseudo DWA selection logic")
+    command = size.add_parser("logic", help="sizes of the Pseudo DWA selection logic: first cut, then search")
     command.add_argument("--design", default=OTA)
+    command.add_argument("--loop", default=LOOP)
     command.add_argument("--limits", default=LIMITS)
+    command.add_argument("--seed", type=int, default=1)
+    command.add_argument("--jobs", type=int, default=2, help="corners simulated at once")
+    command.add_argument("--work", default="build/size/logic", help="folder of the search's ngspice runs")
     command.add_argument("--out", default=PDWA_LOGIC)
+    command.add_argument("--trace", help="folder of the search trace, the --out file's folder if not given")
+    command.add_argument("--verbose", action="store_true", help="print every trial")
     command.set_defaults(run=size_logic)
 
     netlist = commands.add_parser("netlist").add_subparsers(dest="block", required=True)
@@ -298,6 +337,7 @@ def main(argv=None):
             ota_sizing.SizingError, ota_topology.TopologyError, switch_sizing.SwitchError,
             mos.LayoutError, ota_layout.LayoutError, parasitics.ParasiticsError, pdwa_netlist.NetlistError,
             pdwa_description.DescriptionError, pdwa_cells.CellError, pdwa_sizing.SizingError,
+            pdwa_search.SearchError, pdwa_delay.DelayError, pdwa_function.FunctionError,
             ValueError) as error:
         print(f"ticas: {error}", file=sys.stderr)
         return 1

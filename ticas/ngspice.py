@@ -3,6 +3,7 @@
 import math
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import kit as kitfacts
@@ -175,3 +176,36 @@ class Session:
 
     def __exit__(self, *exception):
         self.close()
+
+
+class Corners:
+    """One evaluator a corner, each with its own ngspice processes, run jobs at a time.
+
+    open_corner(corner) builds a corner's evaluator, which has the corner as .corner,
+    .evaluate(...) and .close(). evaluate() returns each corner's result by its name.
+    """
+
+    def __init__(self, corners, open_corner, jobs=1):
+        self.jobs = max(1, jobs)
+        self.corners = []
+        try:
+            for corner in corners:
+                self.corners.append(open_corner(corner))
+        except Exception:
+            self.close()
+            raise
+
+    def close(self):
+        for corner in self.corners:
+            corner.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
+
+    def evaluate(self, *arguments):
+        with ThreadPoolExecutor(max_workers=self.jobs) as pool:
+            found = list(pool.map(lambda corner: corner.evaluate(*arguments), self.corners))
+        return {corner.corner.name: result for corner, result in zip(self.corners, found)}

@@ -8,8 +8,13 @@ from pathlib import Path
 import numpy as np
 
 PHI2_HIGH_NS = 7.51
-HELD_NS = 60
 BAND = 1e-3
+
+# Held 30 ns rather than 60 ns to fit the CI time. On the schematic, with phi2 held
+# 60 ns, reading at 30 ns moved the settling time by at most 0.0036 ns and the error
+# when phi2 opens by at most 0.00065% of the step, at every corner and sign
+# (tests/cases/make_settle_hold.py).
+HELD_NS = 30
 
 # The held waveform must stay inside the band over the last part of the held
 # phase. Otherwise the value at its end is still moving and is no settled value.
@@ -154,8 +159,7 @@ def _last_exit(time, value, edge_ns, settled_v, band_v, held_ns):
 def measure(drawn_time, drawn_v, held_time, held_v, edge_ns, step_v, held_ns=HELD_NS):
     """Settling figures of one step; times in ns, the drawn and held runs of one deck.
 
-    The sizing search holds phi2 for less than the bench's 60 ns to save time, so
-    the held length is an argument.
+    The held length is an argument, so one long run can be read at a shorter hold too.
     """
     drawn_time, drawn_v = _checked("drawn", drawn_time, drawn_v)
     held_time, held_v = _checked("held", held_time, held_v)

@@ -1,7 +1,9 @@
 """The OTA design file: both topologies searched, the better one kept with its figures."""
 
+import csv
 import dataclasses
 import math
+from pathlib import Path
 
 from ..switches import sizing as switch_sizing
 from . import requirements as needs
@@ -9,6 +11,11 @@ from . import search, sizing, topology
 
 SEED = 1
 TRIALS = 40
+TRACE = "ota_trace.csv"
+TRACE_COLUMNS = ("topology", "trial", *search.VARIABLES, "cost")
+
+# replayed trials agree with the trace to a millionth
+TRACE_TOLERANCE = 1e-6
 
 
 class DesignError(Exception):
@@ -91,7 +98,7 @@ def loading(requirements, chosen, table):
 
 
 def size(requirements, tables, folder, trials=TRIALS, seed=SEED, jobs=1, log=None):
-    """Search both topologies and return the design file's contents."""
+    """Search both topologies and return the design file's contents with each search's history."""
     results = {}
     for name in topology.TOPOLOGIES:
         results[name] = search.run(name, requirements, tables, f"{folder}/{name}", trials, seed, jobs, log)
@@ -118,16 +125,87 @@ def size(requirements, tables, folder, trials=TRIALS, seed=SEED, jobs=1, log=Non
     sensitivity = {row: round(value, 4) for row, value in sensitivities(requirements, faulty).items()}
     tau = needs.tau_target_ns(requirements)
     beta, load = loading(requirements, design, tables[sizing.WORST])
-    return {**design, "seed": seed, "trials": trials,
-            "requirement": {"gain_vv": requirements.gain_target, "settle_ns": requirements.settle_target_ns,
-                            "window_pct": requirements.window_target_pct, "tau_ns": round(tau, 6),
-                            "beta_ss_hot": round(beta, 6), "load_ff_ss_hot": round(load, 3),
-                            "previous_code": requirements.pair.previous_code,
-                            "new_code": requirements.pair.new_code,
-                            "input_v": round(requirements.pair.input_v, 6),
-                            "step_v": round(requirements.pair.new_step_v, 6)},
-            "hand": hand(design, tables),
-            "topologies": topologies,
-            "predicted": _figures(chosen.figures),
-            "halved": {**_figures(faulty), "sensitivity": sensitivity,
-                       "most_sensitive_row": most_sensitive(sensitivity)}}
+    contents = {**design, "seed": seed, "trials": trials,
+                "requirement": {"gain_vv": requirements.gain_target, "settle_ns": requirements.settle_target_ns,
+                                "window_pct": requirements.window_target_pct, "tau_ns": round(tau, 6),
+                                "beta_ss_hot": round(beta, 6), "load_ff_ss_hot": round(load, 3),
+                                "previous_code": requirements.pair.previous_code,
+                                "new_code": requirements.pair.new_code,
+                                "input_v": round(requirements.pair.input_v, 6),
+                                "step_v": round(requirements.pair.new_step_v, 6)},
+                "hand": hand(design, tables),
+                "topologies": topologies,
+                "predicted": _figures(chosen.figures),
+                "halved": {**_figures(faulty), "sensitivity": sensitivity,
+                           "most_sensitive_row": most_sensitive(sensitivity)}}
+    return contents, {name: result.history for name, result in results.items()}
+
+
+# search trace
+
+def trace_title(seed, trials):
+    return f"# OTA search trace, written by ticas size ota with seed {seed} and {trials} trials a topology"
+
+
+def write_trace(path, histories, seed, trials):
+    """One row a trial in search order, written with repr so that every digit survives."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        handle.write(trace_title(seed, trials) + "\n")
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(TRACE_COLUMNS)
+        for name, history in histories.items():
+            for number, (values, score) in enumerate(history, 1):
+                writer.writerow([name, number, *(repr(float(values[key])) for key in search.VARIABLES),
+                                 repr(float(score))])
+
+
+def read_trace(path):
+    """Each topology's trials as (variables, cost), in order."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise DesignError(f"{path} is missing") from None
+    if not lines or not lines[0].startswith("# "):
+        raise DesignError(f"{path} does not begin with the line naming its generator")
+    rows = csv.reader(lines[1:])
+    if next(rows, None) != list(TRACE_COLUMNS):
+        raise DesignError(f"{path}: the columns are not {', '.join(TRACE_COLUMNS)}")
+
+    trace = {}
+    for line, row in enumerate(rows, 3):
+        if len(row) != len(TRACE_COLUMNS):
+            raise DesignError(f"{path} line {line}: {len(row)} fields, expected {len(TRACE_COLUMNS)}")
+        name, number, *numbers = row
+        try:
+            number = int(number)
+            numbers = [float(value) for value in numbers]
+        except ValueError:
+            raise DesignError(f"{path} line {line}: not a number in {','.join(row)}") from None
+        if not all(math.isfinite(value) for value in numbers):
+            raise DesignError(f"{path} line {line}: non-finite value in {','.join(row)}")
+        history = trace.setdefault(name, [])
+        if number != len(history) + 1:
+            raise DesignError(f"{path} line {line}: {name} trial {number} follows trial {len(history)}")
+        history.append((dict(zip(search.VARIABLES, numbers[:-1])), numbers[-1]))
+    return trace
+
+
+def trace_differences(trace, histories, count, tolerance=TRACE_TOLERANCE):
+    """Where the first trials of each topology's search leave the trace."""
+    found = []
+    for name in topology.TOPOLOGIES:
+        if name not in trace or name not in histories:
+            found.append(f"{name}: {'no trace' if name not in trace else 'no search'}")
+            continue
+        expected, replayed = trace[name][:count], histories[name][:count]
+        if len(expected) < count or len(replayed) < count:
+            found.append(f"{name}: {len(expected)} traced and {len(replayed)} replayed trials, {count} wanted")
+        for number, ((values, score), (again, again_score)) in enumerate(zip(expected, replayed), 1):
+            pairs = [(key, values[key], again[key]) for key in search.VARIABLES] + [("cost", score, again_score)]
+            for key, value, other in pairs:
+                if not math.isclose(value, other, rel_tol=tolerance, abs_tol=0.0):
+                    found.append(f"{name} trial {number} {key}: {value!r} traced, {other!r} replayed")
+    return found

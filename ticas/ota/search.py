@@ -2,7 +2,6 @@
 
 import math
 import re
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -140,35 +139,15 @@ def reference_ohm(table, switches):
                table.switch_resistance(refn["device"], switch_sizing.REFN_V) / refn["w_um"])
 
 
-class Evaluator:
+class Evaluator(ngspice.Corners):
     def __init__(self, requirements, design, tables, folder, jobs=1):
-        self.requirements = requirements
-        self.jobs = max(1, jobs)
-        self.corners = []
-        try:
-            for corner in gmid.corners():
-                table = tables[corner.name]
-                self.corners.append(Corner(corner, requirements, design, Path(folder) / corner.name,
-                                           reference_ohm(table, design["switches"]),
-                                           switch_sizing.bottom_plate_ff(design["switches"], table)))
-        except Exception:
-            self.close()
-            raise
+        def open_corner(corner):
+            table = tables[corner.name]
+            return Corner(corner, requirements, design, Path(folder) / corner.name,
+                          reference_ohm(table, design["switches"]),
+                          switch_sizing.bottom_plate_ff(design["switches"], table))
 
-    def close(self):
-        for corner in self.corners:
-            corner.close()
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *exception):
-        self.close()
-
-    def evaluate(self, design):
-        with ThreadPoolExecutor(max_workers=self.jobs) as pool:
-            results = list(pool.map(lambda corner: corner.evaluate(design), self.corners))
-        return {corner.corner.name: result for corner, result in zip(self.corners, results)}
+        super().__init__(gmid.corners(), open_corner, jobs)
 
 
 def shortfall(requirements, figures):

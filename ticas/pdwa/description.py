@@ -39,6 +39,9 @@ VARIANTS = {
     "nor2": "nor2",
     "xor2": "xor2",
     "mux2": "mux2",
+    "encoder_inv": "inv",
+    "encoder_nand2": "nand2",
+    "encoder_nor2": "nor2",
     "flop": "flop",
     "latch": "latch",
     "shift_mux": "mux2",
@@ -192,7 +195,8 @@ def encoder():
     runs = {bit: [(start, start + 2 ** bit - 1) for start in range(2 ** bit, UNITS + 1, 2 ** (bit + 1))]
             for bit in range(POINTER_BITS)}
     complements = sorted({end if end < UNITS else start - 1 for found in runs.values() for start, end in found})
-    found = [instance(f"thermb{index}", "inv", a=therm(index), y=f"thermb{index}") for index in complements]
+    found = [instance(f"thermb{index}", "encoder_inv", a=therm(index), y=f"thermb{index}")
+             for index in complements]
 
     for bit in range(POINTER_BITS):
         level = []
@@ -201,14 +205,14 @@ def encoder():
                 level.append(f"thermb{start - 1}")
                 continue
             net = f"term{bit}_{start}"
-            found.append(instance(net, "nand2", a=therm(start - 1), b=f"thermb{end}", y=net))
+            found.append(instance(net, "encoder_nand2", a=therm(start - 1), b=f"thermb{end}", y=net))
             level.append(net)
 
         # levels alternate NAND and NOR, so the polarity flips at each
         depth = 0
         while len(level) > 1:
             depth += 1
-            variant = "nand2" if depth % 2 else "nor2"
+            variant = "encoder_nand2" if depth % 2 else "encoder_nor2"
             last = len(level) == 2
             merged = []
             for pair in range(len(level) // 2):
@@ -218,7 +222,7 @@ def encoder():
                 merged.append(net)
             level = merged
         if depth % 2 == 0:
-            found.append(instance(f"code{bit}", "inv", a=level[0], y=f"code{bit}"))
+            found.append(instance(f"code{bit}", "encoder_inv", a=level[0], y=f"code{bit}"))
     return found
 
 

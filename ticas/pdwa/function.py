@@ -176,15 +176,16 @@ def sources(stimulus):
     return lines
 
 
-def deck(header, netlist, stimulus, load_ff, options):
-    """The function deck without its control lines, which the bench sends."""
+def deck(header, netlist, stimulus, load_ff, options, probes=SEL + POINTER,
+         title="* Pseudo DWA selection logic, function at 64 MHz"):
+    """The bench's deck without its control lines, which the bench sends."""
     if isinstance(load_ff, bool) or not isinstance(load_ff, (int, float)) or not load_ff > 0:
         raise FunctionError(f"sel load must be a positive number of fF, got {load_ff!r}")
     ports = {**dict(zip((description.therm(index) for index in range(UNITS)), THERM)),
              **dict(zip((description.sel(index) for index in range(UNITS)), SEL)),
              "vdd": "supply", "vss": "0"}
     connections = [ports.get(port, port) for port in description.port_order()]
-    lines = ["* Pseudo DWA selection logic, function at 64 MHz",
+    lines = [title,
              f'.include "{header}"',
              f'.include "{netlist}"',
              "Vdd supply 0 {vdd}"]
@@ -192,7 +193,7 @@ def deck(header, netlist, stimulus, load_ff, options):
     lines += ["Xdut " + " ".join(connections) + " pdwa_logic"]
     # the gate capacitance of the switch cell's gates on each sel, as a bench element
     lines += [f"Cload{index} {SEL[index]} 0 {load_ff:g}f" for index in range(UNITS)]
-    lines += [".save " + " ".join(f"v({net})" for net in SEL + POINTER),
+    lines += [".save " + " ".join(f"v({net})" for net in probes),
               f".options {options}", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -35,17 +35,29 @@ def widths(sizes, variant):
             for polarity in ("nfet", "pfet")}
 
 
-def subcircuit(variant, sizes):
+def parameter(variant, polarity):
+    """Name of a width parameter in a parametric netlist."""
+    return f"w_{variant}_{polarity}"
+
+
+def subcircuit(variant, sizes, parametric=()):
+    """A variant's subcircuit; the widths of variants in parametric are parameters."""
     kind = cells.kind(description.VARIANTS[variant])
     width = widths(sizes, variant)
+    if variant in parametric:
+        width = {device: f"{{{parameter(variant, device)}}}" for device in width}
     length = _positive(sizes.get("length_um"), "length_um")
     lines = [f".subckt pdwa_{variant} {' '.join(kind.pins)} vdd vss"]
     for name, polarity, drain, gate, source in kind.devices:
         device, body = DEVICES[polarity]
         lines.append(f"X{name} {drain} {gate} {source} {body} {_model(sizes, device)} "
-                     f"w={width[device]:g} l={length:g}")
+                     f"w={_text(width[device])} l={length:g}")
     lines.append(f".ends pdwa_{variant}")
     return lines
+
+
+def _text(value):
+    return value if isinstance(value, str) else f"{value:g}"
 
 
 def netlist(sizes, source="design/pdwa_logic.toml"):

@@ -21,6 +21,7 @@ FEMTO = 1e15
 # gates mostly drive the junctions of the next stage, which grow with their own
 # width, so a wider gate buys little and they keep the mux widths.
 STACKS = {"inv": (1, 1), "nand2": (2, 1), "nor2": (1, 2), "xor2": (2, 2), "mux2": (2, 2),
+          "encoder_inv": (1, 1), "encoder_nand2": (2, 1), "encoder_nor2": (1, 2),
           "latch": (1, 1), "flop": (1, 1), "shift_mux": (2, 2)}
 
 # inverters sized back from their loads

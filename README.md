@@ -2,14 +2,14 @@
 
 TICAS sizes, netlists and lays out the blocks of a 3rd-order, 5-bit, OSR-16 switched-capacitor delta-sigma modulator with Pseudo DWA element selection on SKY130. The sizes come from equations and seeded searches, the schematics are ngspice netlists, and the layouts are drawn with gdstk. Every block is judged on its extracted layout by `signoff`, the project's sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 
-The first cell is the 31-unit DAC array of the first integrator (`doc/dac_array.md`). The behavioural loop (`doc/loop.md`) takes the array's extracted weights into a numpy model of the modulator, which gives the tone and SNDR yield figures, and `doc/study_pdwa.md` reproduces the reference paper's comparison of element selection schemes with it. The first-integrator OTA is sized, drawn by the project's own transistor generator and judged on its extracted netlist (`doc/ota.md`). Its switches are sized and simulated on their schematic. The Pseudo DWA selection logic has its schematic, first sizes and function bench (`doc/pdwa_logic.md`); its delay bench and layout follow, as does the switches' layout, and what is still open stands in `signoff/pending`.
+The first cell is the 31-unit DAC array of the first integrator (`doc/dac_array.md`). The behavioural loop (`doc/loop.md`) takes the array's extracted weights into a numpy model of the modulator, which gives the tone and SNDR yield figures, and `doc/study_pdwa.md` reproduces the reference paper's comparison of element selection schemes with it. The first-integrator OTA is sized, drawn by the project's own transistor generator and judged on its extracted netlist (`doc/ota.md`). Its switches are sized and simulated on their schematic. The Pseudo DWA selection logic has its schematic, sizes from a seeded search, and function and delay benches (`doc/pdwa_logic.md`); its layout follows, as does the switches' layout, and what is still open stands in `signoff/pending`.
 
 ## Use
 
     make            # install if needed, rebuild every view, run sign-off
     make test       # the project's own tests
 
-`make install` installs the package with its test and study extras (`pip install -e '.[test,study]'`). `make size` reruns the sizing and rewrites `design/`, the committed schematics under `cells/` and the generated bench deck `benches/ota_ac.sp`. The OTA's seeded search runs ngspice at every corner for 40 trials of each of two topologies and takes about eight minutes on two cores (`ticas size ota --jobs N` simulates N corners at once, and the result does not depend on N). `make views` builds the netlists under `build/cells/` and the layouts under `build/gds/` from the committed sizes only, and the OTA's extracted netlist under `build/extracted/`: it runs `signoff extract` on the drawn OTA and joins the fingers that Magic writes one by one into instances with `m` (`ticas merge`), which is the netlist signoff signs the OTA off on. `ticas check implant GDS` checks the implant enclosure of diffusion and tap (0.125 µm), which the DRC of sign-off does not flag, and refuses a cell that holds neither; `make test` runs it on the OTA and on the device generator's single transistors, which `ticas draw devices` draws and `signoff run` holds to drc and lvs beside the blocks. The DAC array holds no diffusion, and the check refuses it. `ticas size logic` writes the selection logic's first sizes to `design/pdwa_logic.toml` and `ticas netlist pdwa_logic` its schematic. A test holds the function bench's transient settings to a tight run of its first 16 cycles, which `python3 tests/cases/make_pdwa_tight.py` writes to `tests/cases/pdwa_tight_tt.json` (several minutes of ngspice); run it again whenever `cells/pdwa_logic.spice` changes. `make study` runs the full comparison of the reference paper (about 100 runs of nine schemes, outside CI), and `make benchmark` prints how much faster the vectorized loop runs than a plain Python loop.
+`make install` installs the package with its test and study extras (`pip install -e '.[test,study]'`). `make size` reruns the sizing and rewrites `design/`, the committed schematics under `cells/` and the generated bench deck `benches/ota_ac.sp`. The OTA's seeded search runs ngspice at every corner for 40 trials of each of two topologies and takes two to eight minutes on two cores (`ticas size ota --jobs N` simulates N corners at once, and the result does not depend on N); it writes its trace to `design/ota_trace.csv`, and the tests re-evaluate the committed point and replay the trace's first trials rather than rerun the search. `make views` builds the netlists under `build/cells/` and the layouts under `build/gds/` from the committed sizes only, and the OTA's extracted netlist under `build/extracted/`: it runs `signoff extract` on the drawn OTA and joins the fingers that Magic writes one by one into instances with `m` (`ticas merge`), which is the netlist signoff signs the OTA off on. `ticas check implant GDS` checks the implant enclosure of diffusion and tap (0.125 µm), which the DRC of sign-off does not flag, and refuses a cell that holds neither; `make test` runs it on the OTA and on the device generator's single transistors, which `ticas draw devices` draws and `signoff run` holds to drc and lvs beside the blocks. The DAC array holds no diffusion, and the check refuses it. `ticas size logic` sizes the selection logic by logical effort and then by a seeded search on a slice of its timed paths at the slow corners (108 trials, about six minutes on two cores), and writes `design/pdwa_logic.toml` and the trace `design/pdwa_logic_trace.csv`; `ticas netlist pdwa_logic` writes its schematic. Tests hold the function and delay benches' transient settings to tight runs, which `python3 tests/cases/make_pdwa_tight.py` and `python3 tests/cases/make_pdwa_delay_tight.py` write under `tests/cases/` (several minutes of ngspice each); run both again whenever `cells/pdwa_logic.spice` changes. `python3 tests/cases/make_settle_hold.py` writes the comparison of the settling bench's φ2 held 30 ns and 60 ns that a test holds; run it again when the settling deck changes. `make study` runs the full comparison of the reference paper (about 100 runs of nine schemes, outside CI), and `make benchmark` prints how much faster the vectorized loop runs than a plain Python loop.
 
 ## Tools
 
