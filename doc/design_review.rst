@@ -212,13 +212,15 @@ to a later block, the last column says so.
      - The settling bench must switch the DAC bits from the previous code to
        the new one after the φ2-to-``sel`` delay of the extracted logic at the
        same corner, with the real switch gates as its load.
-     - Partly. ``pdwa_delay`` measures t_sel on the logic's schematic with
-       the switch gates as capacitors: 0.29 ns to 0.42 ns over the corners,
-       under the 0.5 ns that the settling bench still assumes, and the
-       logic's sizing search holds t_sel to that 0.5 ns at the slow corners
-       (``signoff sim`` before the commit of the sizing search, in the
-       selection logic's datasheet). The settling bench does not switch at
-       the measured t_sel yet.
+     - Partly. ``settle`` first runs the selection logic's schematic at the
+       same corner with the switch gates as capacitors, reads the last
+       ``sel`` edge rising and falling, and replays both into the switches:
+       at ss and 125 °C the edges cross half the supply 0.337 ns and
+       0.371 ns after the φ2 edge, and the bench reads 6.41 ns and 0.022%
+       (``signoff sim`` of one corner before the commit, in the OTA's
+       datasheet). ``pdwa_delay`` gives t_sel to the 10% band, 0.29 ns to
+       0.42 ns over the corners. The logic is not yet extracted, and the
+       OTA's sizing and the loop's worst pair still assume 0.5 ns.
    * - SR-2
      - high
      - Input switches sized only for 0.1% settling (RC up to 1.08 ns at ss and

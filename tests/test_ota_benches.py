@@ -10,6 +10,7 @@ import pytest
 from benches import common, settle
 from ticas import ngspice, tomlfile
 from ticas.ota import decks
+from ticas.pdwa import delay
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = ROOT / "cells" / "ota.spice"
@@ -113,10 +114,13 @@ def test_gain_line_read(text, gain):
 
 # settling bench
 
+# sel edges near those of the selection logic at ss -40 C
+EDGES = {True: delay.SelEdge(True, 0.3405, 0.0998, "s9"), False: delay.SelEdge(False, 0.3621, 0.0845, "s9")}
+
 def test_both_signs_drive_mirrored_codes_and_input():
     requirements = settle.requirements()
-    pair = settle.values(requirements, 1)
-    mirrored = settle.values(requirements, -1)
+    pair = settle.values(requirements, 1, EDGES)
+    mirrored = settle.values(requirements, -1, EDGES)
     assert pair["vin"] == pytest.approx(-mirrored["vin"])
     previous, new = requirements.pair.previous_code, requirements.pair.new_code
     assert sum(pair[f"old{index}"] for index in range(31)) == previous
@@ -162,7 +166,7 @@ def test_device_bypass_leaves_the_waveform_unchanged(tmp_path, design):
     waves = {}
     for name, options in (("bypass", "bypass=1"), ("full", "bypass=0")):
         folder = tmp_path / name
-        ngspice.run(settle.deck(header, netlist, design, requirements, signs={"pair": 1}, runs=("drawn",),
+        ngspice.run(settle.deck(header, netlist, design, requirements, EDGES, signs={"pair": 1}, runs=("drawn",),
                                 options=options), folder, "settle.sp")
         waves[name] = settle.settling.read_waveform(folder / "pair_drawn.txt")
     time = np.linspace(settle.EDGE_NS + 5, settle.EDGE_NS + settle.DRAWN_NS, 500)
@@ -181,7 +185,7 @@ def test_switch_logic_reaches_the_rails_in_the_settling_deck_at_ss_cold(tmp_path
     netlist.write_text("".join((ROOT / "cells" / name).read_text()
                                for name in ("dac_array.spice", "ota.spice", "switches.spice")))
     requirements = settle.requirements()
-    text = settle.deck(header, netlist, design, requirements, signs={"pair": 1}, runs=())
+    text = settle.deck(header, netlist, design, requirements, EDGES, signs={"pair": 1}, runs=())
     previous = requirements.pair.previous_code
     probes = {f"xswitches.selb_{index}": 1.62 * (index >= previous) for index in (0, previous - 1, previous, 30)}
     probes.update({f"xswitches.gate_refp_p_{index}": 1.62 for index in (0, 30)})

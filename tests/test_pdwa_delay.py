@@ -4,6 +4,7 @@ import copy
 import hashlib
 import json
 import math
+import re
 import tomllib
 from pathlib import Path
 
@@ -483,6 +484,22 @@ def settings_differences(found, netlist_text):
             problems.append(f"{name} is missing or not a number: {values}")
         elif abs(values[0] - values[1]) > SETTINGS_PS * PS:
             problems.append(f"{name} {values[0]:.4f} ns with the bench's settings, {values[1]:.4f} ns tight")
+
+    # the settling bench's sel edges, at the function bench's settings
+    bench, tight = bench.get("sel_edges", {}), tight.get("sel_edges", {})
+    if (bench.get("options"), bench.get("step_ns")) != (function.OPTIONS, function.MAX_STEP_NS):
+        problems.append("the record's sel edges were not read at the function bench's settings")
+    if (tight.get("options"), tight.get("step_ns")) != (delay.TIGHT_OPTIONS, delay.TIGHT_STEP_PS * PS):
+        problems.append("the record's tight sel edges were not read at the tight settings")
+    for direction in ("rising", "falling"):
+        for name in ("middle_ns", "transition_ns"):
+            values = (bench.get(direction, {}).get(name), tight.get(direction, {}).get(name))
+            if not all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+                       for value in values):
+                problems.append(f"sel {direction} {name} is missing or not a number: {values}")
+            elif abs(values[0] - values[1]) > SETTINGS_PS * PS:
+                problems.append(f"sel {direction} {name} {values[0]:.4f} ns with the function bench's settings, "
+                                f"{values[1]:.4f} ns tight")
     return problems
 
 
@@ -504,7 +521,18 @@ def test_settings_record_just_past_the_tolerance_fails(tight_record, name, sign)
         assert (settings_differences(record, NETLIST.read_bytes()) == []) == passes
 
 
-@pytest.mark.parametrize("spoil", ["netlist", "missing", "text", "settings"])
+@pytest.mark.parametrize("direction", ["rising", "falling"])
+@pytest.mark.parametrize("name", ["middle_ns", "transition_ns"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_sel_edge_record_just_past_the_tolerance_fails(tight_record, direction, name, sign):
+    for offset, passes in ((0.99, True), (1.01, False)):
+        record = copy.deepcopy(tight_record)
+        edges = record["bench"]["sel_edges"]
+        edges[direction][name] = record["tight"]["sel_edges"][direction][name] + sign * offset * SETTINGS_PS * PS
+        assert (settings_differences(record, NETLIST.read_bytes()) == []) == passes
+
+
+@pytest.mark.parametrize("spoil", ["netlist", "missing", "text", "settings", "edge", "edge settings"])
 def test_a_stale_or_garbled_settings_record_fails(tight_record, spoil):
     record = copy.deepcopy(tight_record)
     netlist_text = NETLIST.read_bytes()
@@ -514,6 +542,65 @@ def test_a_stale_or_garbled_settings_record_fails(tight_record, spoil):
         del record["tight"]["t_sel_ns"]
     elif spoil == "text":
         record["bench"]["total_ns"] = "0.95"
-    else:
+    elif spoil == "settings":
         record["bench"]["step_ps"] = 50
+    elif spoil == "edge":
+        del record["tight"]["sel_edges"]["falling"]
+    else:
+        record["bench"]["sel_edges"]["step_ns"] = 0.1
     assert settings_differences(record, netlist_text)
+
+
+# sel edges for the settling bench
+
+SEL_MIDDLE_NS = {True: 0.34, False: 0.36}
+SEL_RAMP_NS = 0.125
+
+
+def sel_trace(order=1, switches=True):
+    """phi2 and every sel: rising at cycle 0's phi2 edge and falling at cycle 1's, a full
+    ramp of SEL_RAMP_NS; the last sel to switch is the highest index, or the lowest for order -1."""
+    stop = function.cycle_start(1) + function.PHI2_AT_NS + delay.EDGE_READ_NS
+    nets = {"phi2": edges([at for cycle in (-1, 0, 1) for at in (phi2_ns(cycle), phi2_ns(cycle) + function.PHI2_HIGH_NS)
+                           if at < stop], 0, function.EDGE_NS)}
+    for index, net in enumerate(function.SEL):
+        rank = index if order > 0 else len(function.SEL) - 1 - index
+        found = [(0.0, 0)]
+        for cycle, rising in delay.EDGE_CYCLES.items():
+            middle = phi2_ns(cycle) + SEL_MIDDLE_NS[rising] - 0.002 * (len(function.SEL) - 1 - rank)
+            level = int(rising) if switches or index else found[-1][1]
+            found += [(middle - SEL_RAMP_NS / 2, found[-1][1]), (middle + SEL_RAMP_NS / 2, level)]
+        nets[net] = found
+    time_ns = np.union1d(np.arange(0, stop, STEP_NS), [at for found in nets.values() for at, _ in found
+                                                        if 0 <= at <= stop] + [stop])
+    return function.Trace(time_ns, {net: VDD * np.interp(time_ns, *zip(*found)) for net, found in nets.items()})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("rising", [True, False])
+def test_sel_edge_reads_the_last_sel_in_both_orders(order, rising):
+    cycle = next(cycle for cycle, direction in delay.EDGE_CYCLES.items() if direction == rising)
+    found = delay.sel_edge(sel_trace(order), cycle, rising, VDD)
+    assert found.rising == rising
+    assert found.net == function.SEL[-1 if order > 0 else 0]
+    assert found.middle_ns == pytest.approx(SEL_MIDDLE_NS[rising], abs=PS)
+    assert found.transition_ns == pytest.approx(0.8 * SEL_RAMP_NS, abs=PS)
+
+
+def test_sel_edge_of_the_wrong_sense_fails():
+    with pytest.raises(delay.DelayError, match="not within 10% of the rail"):
+        delay.sel_edge(sel_trace(), 0, False, VDD)
+
+
+def test_sel_that_does_not_switch_fails():
+    with pytest.raises(delay.DelayError, match=f"^{re.escape(function.SEL[0])}: "):
+        delay.sel_edge(sel_trace(switches=False), 0, True, VDD)
+
+
+def test_phi2_edge_is_its_rise_when_phi2_falls_early():
+    # phi2 high 7.4 ns instead of 7.51: its fall lies inside phi2 as the bench counts it
+    trace = built_trace()
+    shape = edges([at for cycle in range(-1, 3) for at in (phi2_ns(cycle), phi2_ns(cycle) + 7.4)], 0,
+                  function.EDGE_NS)
+    trace.values["phi2"][:] = VDD * np.interp(trace.time_ns, *zip(*shape))
+    check_figures(delay.measure(trace, VDD))

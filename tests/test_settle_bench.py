@@ -9,7 +9,9 @@ import pytest
 
 from benches import common, settle
 from ticas import gmid, loop, ngspice, settling, tomlfile
+from ticas.ota import decks
 from ticas.ota import requirements as needs
+from ticas.pdwa import delay
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -82,6 +84,47 @@ def test_late_selection_formula_against_a_single_pole(pole_folder, name):
     assert result.error_end_pct == pytest.approx(100 * pair["bracket"] * left, rel=0.02)
 
 
+# the replayed sel edge against t_sel = 0, through the same single pole
+
+REPLAY_DECK = """* single pole, tau = 1 ns, selection on a replayed edge or at the phi2 edge
+Vlate late 0 pwl(0 {start} {edge}n {start} {edge_end}n {after_old} {ramp_start}n {after_old} {ramp_end}n {after_new})
+Rlate late outlate 1k
+Clate outlate 0 1p
+Vnow now 0 pwl(0 {start} {edge}n {start} {edge_end}n {after_new})
+Rnow now outnow 1k
+Cnow outnow 0 1p
+{options}
+.control
+{wrdata}
+{tran}
+wrdata replay.txt v(outlate) v(outnow)
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("name", list(PAIRS))
+@pytest.mark.parametrize("rising", [True, False])
+def test_replayed_edge_against_a_selection_at_the_phi2_edge(tmp_path, name, rising):
+    # The end error with the code on the replayed edge over the one with the code at the
+    # phi2 edge is (T_new - (1 - exp(-t/tau)) T_old) exp(t/tau) / T_new, t the edge's middle.
+    pair = pole_pair(name)
+    ramp_start, ramp_end = settle.ramp(EDGES[rising])
+    deck = REPLAY_DECK.format(start=START_V, edge=EDGE_NS, edge_end=EDGE_NS + 0.001,
+                              after_old=START_V + pair["old_step"], after_new=START_V + pair["new_step"],
+                              ramp_start=ramp_start, ramp_end=ramp_end, options=settling.OPTIONS,
+                              wrdata=settling.WRDATA, tran=settling.tran(EDGE_NS + settling.PHI2_HIGH_NS + 0.1))
+    ngspice.run(deck, tmp_path, "replay.sp")
+    table = np.loadtxt(tmp_path / "replay.txt", skiprows=1)
+    end = EDGE_NS + settling.PHI2_HIGH_NS
+    late, now = (np.interp(end, table[:, 0] * 1e9, table[:, column]) for column in (1, 2))
+    target = START_V + pair["new_step"]
+    middle = EDGES[rising].middle_ns + decks.CLOCK_RISE_NS / 2
+    alpha = 1 - math.exp(-middle / TAU_NS)
+    predicted = (pair["new_step"] - alpha * pair["old_step"]) * math.exp(middle / TAU_NS) / pair["new_step"]
+    assert (target - late) / (target - now) == pytest.approx(predicted, rel=0.01)
+
+
 # step reading on synthetic held runs
 
 GRID = np.arange(0, STOP_NS, 0.01)   # ns
@@ -122,11 +165,17 @@ def environment(tmp_path):
     folder = tmp_path / "run"
     folder.mkdir()
     return {"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
-            "SIGNOFF_DIR": str(folder)}
+            "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.62"}
+
+
+# sel edges near those of the selection logic at ss -40 C
+EDGES = {True: delay.SelEdge(True, 0.3405, 0.0998, "s9"), False: delay.SelEdge(False, 0.3621, 0.0845, "s9")}
 
 
 def fake_ngspice(monkeypatch, files):
-    """ngspice.run that writes the given held runs and nothing else."""
+    """ngspice.run that writes the given held runs and nothing else, and the logic's edges without a run."""
+    monkeypatch.setattr(settle.delay, "sel_edges", lambda *arguments: EDGES)
+
     def run(deck, folder, name="deck.sp"):
         for file_name, text in files.items():
             (Path(folder) / file_name).write_text(text)
@@ -140,7 +189,8 @@ def good_runs():
 
 def test_bench_reads_both_signs(monkeypatch, environment):
     fake_ngspice(monkeypatch, good_runs())
-    figures = settle.measure(environment)
+    figures, edges = settle.measure(environment)
+    assert edges == EDGES
     for name, (before, step) in SIGNED.items():
         assert figures[name]["step_v"] == pytest.approx(step, rel=1e-9)
         assert figures[name]["error_end_pct"] == pytest.approx(100 * math.exp(-settling.PHI2_HIGH_NS), rel=1e-3)
@@ -251,22 +301,34 @@ def hold_moves(data, corners, deck, held_ns):
     return moves
 
 
-def bench_deck(monkeypatch, held_ns):
+def fixture_edges(data):
+    """The sel edges that the hold fixture's deck was written with."""
+    try:
+        return {rising: delay.SelEdge(rising, data["edges"][name]["middle_ns"], data["edges"][name]["transition_ns"],
+                                      "s9")
+                for rising, name in ((True, "rising"), (False, "falling"))}
+    except (KeyError, TypeError):
+        raise HoldError(f"the fixture holds no usable sel edges; {REMAKE}") from None
+
+
+def bench_deck(monkeypatch, held_ns, edges):
     monkeypatch.setattr(settling, "HELD_NS", held_ns)
-    return settle.deck("header.spice", "cells.spice", tomlfile.read(common.OTA), settle.requirements())
+    return settle.deck("header.spice", "cells.spice", tomlfile.read(common.OTA), settle.requirements(), edges)
 
 
 def test_phi2_held_30_ns_reads_the_figures_of_60_ns(monkeypatch):
     held_ns = settling.HELD_NS
     corners = [corner.name for corner in gmid.corners(LIMITS)]
-    moves = hold_moves(read_hold(HOLD), corners, bench_deck(monkeypatch, LONG_NS), held_ns)
+    data = read_hold(HOLD)
+    moves = hold_moves(data, corners, bench_deck(monkeypatch, LONG_NS, fixture_edges(data)), held_ns)
     assert moves["settle_ns"] <= HOLD_TOLERANCES["settle_ns"]
     assert moves["error_end_pct"] <= HOLD_TOLERANCES["error_end_pct"]
 
 
 def test_hold_fixture_is_not_the_deck_of_the_short_hold(monkeypatch):
     with pytest.raises(HoldError, match="made with another deck"):
-        hold_moves(read_hold(HOLD), ["tt"], bench_deck(monkeypatch, 30), 30)
+        data = read_hold(HOLD)
+        hold_moves(data, ["tt"], bench_deck(monkeypatch, 30, fixture_edges(data)), 30)
 
 
 # short cases of the comparison

@@ -48,12 +48,15 @@ def gain_measures():
             "meas ac phase_deg find phase when gain=1 fall=1"]
 
 
+CLOCK_RISE_NS = 0.05
+
+
 def clocks(edge_ns, hold_ns):
     """phi1e, phi1 and phi2 with their complements, phi2 rising at edge_ns.
 
     hold_ns may be the name of a .param, so that one deck runs phi2 as drawn and held.
     """
-    rise = 0.05
+    rise = CLOCK_RISE_NS
     phi1_fall = edge_ns - 0.3
     phi1e_fall = phi1_fall - 0.2
 

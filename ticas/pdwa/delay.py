@@ -154,7 +154,7 @@ def measure_edge(trace, cycle, name, vdd, nets=NETS):
     therm = edge_time(trace, function.THERM[0], start, phi2_at, vdd)
     encoder = latest(trace, nets["encoder"], therm, phi2_at, vdd, rising) - therm
     shifter = latest(trace, nets["shifter"], therm, phi2_at, vdd, rising) - therm
-    clock = edge_time(trace, "phi2", phi2_at - function.GAP_NS, end, vdd)
+    clock = edge_time(trace, "phi2", phi2_at - function.GAP_NS, phi2_at + function.PHI2_HIGH_NS / 2, vdd)
     t_sel = latest(trace, nets["sel"], clock, end, vdd, rising) - clock
     return Edge(name, cycle, pointer_at(trace, nets["pointer"], therm, vdd), encoder, shifter, t_sel)
 
@@ -196,3 +196,74 @@ def simulate(header, netlist, folder, vdd, load_ff, options=OPTIONS, max_step_ps
         seconds = time.monotonic() - started
     trace = function.read_trace(folder / "delay.txt", names)
     return measure(trace, vdd), seconds
+
+
+# sel edges for the settling bench
+
+# From reset, every sel rises at cycle 0's phi2 edge (31 from pointer 0) and falls at
+# cycle 1's (0 from pointer 31). The run stops EDGE_READ_NS after the second edge.
+EDGE_CODES = (31, 0)
+EDGE_CYCLES = {0: True, 1: False}
+EDGE_READ_NS = 2.0
+
+# At the function bench's settings the transitions read 20 ps long against a tight run.
+# A source whose corners lie every GRID_PS over GRID_NS from each phi2 edge puts time
+# points there, and the edges then read within a few ps of the tight run.
+GRID_PS = 20
+GRID_NS = 0.8
+
+
+@dataclass(frozen=True)
+class SelEdge:
+    rising: bool
+    middle_ns: float        # phi2 edge to the last sel crossing half the supply
+    transition_ns: float    # that sel's 10% to 90%
+    net: str
+
+
+def sel_edge(trace, cycle, rising, vdd):
+    """The last sel to switch at a cycle's phi2 edge: its middle and its transition."""
+    phi2_at = function.cycle_start(cycle) + function.PHI2_AT_NS
+    end = phi2_at + EDGE_READ_NS
+    clock = edge_time(trace, "phi2", phi2_at - function.GAP_NS, end, vdd)
+    window = trace.time_ns <= end
+    middles = []
+    for net in function.SEL:
+        settled(trace.time_ns, trace.values[net], clock, end, vdd, rising, net)
+        middles.append((crossing(trace.time_ns[window], trace.values[net][window], vdd / 2, clock), net))
+    middle, net = max(middles)
+    low = crossing(trace.time_ns[window], trace.values[net][window], BAND * vdd, clock)
+    high = crossing(trace.time_ns[window], trace.values[net][window], (1 - BAND) * vdd, clock)
+    transition = high - low if rising else low - high
+    if not transition > 0:
+        raise DelayError(f"{net}: its 10% and 90% crossings at {low:.3f} and {high:.3f} ns are in the wrong order "
+                         f"for a {'rising' if rising else 'falling'} edge")
+    return SelEdge(rising, middle - clock, transition, net)
+
+
+def time_grid():
+    """A source on its own node whose corners force time points after each timed phi2 edge."""
+    corners = []
+    for cycle in EDGE_CYCLES:
+        edge = function.cycle_start(cycle) + function.PHI2_AT_NS
+        corners += [(edge + step * GRID_PS * 1e-3, step % 2 * 1e-3) for step in range(round(GRID_NS * 1e3 / GRID_PS) + 1)]
+    text = " ".join(f"{at:.4f}n {level:g}" for at, level in corners)
+    return [f"Vgrid grid 0 pwl(0 0 {text})", "Rgrid grid 0 1k"]
+
+
+def sel_edges(header, netlist, folder, vdd, load_ff, options=function.OPTIONS, max_step_ns=function.MAX_STEP_NS):
+    """Rising and falling sel edges from reset, by default at the function bench's settings."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    names = ("phi2",) + function.SEL
+    stop = function.cycle_start(max(EDGE_CYCLES)) + function.PHI2_AT_NS + EDGE_READ_NS
+    (folder / "edges.txt").unlink(missing_ok=True)
+    deck_text = function.deck(header, netlist, function.Stimulus(EDGE_CODES), load_ff, options, names,
+                              title="* Pseudo DWA selection logic, sel edges for the settling bench",
+                              extra=time_grid())
+    with ngspice.Session(deck_text, folder, "sel_edges.sp") as session:
+        session.command(["set wr_singlescale", "set wr_vecnames", "set numdgt=9",
+                         f"tran {min(function.STEP_NS, max_step_ns):g}n {stop:g}n 0 {max_step_ns:g}n",
+                         "wrdata edges.txt " + " ".join(f"v({name})" for name in names)])
+    trace = function.read_trace(folder / "edges.txt", names)
+    return {rising: sel_edge(trace, cycle, rising, vdd) for cycle, rising in EDGE_CYCLES.items()}

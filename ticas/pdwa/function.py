@@ -177,8 +177,8 @@ def sources(stimulus):
 
 
 def deck(header, netlist, stimulus, load_ff, options, probes=SEL + POINTER,
-         title="* Pseudo DWA selection logic, function at 64 MHz"):
-    """The bench's deck without its control lines, which the bench sends."""
+         title="* Pseudo DWA selection logic, function at 64 MHz", extra=()):
+    """The bench's deck without its control lines, which the bench sends; extra lines go before the options."""
     if isinstance(load_ff, bool) or not isinstance(load_ff, (int, float)) or not load_ff > 0:
         raise FunctionError(f"sel load must be a positive number of fF, got {load_ff!r}")
     ports = {**dict(zip((description.therm(index) for index in range(UNITS)), THERM)),
@@ -193,6 +193,7 @@ def deck(header, netlist, stimulus, load_ff, options, probes=SEL + POINTER,
     lines += ["Xdut " + " ".join(connections) + " pdwa_logic"]
     # the gate capacitance of the switch cell's gates on each sel, as a bench element
     lines += [f"Cload{index} {SEL[index]} 0 {load_ff:g}f" for index in range(UNITS)]
+    lines += list(extra)
     lines += [".save " + " ".join(f"v({net})" for net in probes),
               f".options {options}", ".end"]
     return "\n".join(lines) + "\n"

@@ -75,7 +75,7 @@ Predicted on the slice at every corner (`ticas size logic`, as committed, run be
 
 | Corner | First cut, slice: encoder / shifter / t_sel (ns) | Searched, slice | Searched, delay bench |
 |---|---|---|---|
-| tt, 27 °C | 0.547 / 0.313 / 0.449 | 0.926 / 0.347 / 0.381 | 0.845 / 0.338 / 0.346 |
+| tt, 27 °C | 0.547 / 0.313 / 0.449 | 0.926 / 0.347 / 0.381 | 0.845 / 0.337 / 0.346 |
 | ss, -40 °C | 0.633 / 0.381 / 0.511 | 1.243 / 0.426 / 0.451 | 1.103 / 0.428 / 0.398 |
 | ss, 125 °C | 0.719 / 0.373 / 0.549 | 1.057 / 0.418 / 0.463 | 0.997 / 0.404 / 0.418 |
 | ff, -40 °C | 0.472 / 0.272 / 0.363 | 0.788 / 0.298 / 0.312 | 0.711 / 0.279 / 0.288 |
@@ -93,13 +93,13 @@ Each cycle's selection is read mid φ2 and just before φ2 falls, and the pointe
 
 | Corner | Errors | Inversions seen | Analysis |
 |---|---|---|---|
-| tt, 27 °C | 0 | 8, 136 | 425 s |
-| ss, -40 °C | 0 | 8, 136 | 482 s |
-| ss, 125 °C | 0 | 8, 136 | 442 s |
-| ff, -40 °C | 0 | 8, 136 | 448 s |
-| ff, 125 °C | 0 | 8, 136 | 394 s |
+| tt, 27 °C | 0 | 8, 136 | 416 s |
+| ss, -40 °C | 0 | 8, 136 | 423 s |
+| ss, 125 °C | 0 | 8, 136 | 373 s |
+| ff, -40 °C | 0 | 8, 136 | 419 s |
+| ff, 125 °C | 0 | 8, 136 | 358 s |
 
-These come from `signoff sim signoff/ticas.toml pdwa_function --schematic` on the searched sizes before the commit, the five corners started together on five cores of the eight-core machine, with two other ngspice runs beside them; it is not a sign-off. With the first-cut sizes, `.ci/run` on a clean clone of commit 2b42aa7 (two cores, empty HOME) met `selection_function/schematic` at every corner with inversions at cycles 8 and 136 and 498 s to 624 s of analysis a corner. The analysis time is the bench's own count from the first `tran` to the last reading, without the 5 to 10 s that ngspice takes to read and expand the deck. A cycle costs about 3 to 4 s: some 120 time points with 4.6 Newton iterations each over 2048 devices, most of them spent on the settling of the shifter after the φ1 edge and after the code, and on the latches at the φ2 edge. The same kind of run on the first-cut sizes (`signoff sim`, five corners at once beside a pytest run) took 605 s to 709 s; the searched sizes, with narrower shifter and encoder devices, run about a third faster. The plan's budget assumed about 250 s a corner.
+These come from `.ci/run` on a clean clone of commit c2b4d58, pinned to two cores with an empty HOME, whose `signoff run signoff/ticas.toml` ended in SIGNOFF OPEN with `selection_function/schematic` met at every corner; `signoff sim signoff/ticas.toml pdwa_function --schematic` on the same sizes before the commit gave the same errors and inversions. With the first-cut sizes, the CI run of commit 2b42aa7 met the row as well, with 498 s to 624 s of analysis a corner. The analysis time is the bench's own count from the first `tran` to the last reading, without the 5 to 10 s that ngspice takes to read and expand the deck. A cycle costs about 2.5 to 3 s: some 120 time points with 4.6 Newton iterations each over 2048 devices, most of them spent on the settling of the shifter after the φ1 edge and after the code, and on the latches at the φ2 edge. The searched sizes, with narrower shifter and encoder devices, run about a third faster than the first cut's. The plan's budget assumed about 250 s a corner.
 
 ### Transient settings
 
@@ -130,13 +130,13 @@ The bench `pdwa_delay` (`benches/pdwa_delay.py`, `ticas/pdwa/delay.py`) runs the
 
 | Corner | Encoder (ns) | Shifter (ns) | Total (ns) | t_sel (ns) | Worse edge, encoder / t_sel | Analysis |
 |---|---|---|---|---|---|---|
-| tt, 27 °C | 0.845 | 0.338 | 1.183 | 0.346 | rising / falling | 82 s |
-| ss, -40 °C | 1.103 | 0.428 | 1.531 | 0.398 | rising / falling | 83 s |
-| ss, 125 °C | 0.997 | 0.404 | 1.402 | 0.418 | rising / falling | 71 s |
-| ff, -40 °C | 0.711 | 0.279 | 0.990 | 0.288 | rising / falling | 84 s |
-| ff, 125 °C | 0.679 | 0.272 | 0.951 | 0.314 | rising / falling | 61 s |
+| tt, 27 °C | 0.845 | 0.337 | 1.183 | 0.346 | rising / falling | 70 s |
+| ss, -40 °C | 1.103 | 0.428 | 1.531 | 0.398 | rising / falling | 71 s |
+| ss, 125 °C | 0.997 | 0.404 | 1.402 | 0.418 | rising / falling | 68 s |
+| ff, -40 °C | 0.711 | 0.279 | 0.990 | 0.288 | rising / falling | 69 s |
+| ff, 125 °C | 0.679 | 0.272 | 0.951 | 0.314 | rising / falling | 69 s |
 
-These come from `signoff sim signoff/ticas.toml pdwa_delay --schematic` on the committed sizes before the commit, the five corners two at a time on two cores, beside other runs; it is not a sign-off. The worst total, 1.53 ns at ss and -40 °C, leaves 80% of the 7.8 ns row. The encoder is the slower part at every corner and its rising edge the worse, because the search left its pfets weak against its nfets. t_sel, 0.29 ns to 0.42 ns, is under the 0.5 ns that the OTA's settling bench still assumes, at every corner. The shifter's 0.43 ns at ss and -40 °C, with the code 1.5 ns into φ1, leaves 5.6 ns of φ1 before the latches open.
+These come from `.ci/run` on a clean clone of commit c2b4d58 (two cores, empty HOME), whose `signoff run` met `selection_delay/schematic` at every corner; the worse edges are those of `signoff sim signoff/ticas.toml pdwa_delay --schematic` on the same tree before the commit, which gave the same figures. The worst total, 1.53 ns at ss and -40 °C, leaves 80% of the 7.8 ns row. The encoder is the slower part at every corner and its rising edge the worse, because the search left its pfets weak against its nfets. t_sel, 0.29 ns to 0.42 ns, is under the 0.5 ns that the OTA's settling bench still assumes, at every corner. The shifter's 0.43 ns at ss and -40 °C, with the code 1.5 ns into φ1, leaves 5.6 ns of φ1 before the latches open.
 
 The bench runs at reltol 1e-3, vntol 0.1 mV, abstol 0.1 nA and a 20 ps step, with KLU. `tests/cases/make_pdwa_delay_tight.py` runs it at ss and -40 °C with these settings and with reltol 1e-4, vntol 1 µV, abstol 1 pA, chgtol 1e-15 and a 5 ps step, and writes both to `tests/cases/pdwa_delay_tight.json`, which a test holds within 20 ps of each other for every figure and to the committed netlist's hash. On the committed netlist the bench's settings read the total 9 ps later than the tight run (1.531 against 1.522 ns), the encoder 4 ps, the shifter 5 ps and t_sel 4 ps later, in 91 s of analysis against 304 s. On the first-cut netlist the same comparison by hand (not a test) read 1.2% later at a 20 ps step and 4.1% later at 50 ps, the slice's step.
 
@@ -144,13 +144,13 @@ The measurement has a second method in `tests/test_pdwa_delay.py`: the project's
 
 ## Fault
 
-`tests/faults/no_lsb_inversion.patch` removes the inversion mux from the description, so the code's LSB reaches the adder unchanged, and with it the counter's terminal-count gate, which only the mux used. The netlist writer and the layout generator both read the description, so the drawn cell will agree with the faulty schematic (design review DR-14). Its `[[fault]]` entry names `spec:selection_function`. In the CI run of 2b42aa7, on the first-cut sizes, the faulty copy read 9 errors at every corner: cycles 8 to 15 differ, no inversion was seen, and the bench stopped after 16 cycles, with 66 to 84 s of analysis a corner. The faults check counted the entry caught; with the halved input pair it took 564 s.
+`tests/faults/no_lsb_inversion.patch` removes the inversion mux from the description, so the code's LSB reaches the adder unchanged, and with it the counter's terminal-count gate, which only the mux used. The netlist writer and the layout generator both read the description, so the drawn cell will agree with the faulty schematic (design review DR-14). Its `[[fault]]` entry names `spec:selection_function`. In the CI run of c2b4d58 the faulty copy read 9 errors at every corner: cycles 8 to 15 differ, no inversion was seen, and the bench stopped after 16 cycles, with 47 to 60 s of analysis a corner. The faults check counted the entry caught; with the halved input pair it took 296 s.
 
 ## Open
 
-- The plan's CI cuts came with this change: the OTA search's test re-evaluates the committed point and replays the first trials of its trace, and the settling bench holds φ2 30 ns instead of 60 ns (`doc/ota.md`). CI took 3498 s on two cores in the run of 21eab25, before them and before the delay bench.
+- The plan's CI cuts came with the delay bench: the OTA search's test re-evaluates the committed point and replays the first trials of its trace, and the settling bench holds φ2 30 ns instead of 60 ns (`doc/ota.md`). CI took 2253 s on two cores in the run of c2b4d58 (pytest 309 s, signoff 1929 s: spec 1632 s, faults 296 s), against 3498 s in the run of 21eab25 before them.
 - The function bench's transient settings are held to a tight run at tt only, and the delay bench's at ss and -40 °C only.
 - Layout, extraction and the rows on the extracted cell: the layout generator's issue. Wiring loads are not counted in the sizes or in the slice.
-- The OTA's settling bench still assumes t_sel = 0.5 ns; the measured t_sel above goes into it with the OTA's rows after extraction (design review SR-1).
+- The OTA's settling bench now runs this schematic first at each corner and replays its `sel` edges into the switches (`doc/ota.md`); the OTA's sizing and the loop's worst pair still assume t_sel = 0.5 ns, and the search keeps t_sel under that.
 - The slice's loads and the sizes take the kit's per-µm figures from 5 µm wide devices, and the schematic gives the devices no drain or source area, so both read the minimum-width devices fast (see the inverter in Delay).
 - The two select lines of a shifter stage are skewed by one inverter (`shiftb` takes one stage more than `shift`), so both legs of a mux conduct or neither does for a moment after the φ1 edge; the code arrives 1.5 ns later.
