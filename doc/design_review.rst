@@ -217,7 +217,7 @@ to a later block, the last column says so.
        ``sel`` edge rising and falling, and replays both into the switches:
        at ss and 125 °C the edges cross half the supply 0.337 ns and
        0.371 ns after the φ2 edge, and the bench reads 6.41 ns and 0.022%
-       (``signoff sim`` of one corner before the commit, in the OTA's
+       (``.ci/run`` of commit 6e9a13d, every corner in the OTA's
        datasheet). ``pdwa_delay`` gives t_sel to the 10% band, 0.29 ns to
        0.42 ns over the corners. The logic is not yet extracted, and the
        OTA's sizing and the loop's worst pair still assume 0.5 ns.

@@ -149,6 +149,18 @@ These come from `.ci/run` on a clean clone of commit 6451743, pinned to two core
 
 Schematic figures in parentheses. Limits: `ota_gain` at least 150 V/V, `settling` at most 7.8 ns, `settling_window` at most 0.1%, `ota_power` at most 1.5 mW (stretch, missed at every corner). The settling figures are the worse of the pair (codes 14 then 17) and its mirror. The unity-gain frequency and phase margin are those of `ota_ac` with 2.28 pF on each output.
 
+Since the settling bench replays the selection logic's `sel` edges and holds φ2 30 ns, the settling rows read as below in `.ci/run` on a clean clone of commit 6e9a13d (two cores, empty HOME, SIGNOFF OPEN), with the extracted OTA and array, the switch cell's schematic and the logic's schematic. The edges are the last `sel` to cross half the supply, after the φ2 edge. The faulty copy is the `halved_input_pair` fault's, in the same run.
+
+| Corner | `sel` rising / falling (ns) | `settling` (ns) | `settling_window` (%) | Half pair: `settling` (ns) | Half pair: `settling_window` (%) |
+|---|---|---|---|---|---|
+| tt, 27 °C | 0.281 / 0.308 | 4.76 | 0.0011 | 5.56 | 0.0055 |
+| ss, 125 °C | 0.337 / 0.371 | 6.41 | 0.022 | 7.35 | 0.083 |
+| ss, -40 °C | 0.332 / 0.361 | 4.79 | 0.0070 | 5.64 | 0.0051 |
+| ff, -40 °C | 0.230 / 0.254 | 3.53 | 0.0015 | 4.28 | 0.00095 |
+| ff, 125 °C | 0.247 / 0.275 | 5.02 | 0.0016 | 5.71 | 0.0063 |
+
+The pair is still the loop's worst under the assumed t_sel of 0.5 ns and τ of 1.07 ns (codes 14 then 17 and the mirror); the loop's search for it with the measured edges and the OTA's τ is not done yet. The faulty copy meets every row at every corner, so the fault stays open; the design is not made weaker to catch it.
+
 The extracted OTA keeps its gain and power within 1% of the schematic's, but its unity-gain frequency is 13% to 15% lower and its phase margin 7° to 9° lower at every corner. Both come from capacitance that the schematic does not carry. At tt, `ota_ac`'s deck run in ngspice outside sign-off on the extracted netlist with its wiring capacitors removed reads 547 MHz and 67.2°, and with its source and drain junctions removed 507 MHz and 63.5°. So the wiring (216 fF on each output, 338 fF on each folding node) takes about 10% of the unity-gain frequency and the junctions about 3%; the kit's device wrappers default `ad`, `as`, `pd` and `ps` to 0 and the schematic writer gives none (design review O-6). The settling bench moves much less, because there the output also carries the integration and next-stage capacitors and the summing-node switches: the extracted OTA settles 0.08 to 0.24 ns sooner than the schematic, and the error left when φ2 opens is smaller at three corners, equal at ff and -40 °C and larger at ss and -40 °C (0.0078% against 0.0020%), all well inside the bounds.
 
 With the extracted OTA in the loop benches, `tone_margin` reads 12.24 dB (ff 125 °C) to 13.60 dB (ss -40 °C) and `sndr_yield` 1 (40 of 40 samples, peak SNDR 86.1 dB to 87.0 dB, OTA gain 399 V/V to 641 V/V over the samples at tt), and `unit_mismatch` is unchanged at 0.053% to 0.089%.
