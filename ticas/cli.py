@@ -76,22 +76,14 @@ def size_logic(arguments):
     first = pdwa_sizing.size(design, tables, source=arguments.design)
     bounds = pdwa_search.limits(pdwa_search.delay_row(tomlfile.read(arguments.limits), arguments.limits),
                                 pdwa_search.assumed_t_sel(tomlfile.read(arguments.loop), arguments.loop))
-    caps = pdwa_sizing.capacitance(tables)
-    slow = [corner for corner in corners if corner.process == pdwa_search.SLOW]
     log = print if arguments.verbose else None
-    result = pdwa_search.run(first, bounds, slow, first["sel_load_ff"], caps, f"{arguments.work}/search",
-                             arguments.seed, jobs=arguments.jobs, log=log)
-    pdwa_search.require_feasible(result, bounds)
-    with pdwa_search.Evaluator(corners, result.sizes, first["sel_load_ff"], caps, f"{arguments.work}/corners",
-                               arguments.jobs) as evaluator:
-        predicted = evaluator.evaluate(result.sizes)
-        first_predicted = evaluator.evaluate(first)
-    data = pdwa_search.design(first, result, bounds, predicted, first_predicted, arguments.seed)
+    data, history = pdwa_search.size(first, bounds, corners, pdwa_sizing.capacitance(tables), arguments.work,
+                                     arguments.seed, jobs=arguments.jobs, log=log)
 
     trace = Path(arguments.trace or Path(arguments.out).parent) / pdwa_search.TRACE
     tomlfile.write(arguments.out, data, f"Pseudo DWA selection logic, written by ticas size logic "
                                         f"from {arguments.design}, {arguments.loop}, {arguments.limits}")
-    pdwa_search.write_trace(trace, result.history, arguments.seed)
+    pdwa_search.write_trace(trace, history, arguments.seed)
     loads = data["loads"]
     print(f"{arguments.out}: sel load {data['sel_load_ff']:g} fF, shift lines {loads['pointer_driver_ff']:g} fF, "
           f"clocks {loads['clock_driver_ff']:g} fF")

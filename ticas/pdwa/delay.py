@@ -190,7 +190,7 @@ def simulate(header, netlist, folder, vdd, load_ff, options=OPTIONS, max_step_ps
     (folder / "delay.txt").unlink(missing_ok=True)
     with ngspice.Session(deck(header, netlist, load_ff, options), folder, "pdwa_delay.sp") as session:
         started = time.monotonic()
-        session.command(["set wr_singlescale", "set wr_vecnames", "set numdgt=9",
+        session.command(function.WRDATA + [
                          f"tran {max_step_ps:g}p {stop_ns():g}n 0 {max_step_ps:g}p",
                          f"wrdata delay.txt {vectors}"])
         seconds = time.monotonic() - started
@@ -262,7 +262,7 @@ def sel_edges(header, netlist, folder, vdd, load_ff, options=function.OPTIONS, m
                               title="* Pseudo DWA selection logic, sel edges for the settling bench",
                               extra=time_grid())
     with ngspice.Session(deck_text, folder, "sel_edges.sp") as session:
-        session.command(["set wr_singlescale", "set wr_vecnames", "set numdgt=9",
+        session.command(function.WRDATA + [
                          f"tran {min(function.STEP_NS, max_step_ns):g}n {stop:g}n 0 {max_step_ns:g}n",
                          "wrdata edges.txt " + " ".join(f"v({name})" for name in names)])
     trace = function.read_trace(folder / "edges.txt", names)

@@ -56,6 +56,9 @@ MAX_STEP_NS = 1.0
 TIGHT_OPTIONS = "klu reltol=1e-4 vntol=1e-6 abstol=1e-12 chgtol=1e-15"
 TIGHT_STEP_NS = 0.05
 
+# wrdata with one time column, vector names and nine digits
+WRDATA = ["set wr_singlescale", "set wr_vecnames", "set numdgt=9"]
+
 # nets of the bench; the block's ports are reached by position
 THERM = tuple(f"t{index}" for index in range(UNITS))
 SEL = tuple(f"s{index}" for index in range(UNITS))
@@ -375,7 +378,7 @@ def simulate(header, netlist, folder, vdd, stimulus, load_ff, first=FIRST_CYCLES
 
     with ngspice.Session(text, folder, "pdwa_function.sp") as session:
         started = time.monotonic()
-        session.command(["set wr_singlescale", "set wr_vecnames", "set numdgt=9",
+        session.command(WRDATA + [
                          f"stop when time > {stop_ns(min(first, cycles)):g}n",
                          f"tran {step_ns:g}n {stop_ns(cycles):g}n 0 {max_step_ns:g}n",
                          f"wrdata first.txt {vectors}"])

@@ -227,9 +227,9 @@ class Corner:
         alter = [f"alterparam {netlist.parameter(variant, device)}={width:g}"
                  for variant in searched for device, width in netlist.widths(sizes, variant).items()]
         step = STEP_PS
-        self.session.command(alter + ["reset", "set wr_singlescale", "set wr_vecnames", "set numdgt=9",
-                                      f"tran {step:g}p {delay.stop_ns():g}n 0 {step:g}p",
-                                      f"wrdata slice.txt " + " ".join(f"v({name})" for name in names)])
+        self.session.command(alter + ["reset"] + function.WRDATA
+                             + [f"tran {step:g}p {delay.stop_ns():g}n 0 {step:g}p",
+                                "wrdata slice.txt " + " ".join(f"v({name})" for name in names)])
         trace = function.read_trace(trace_file, names)
         return delay.measure(trace, self.corner.vdd, slice_nets(self.shifted))
 
@@ -327,6 +327,19 @@ def replay(first, limits_, corners, load_ff, caps, folder, count, seed=SEED, job
 
 
 # design file
+
+def size(first, limits_, corners, caps, folder, seed=SEED, jobs=2, log=None):
+    """Search at the slow corners, then the slice's figures of the searched sizes and of the
+    first cut at every corner; returns the design file's contents and the search's history."""
+    slow = [corner for corner in corners if corner.process == SLOW]
+    load_ff = first["sel_load_ff"]
+    result = run(first, limits_, slow, load_ff, caps, f"{folder}/search", seed, jobs=jobs, log=log)
+    require_feasible(result, limits_)
+    with Evaluator(corners, result.sizes, load_ff, caps, f"{folder}/corners", jobs) as evaluator:
+        predicted = evaluator.evaluate(result.sizes)
+        first_predicted = evaluator.evaluate(first)
+    return design(first, result, limits_, predicted, first_predicted, seed), result.history
+
 
 def require_feasible(result, limits_):
     if not result.feasible:
