@@ -11,8 +11,8 @@ PHI2_HIGH_NS = 7.51
 BAND = 1e-3
 
 # Held 30 ns rather than 60 ns to fit the CI time. On the schematic, with phi2 held
-# 60 ns, reading at 30 ns moved the settling time by at most 0.0036 ns and the error
-# when phi2 opens by at most 0.00065% of the step, at every corner and sign
+# 60 ns, reading at 30 ns moved the settling time by at most 0.0040 ns and the error
+# when phi2 opens by at most 0.00084% of the step, at every corner and sign
 # (tests/cases/make_settle_hold.py).
 HELD_NS = 30
 

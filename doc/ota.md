@@ -55,7 +55,7 @@ A seeded compass search then moves five variables in steps of 25% that halve whe
 
 The lumped deck still leaves out the extracted array's parasitics and the switch cell's transistors. On the first sized design (3.37 mW, a signoff run of the working tree that was not committed) the settling bench read the settling time 0.12 to 0.65 ns later than the lumped deck, and at ss and 125 °C it read 8.11 ns and 0.20% where the lumped deck had read 7.46 ns and 0.090%. The search therefore times its figures from a φ2 edge 0.7 ns earlier than the real one (`MODEL_ALLOWANCE_NS`), so the settling times in `design/ota.toml` are 0.7 ns longer than the lumped deck's own.
 
-A trial's cost is the largest supply power over the corners if every row meets its target and the output common mode is within 50 mV of 0.81 V at every corner, and otherwise a penalty that grows with the shortfalls. The budget is 40 trials a topology with seed 1, about eight minutes on two cores (2.5 minutes in a run on two otherwise idle cores before the commit of the selection logic's search). `ticas size ota` also writes every trial of both topologies to `design/ota_trace.csv`. The tests no longer rerun the whole search: they re-evaluate the committed point at every corner against the figures in `design/ota.toml` and replay the first three trials of each topology against the trace, 24 s in place of 150 s, and `make size` reruns it whole.
+A trial's cost is the largest supply power over the corners if every row meets its target and the output common mode is within 50 mV of 0.81 V at every corner, and otherwise a penalty that grows with the shortfalls. The budget is 40 trials a topology with seed 1, about eight minutes on two cores. `ticas size ota` also writes every trial of both topologies to `design/ota_trace.csv`. The tests no longer rerun the whole search: they re-evaluate the committed point at every corner against the figures in `design/ota.toml` and replay the first three trials of each topology against the trace. In pytest runs on two cores before the commit of the selection logic's search, the whole search's test took 153 s and the two new simulating tests 22 s together. `make size` reruns it whole.
 
 Both topologies were searched at the worst-corner load (DR-12):
 
@@ -126,7 +126,7 @@ The cell is extracted with capacitance only. In `signoff run` and `signoff extra
 
 `ota_ac` (`benches/ota_ac.sp`, written by `ticas bench ota_ac`) closes the OTA's differential DC loop through 1e12 Ω into 1 F and reads the open-loop gain at 100 Hz, with the common-mode feedback working and the inputs at 0.3 V (DR-7). The gain is the in-phase part of the differential output over the stimulus, so an OTA of the wrong sense reads negative and fails the row (design review C-4). It prints `gain_vv`, `power_mw` (all the supply current, the reference current included), the unity-gain frequency and the phase margin, with 2.28 pF on each output. The same circuit gives the OTA gain to `mc` and `loop_tone`, in the run that measures the weights of the corner and mismatch sample. A 5 mV offset source at the input moves that gain by less than 5% (a test).
 
-`settle` (`benches/settle.py`) is the charge-transfer circuit: the extracted DAC array, the switch cell's schematic, the extracted OTA, Cint of 31 units and the next stage's 400 fF as MIM capacitors, and clocks with 0.3 ns between the phases and φ1e falling 0.2 ns before φ1. The selection changes from the previous code to the new one on the edges that the selection logic gives at the same corner (design review SR-1): a first run of the logic's schematic (`ticas.pdwa.delay.sel_edges`, the function bench's clocks, sources, `sel` loads and transient settings) takes it from reset through one φ2 edge where every `sel` rises and one where every `sel` falls, and reads for each the last `sel` to cross half the supply and its 10% to 90% transition. The main run replays them: each bit that rises or falls moves on a straight ramp through that middle, 0% to 100% in the transition over 0.8, timed from the middle of the deck's own φ2 edge. The OTA's sizing still assumes t_sel = 0.5 ns. One ngspice process runs two transients: the pair and its mirror (codes 17 then 14, input negated), each with φ2 held for 30 ns. The circuit is the same as drawn until φ2 starts to fall 7.51 ns after its edge, so the held run gives both the error left when φ2 opens and the settled value. In the six-core signoff run behind the Figures, which still ran the drawn transients as well, both gave the same figures to 0.00001% of the step at every corner and sign, and a test holds every clock of the two runs equal up to that instant. The hold was 60 ns until CI time ran short. Reading a 60 ns run at 30 ns rather than at its end moved the settling time by at most 0.0036 ns and the error left when φ2 opens by at most 0.00065% of the step, at every corner and sign (`tests/cases/make_settle_hold.py` on the committed design, with the schematic cells). A test holds the two reads within 0.005 ns and 0.001% of each other and fails once the deck changes, so the run must then be repeated. The transients run at reltol 1e-6, vntol 0.1 µV, chgtol 1e-16 and a 10 ps maximum step (DR-8), and `ticas.settling` measures them. The bench prints both signs and the worse of each figure. The run starts from the operating point of φ1 with the plates sampled, and φ2 rises 0.6 ns in.
+`settle` (`benches/settle.py`) is the charge-transfer circuit: the extracted DAC array, the switch cell's schematic, the extracted OTA, Cint of 31 units and the next stage's 400 fF as MIM capacitors, and clocks with 0.3 ns between the phases and φ1e falling 0.2 ns before φ1. The selection changes from the previous code to the new one on the edges that the selection logic gives at the same corner (design review SR-1): a first run of the logic's schematic (`ticas.pdwa.delay.sel_edges`, the function bench's clocks, sources, `sel` loads and transient settings) takes it from reset through one φ2 edge where every `sel` rises and one where every `sel` falls, and reads for each the last `sel` to cross half the supply and its 10% to 90% transition. The main run replays them: each bit that rises or falls moves on a straight ramp through that middle, 0% to 100% in the transition over 0.8, timed from the middle of the deck's own φ2 edge. The OTA's sizing still assumes t_sel = 0.5 ns. One ngspice process runs two transients: the pair and its mirror (codes 17 then 14, input negated), each with φ2 held for 30 ns. The circuit is the same as drawn until φ2 starts to fall 7.51 ns after its edge, so the held run gives both the error left when φ2 opens and the settled value. In the six-core signoff run behind the Figures, which still ran the drawn transients as well, both gave the same figures to 0.00001% of the step at every corner and sign, and a test holds every clock of the two runs equal up to that instant. The hold was 60 ns until CI time ran short. Reading a 60 ns run at 30 ns rather than at its end moved the settling time by at most 0.0040 ns and the error left when φ2 opens by at most 0.00084% of the step, at every corner and sign (`tests/cases/make_settle_hold.py` on the committed design, with the schematic cells and the same reference `sel` edges at every corner). A test holds the two reads within 0.005 ns and 0.001% of each other and fails once the deck changes, so the run must then be repeated. The transients run at reltol 1e-6, vntol 0.1 µV, chgtol 1e-16 and a 10 ps maximum step (DR-8), and `ticas.settling` measures them. The bench prints both signs and the worse of each figure. The run starts from the operating point of φ1 with the plates sampled, and φ2 rises 0.6 ns in.
 
 At ss and 125 °C, before the commit that brought the replayed edges, `signoff sim signoff/ticas.toml settle --corner ss_hot` on two cores beside other runs read the last `sel` crossing half the supply 0.337 ns after the φ2 edge when rising and 0.371 ns when falling, with 10% to 90% transitions of 0.080 ns and 0.082 ns, and the bench gave 6.41 ns and 0.0223% for the worse sign (the mirror, codes 17 then 14), against 6.54 ns and 0.027% with the assumed 0.5 ns in the CI run of 6451743 (φ2 then held 60 ns, which moves these figures by less than 0.004 ns and 0.001%). The first run took 19 s and the two transients 50 s. The first run takes the function bench's tolerances and 1 ns step, with a source whose corners force a time point every 20 ps over the 0.8 ns after each timed φ2 edge: without it the transitions read 20 ps long. `tests/cases/make_pdwa_delay_tight.py` records the edges at ss and -40 °C beside a run at tight settings (a 5 ps step), and a test holds the two within 20 ps; on the committed netlist they agree within 0.4 ps in both middles and both transitions. A second test drives a single 1 ns pole with the replayed edge and with the code moved at the φ2 edge, and finds the ratio of the errors left when φ2 opens within 1% of [T_new - (1 - exp(-t/τ))·T_old]·exp(t/τ)/T_new at the edge's middle; a replay 25 ps off fails it.
 

@@ -58,7 +58,7 @@ The search scales six groups of widths, each by one factor from 0.25 to 4: the s
 
 In this clocking the adder, the inversion mux and the register setup have φ1 and φ2 to form the next pointer (see Structure), so they are no bound of the search; the function bench at 64 MHz checks them. The method is SciPy's differential evolution in the logarithm of the factors, seed 1, 18 points a generation and 5 generations after the first, without polishing: 108 trials. A point that misses a bound costs 1000 times one plus the sum of its relative misses, above every feasible area. The search keeps one ngspice process per slow corner for all its trials and changes the widths with `alterparam`, about 3 s a trial on two cores; the committed run of the whole command took 6.2 minutes on two otherwise idle cores.
 
-The search does not simulate the whole block but a slice of it (`ticas/pdwa/search.py`): the whole encoder, one column of the shifter, that column's latch, `sel_pre` and `sel_driver` with the 19.59 fF load, and the two φ2 clock drivers. With the pointer at 31 and every thermometer bit toggling, every column of the shifter carries the same waveform, so a column whose muxes take the previous node on both legs sees the junctions of the whole array. What the slice leaves out is put back as capacitors from the per-µm figures above: the adder and the inversion mux on the code bits, and the other 30 latches and 12 flip-flops on `ck2` and `ck2b` (105.0 fF on `ck2`, which a test counts by hand). It runs the delay bench's stimulus and measurement (below) at a 50 ps step.
+The search does not simulate the whole block but a slice of it (`ticas/pdwa/search.py`): the whole encoder, one column of the shifter, that column's latch, `sel_pre` and `sel_driver` with the 19.59 fF load, and the two φ2 clock drivers. With the pointer at 31 and every thermometer bit toggling, every column of the shifter carries the same waveform, so a column whose muxes take the previous node on both legs sees the junctions of the whole array. What the slice leaves out is put back as capacitors from the per-µm figures above: the adder and the inversion mux on the code bits, and the other 30 latches and 12 flip-flops on `ck2` and `ck2b` (105.0 fF on `ck2`, which a test recounts from the gate widths). It runs the delay bench's stimulus and measurement (below) at a 50 ps step.
 
 | Group | Factor | nfet / pfet (µm), first cut | nfet / pfet (µm), searched |
 |---|---|---|---|
@@ -138,9 +138,9 @@ The bench `pdwa_delay` (`benches/pdwa_delay.py`, `ticas/pdwa/delay.py`) runs the
 
 These come from `.ci/run` on a clean clone of commit c2b4d58 (two cores, empty HOME), whose `signoff run` met `selection_delay/schematic` at every corner; the worse edges are those of `signoff sim signoff/ticas.toml pdwa_delay --schematic` on the same tree before the commit, which gave the same figures. The worst total, 1.53 ns at ss and -40 °C, leaves 80% of the 7.8 ns row. The encoder is the slower part at every corner and its rising edge the worse, because the search left its pfets weak against its nfets. t_sel, 0.29 ns to 0.42 ns, is under the 0.5 ns that the OTA's settling bench still assumes, at every corner. The shifter's 0.43 ns at ss and -40 °C, with the code 1.5 ns into φ1, leaves 5.6 ns of φ1 before the latches open.
 
-The bench runs at reltol 1e-3, vntol 0.1 mV, abstol 0.1 nA and a 20 ps step, with KLU. `tests/cases/make_pdwa_delay_tight.py` runs it at ss and -40 °C with these settings and with reltol 1e-4, vntol 1 µV, abstol 1 pA, chgtol 1e-15 and a 5 ps step, and writes both to `tests/cases/pdwa_delay_tight.json`, which a test holds within 20 ps of each other for every figure and to the committed netlist's hash. On the committed netlist the bench's settings read the total 9 ps later than the tight run (1.531 against 1.522 ns), the encoder 4 ps, the shifter 5 ps and t_sel 4 ps later, in 91 s of analysis against 304 s. On the first-cut netlist the same comparison by hand (not a test) read 1.2% later at a 20 ps step and 4.1% later at 50 ps, the slice's step.
+The bench runs at reltol 1e-3, vntol 0.1 mV, abstol 0.1 nA and a 20 ps step, with KLU. `tests/cases/make_pdwa_delay_tight.py` runs it at ss and -40 °C with these settings and with reltol 1e-4, vntol 1 µV, abstol 1 pA, chgtol 1e-15 and a 5 ps step, and writes both to `tests/cases/pdwa_delay_tight.json`, which a test holds within 20 ps of each other for every figure and to the committed netlist's hash. On the committed netlist the bench's settings read the total 9 ps later than the tight run (1.531 against 1.522 ns), the encoder 4 ps, the shifter 5 ps and t_sel 4 ps later, in 79 s of analysis against 296 s (the fixture as committed). On the first-cut netlist, trial runs outside the tests read the total 1.1% later than the tight run at a 20 ps step and 4.1% later at 50 ps, the slice's step.
 
-The measurement has a second method in `tests/test_pdwa_delay.py`: the project's unit inverter driving four copies of itself at tt, with a 10 ps input edge, through the same reading of the 10% band, against a hand estimate that integrates C dV / I(V) over the swing, with C from the per-µm gate and junction figures (10.91 fF) and I the on-current of the pulling device from the gm/Id tables. It read 124.6 ps falling against 115.6 ps by hand, and 113.9 ps rising against 125.7 ps, within the test's 35%. The tables are taken at W = 5 µm, where the nfet carries 15% more current per µm than at 0.42 µm, which makes the falling edge slow against the hand figure, and the schematic gives no drain area, which makes both edges fast. The two hand figures differ by only 1.09 times, so this inverter cannot tell a swapped edge by its size; the direction of each edge is checked by the reading itself, which fails on an output that ends on the wrong rail.
+The measurement has a second method in `tests/test_pdwa_delay.py`: the project's unit inverter driving four copies of itself at tt, with a 10 ps input edge, through the same reading of the 10% band, against a hand estimate that integrates C dV / I(V) over the swing, with C from the per-µm gate and junction figures (10.91 fF) and I the on-current of the pulling device from the gm/Id tables. Run with pytest on commit b893c45, it read 124.6 ps falling against 115.6 ps from the estimate, and 113.9 ps rising against 125.7 ps, within the test's 35%. The tables are taken at W = 5 µm, wider than the inverter's devices, and the schematic gives no drain area; both move the simulated edges away from the estimate, and neither was measured apart. The two hand figures differ by only 1.09 times, so this inverter cannot tell a swapped edge by its size; the direction of each edge is checked by the reading itself, which fails on an output that ends on the wrong rail.
 
 ## Fault
 
