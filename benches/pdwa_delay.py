@@ -1,4 +1,4 @@
-"""Pseudo DWA selection logic: encoder, shifter and phi2-to-sel delay, run by signoff."""
+"""Pseudo DWA selection logic: encoder and shifter delay, and sel's settling in phi1, run by signoff."""
 
 # Run as python3 -m benches.pdwa_delay from the project root (see benches/mc.py).
 
@@ -10,7 +10,8 @@ from ticas.pdwa import delay, function, sizing
 from . import common
 
 SIZES = common.ROOT / "design" / "pdwa_logic.toml"
-FIGURES = ("encoder_ns", "shifter_ns", "t_sel_ns", "total_ns")
+FIGURES = ("encoder_ns", "shifter_ns", "sel_ns", "sel_settle_ns", "sel_margin_ns", "total_ns")
+PER_EDGE = ("encoder_ns", "shifter_ns", "sel_ns", "sel_settle_ns", "sel_margin_ns")
 
 
 def main():
@@ -21,11 +22,14 @@ def main():
         print(f"pdwa_delay: {error}", file=sys.stderr)
         return 1
 
-    print(f"pdwa_delay: every thermometer bit toggling, sel loaded with {load_ff:g} fF")
-    print("edge cycle pointer encoder_ns shifter_ns t_sel_ns")
+    print(f"pdwa_delay: every thermometer bit toggling with the pointer at 31, and each code bit through its "
+          f"encoder's deepest tree; sel loaded with {load_ff:g} fF")
+    print("sel_ns from the code's arrival, sel_settle_ns from the phi1 edge, sel_margin_ns to the fall of phi1")
+    print("edge cycle pointer " + " ".join(PER_EDGE))
     for edge in figures.edges:
-        print(f"{edge.name} {edge.cycle} {edge.pointer} {edge.encoder_ns:.4f} {edge.shifter_ns:.4f} "
-              f"{edge.t_sel_ns:.4f}")
+        values = [getattr(edge, name) for name in PER_EDGE]
+        print(f"{edge.name} {edge.cycle} {edge.pointer} "
+              + " ".join("-" if value is None else f"{value:.4f}" for value in values))
     print(f"analysis_s = {seconds:.1f}")
     # six decimals, so that a total a few femtoseconds past the row does not print as the row
     for name in FIGURES:

@@ -7,16 +7,12 @@ import sys
 
 import numpy as np
 
-from ticas import settling, tomlfile
+from ticas import selection, settling, tomlfile
 from ticas.ota import decks
 from ticas.ota import requirements as needs
-from ticas.pdwa import delay, function
-from ticas.pdwa import sizing as logic_sizing
 from ticas.switches import netlist as switch_netlist
 
 from . import common
-
-LOGIC_SIZES = common.ROOT / "design" / "pdwa_logic.toml"
 
 # The run starts from the operating point of phi1, with every plate sampled, so phi2
 # can rise 0.6 ns in, after phi1e and phi1 have fallen in their order.
@@ -28,7 +24,7 @@ DRAWN_NS = settling.PHI2_HIGH_NS
 # not simulated. On the extracted OTA both runs gave the same figures to 1e-5 % of the
 # step at every corner and sign.
 RUNS = ("held",)
-SIGNS = {"pair": 1, "mirrored": -1}
+SIGNS = {"step": 1, "mirrored": -1}
 
 # Device bypass skips re-evaluating a transistor whose terminals have not moved, which
 # most of the switch cell's 800 are after the phi2 edge; a test compares it with a run without.
@@ -40,34 +36,29 @@ def requirements():
 
 
 def codes(requirements_, sign):
-    pair = requirements_.pair
+    """Code and Pseudo DWA pointer of one sign of the step. The mirror selects every unit
+    that the step leaves out, which is the complementary code from where the step's run ends."""
+    step = requirements_.step
     if sign > 0:
-        return pair.previous_code, pair.new_code
-    return requirements_.units - pair.previous_code, requirements_.units - pair.new_code
+        return step.code, step.pointer
+    return requirements_.units - step.code, selection.ones_complement_add(step.pointer, step.code)
 
 
-def ramp(edge):
-    """Start and end of a sel's replayed edge, in ns of the deck: a straight ramp through
-    the measured middle, 0% to 100% in the measured 10% to 90% over 0.8."""
-    middle = EDGE_NS + decks.CLOCK_RISE_NS / 2 + edge.middle_ns
-    length = edge.transition_ns / (1 - 2 * delay.BAND)
-    return middle - length / 2, middle + length / 2
+def selected(requirements_, sign):
+    """The sel bits of one sign, rotated by the pointer as the selection logic rotates them."""
+    code, pointer = codes(requirements_, sign)
+    return [int(bit) for bit in selection.rotate(code, pointer)]
 
 
-def values(requirements_, sign, edges):
-    """Parameters of one sign of the pair: input sample, the selection bits before and
-    after, and when each bit moves, on the rising or the falling sel edge."""
-    previous, new = codes(requirements_, sign)
-    found = {"vin": sign * requirements_.pair.input_v}
-    for index in range(requirements_.units):
-        before, after = int(index < previous), int(index < new)
-        found[f"old{index}"] = before
-        found[f"new{index}"] = after
-        found[f"start{index}"], found[f"end{index}"] = ramp(edges[after >= before])
+def values(requirements_, sign):
+    """Parameters of one sign: the input sample and the selection, in place before phi2."""
+    found = {"vin": sign * requirements_.step.input_v}
+    for index, bit in enumerate(selected(requirements_, sign)):
+        found[f"sel{index}"] = bit
     return found
 
 
-def deck(header, netlist, design, requirements_, edges, signs=SIGNS, runs=RUNS, options=OPTIONS):
+def deck(header, netlist, design, requirements_, signs=SIGNS, runs=RUNS, options=OPTIONS):
     units = requirements_.units
     refp, refn = requirements_.references_v
     width, length = requirements_.unit_w_um, requirements_.unit_l_um
@@ -76,7 +67,7 @@ def deck(header, netlist, design, requirements_, edges, signs=SIGNS, runs=RUNS, 
              f'.include "{header}"',
              f'.include "{netlist}"',
              f".param vicm={design['input_cm_v']:g} ibias_a={design['ibias_ua'] * 1e-6:g} hold={DRAWN_NS:g}"]
-    lines += [f".param {name}={value:g}" for name, value in values(requirements_, 1, edges).items()]
+    lines += [f".param {name}={value:g}" for name, value in values(requirements_, 1).items()]
     lines += [f"Vdd {decks.SUPPLY} 0 {{vdd}}",
               "Vcm vcm 0 0.81",
               "Vtop vtop 0 {vicm}",
@@ -86,10 +77,8 @@ def deck(header, netlist, design, requirements_, edges, signs=SIGNS, runs=RUNS, 
               f"Vinp vinp 0 {{{needs.OUTPUT_CM_V:g}+vin/2}}",
               f"Vinn vinn 0 {{{needs.OUTPUT_CM_V:g}-vin/2}}"]
 
-    # the selection moves from the previous code to the new one on the logic's measured edges
-    for index in range(units):
-        lines.append(f"Vsel{index} sel[{index}] 0 pwl(0 {{vdd*old{index}}} {{start{index}*1e-9}} "
-                     f"{{vdd*old{index}}} {{end{index}*1e-9}} {{vdd*new{index}}})")
+    # the selection latch, open in phi1, holds the code's selection from before the phi2 edge
+    lines += [f"Vsel{index} sel[{index}] 0 {{vdd*sel{index}}}" for index in range(units)]
     lines += decks.clocks(EDGE_NS, "hold")
 
     bottoms = [f"bot{side}[{index}]" for side in "pn" for index in range(units)]
@@ -107,11 +96,11 @@ def deck(header, netlist, design, requirements_, edges, signs=SIGNS, runs=RUNS, 
               settling.OPTIONS,
               f".options {options}"]
 
-    # four runs in one process: each sign with phi2 as drawn and held
+    # the runs of each sign in one process
     control = [".control"] + settling.WRDATA.splitlines()
     holds = {"drawn": DRAWN_NS, "held": settling.HELD_NS + 1}
     for name, sign in signs.items():
-        control += [f"alterparam {key}={value:g}" for key, value in values(requirements_, sign, edges).items()]
+        control += [f"alterparam {key}={value:g}" for key, value in values(requirements_, sign).items()]
         for run in runs:
             hold = holds[run]
             stop = EDGE_NS + (DRAWN_NS + 0.1 if run == "drawn" else settling.HELD_NS + 0.05)
@@ -130,23 +119,22 @@ def measure_sign(folder, name, runs=RUNS):
 
 
 def measure(environment):
-    """The sel edges of the selection logic at the corner, then the charge transfer on them."""
-    header, netlist, folder, vdd, load_ff = common.logic_inputs(environment, LOGIC_SIZES)
-    edges = delay.sel_edges(header, netlist, folder / "sel_edges", vdd, load_ff)
+    """The charge transfer of both signs of the step at the corner."""
+    header, netlist, folder = common.settings(environment)
     design = tomlfile.read(common.OTA)
     requirements_ = requirements()
     for name in SIGNS:
         for run in ("drawn", "held"):
             (folder / f"{name}_{run}.txt").unlink(missing_ok=True)
-    common.ngspice.run(deck(header, netlist, design, requirements_, edges), folder, "settle.sp")
+    common.ngspice.run(deck(header, netlist, design, requirements_), folder, "settle.sp")
 
     figures = {}
     for name, sign in SIGNS.items():
         result, step = measure_sign(folder, name)
-        previous, new = codes(requirements_, sign)
+        code, pointer = codes(requirements_, sign)
         figures[name] = {"settle_ns": result.settle_ns, "error_end_pct": result.error_end_pct,
-                         "step_v": step, "previous_code": previous, "new_code": new}
-    return figures, edges
+                         "step_v": step, "code": code, "pointer": pointer}
+    return figures
 
 
 def worst(figures):
@@ -162,23 +150,17 @@ def worst(figures):
 
 def main():
     try:
-        figures, edges = measure(os.environ)
+        figures = measure(os.environ)
         largest = worst(figures)
-    except (common.ERRORS + (settling.SettlingError, needs.RequirementError, delay.DelayError,
-                             function.FunctionError, logic_sizing.SizingError)) as error:
+    except (common.ERRORS + (settling.SettlingError, needs.RequirementError)) as error:
         print(f"settle: {error}", file=sys.stderr)
         return 1
-    for rising, edge in edges.items():
-        print(f"sel {'rising' if rising else 'falling'}: {edge.net} last, half the supply {edge.middle_ns:.4f} ns "
-              f"after the phi2 edge, 10% to 90% in {edge.transition_ns:.4f} ns")
-    print("sign previous_code new_code step_v settle_ns error_end_pct")
+    print("sign code pointer step_v settle_ns error_end_pct")
     for name, found in figures.items():
-        print(f"{name} {found['previous_code']} {found['new_code']} {found['step_v']:.5f} "
+        print(f"{name} {found['code']} {found['pointer']} {found['step_v']:.5f} "
               f"{found['settle_ns']:.4f} {found['error_end_pct']:.5f}")
-    print(f"previous_code = {figures['pair']['previous_code']}")
-    print(f"new_code = {figures['pair']['new_code']}")
-    print(f"t_sel_rise_ns = {edges[True].middle_ns:.4f}")
-    print(f"t_sel_fall_ns = {edges[False].middle_ns:.4f}")
+    print(f"code = {figures['step']['code']}")
+    print(f"pointer = {figures['step']['pointer']}")
     for key, value in largest.items():
         print(f"{key} = {value:.6g}")
     return 0

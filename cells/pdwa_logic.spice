@@ -42,21 +42,21 @@ Xtbp y sb b vdd sky130_fd_pr__pfet_01v8 w=2.74 l=0.15
 
 .subckt pdwa_encoder_inv a y vdd vss
 Xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.48 l=0.15
+Xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.15
 .ends pdwa_encoder_inv
 
 .subckt pdwa_encoder_nand2 a b y vdd vss
 Xn1 y a stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xn2 stack b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.48 l=0.15
-Xp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.48 l=0.15
+Xp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.15
+Xp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.15
 .ends pdwa_encoder_nand2
 
 .subckt pdwa_encoder_nor2 a b y vdd vss
 Xn1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xn2 y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xp1 y a stack vdd sky130_fd_pr__pfet_01v8 w=0.95 l=0.15
-Xp2 stack b vdd vdd sky130_fd_pr__pfet_01v8 w=0.95 l=0.15
+Xp1 y a stack vdd sky130_fd_pr__pfet_01v8 w=1.34 l=0.15
+Xp2 stack b vdd vdd sky130_fd_pr__pfet_01v8 w=1.34 l=0.15
 .ends pdwa_encoder_nor2
 
 .subckt pdwa_flop d cka ckab ckb ckbb q vdd vss
@@ -91,24 +91,24 @@ Xtfp x en q vdd sky130_fd_pr__pfet_01v8 w=1.37 l=0.15
 
 .subckt pdwa_shift_mux a b s sb y vdd vss
 Xtan y sb a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xtap y s a vdd sky130_fd_pr__pfet_01v8 w=1.37 l=0.15
+Xtap y s a vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15
 Xtbn y s b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xtbp y sb b vdd sky130_fd_pr__pfet_01v8 w=1.37 l=0.15
+Xtbp y sb b vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15
 .ends pdwa_shift_mux
 
 .subckt pdwa_shift_buffer a y vdd vss
-Xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.71 l=0.15
-Xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2.31 l=0.15
+Xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.07 l=0.15
 .ends pdwa_shift_buffer
 
 .subckt pdwa_sel_pre a y vdd vss
-Xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15
-Xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.83 l=0.15
+Xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 .ends pdwa_sel_pre
 
 .subckt pdwa_sel_driver a y vdd vss
-Xn y a vss vss sky130_fd_pr__nfet_01v8 w=1.63 l=0.15
-Xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=5.34 l=0.15
+Xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 .ends pdwa_sel_driver
 
 .subckt pdwa_pointer_pre a y vdd vss
@@ -122,8 +122,8 @@ Xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=21.24 l=0.15
 .ends pdwa_pointer_driver
 
 .subckt pdwa_clock_driver a y vdd vss
-Xn y a vss vss sky130_fd_pr__nfet_01v8 w=8.07 l=0.15
-Xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=26.33 l=0.15
+Xn y a vss vss sky130_fd_pr__nfet_01v8 w=5.19 l=0.15
+Xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=16.93 l=0.15
 .ends pdwa_clock_driver
 
 .subckt pdwa_logic
@@ -358,97 +358,97 @@ Xbuffer4_27 m4_27 b4_27 vdd vss pdwa_shift_buffer
 Xbuffer4_28 m4_28 b4_28 vdd vss pdwa_shift_buffer
 Xbuffer4_29 m4_29 b4_29 vdd vss pdwa_shift_buffer
 Xbuffer4_30 m4_30 b4_30 vdd vss pdwa_shift_buffer
-Xlatch0 b4_0 ck2 ck2b latched0 vdd vss pdwa_latch
+Xlatch0 b4_0 ck1 ck1b latched0 vdd vss pdwa_latch
 Xselpre0 latched0 selb0 vdd vss pdwa_sel_pre
 Xseldrive0 selb0 sel[0] vdd vss pdwa_sel_driver
-Xlatch1 b4_1 ck2 ck2b latched1 vdd vss pdwa_latch
+Xlatch1 b4_1 ck1 ck1b latched1 vdd vss pdwa_latch
 Xselpre1 latched1 selb1 vdd vss pdwa_sel_pre
 Xseldrive1 selb1 sel[1] vdd vss pdwa_sel_driver
-Xlatch2 b4_2 ck2 ck2b latched2 vdd vss pdwa_latch
+Xlatch2 b4_2 ck1 ck1b latched2 vdd vss pdwa_latch
 Xselpre2 latched2 selb2 vdd vss pdwa_sel_pre
 Xseldrive2 selb2 sel[2] vdd vss pdwa_sel_driver
-Xlatch3 b4_3 ck2 ck2b latched3 vdd vss pdwa_latch
+Xlatch3 b4_3 ck1 ck1b latched3 vdd vss pdwa_latch
 Xselpre3 latched3 selb3 vdd vss pdwa_sel_pre
 Xseldrive3 selb3 sel[3] vdd vss pdwa_sel_driver
-Xlatch4 b4_4 ck2 ck2b latched4 vdd vss pdwa_latch
+Xlatch4 b4_4 ck1 ck1b latched4 vdd vss pdwa_latch
 Xselpre4 latched4 selb4 vdd vss pdwa_sel_pre
 Xseldrive4 selb4 sel[4] vdd vss pdwa_sel_driver
-Xlatch5 b4_5 ck2 ck2b latched5 vdd vss pdwa_latch
+Xlatch5 b4_5 ck1 ck1b latched5 vdd vss pdwa_latch
 Xselpre5 latched5 selb5 vdd vss pdwa_sel_pre
 Xseldrive5 selb5 sel[5] vdd vss pdwa_sel_driver
-Xlatch6 b4_6 ck2 ck2b latched6 vdd vss pdwa_latch
+Xlatch6 b4_6 ck1 ck1b latched6 vdd vss pdwa_latch
 Xselpre6 latched6 selb6 vdd vss pdwa_sel_pre
 Xseldrive6 selb6 sel[6] vdd vss pdwa_sel_driver
-Xlatch7 b4_7 ck2 ck2b latched7 vdd vss pdwa_latch
+Xlatch7 b4_7 ck1 ck1b latched7 vdd vss pdwa_latch
 Xselpre7 latched7 selb7 vdd vss pdwa_sel_pre
 Xseldrive7 selb7 sel[7] vdd vss pdwa_sel_driver
-Xlatch8 b4_8 ck2 ck2b latched8 vdd vss pdwa_latch
+Xlatch8 b4_8 ck1 ck1b latched8 vdd vss pdwa_latch
 Xselpre8 latched8 selb8 vdd vss pdwa_sel_pre
 Xseldrive8 selb8 sel[8] vdd vss pdwa_sel_driver
-Xlatch9 b4_9 ck2 ck2b latched9 vdd vss pdwa_latch
+Xlatch9 b4_9 ck1 ck1b latched9 vdd vss pdwa_latch
 Xselpre9 latched9 selb9 vdd vss pdwa_sel_pre
 Xseldrive9 selb9 sel[9] vdd vss pdwa_sel_driver
-Xlatch10 b4_10 ck2 ck2b latched10 vdd vss pdwa_latch
+Xlatch10 b4_10 ck1 ck1b latched10 vdd vss pdwa_latch
 Xselpre10 latched10 selb10 vdd vss pdwa_sel_pre
 Xseldrive10 selb10 sel[10] vdd vss pdwa_sel_driver
-Xlatch11 b4_11 ck2 ck2b latched11 vdd vss pdwa_latch
+Xlatch11 b4_11 ck1 ck1b latched11 vdd vss pdwa_latch
 Xselpre11 latched11 selb11 vdd vss pdwa_sel_pre
 Xseldrive11 selb11 sel[11] vdd vss pdwa_sel_driver
-Xlatch12 b4_12 ck2 ck2b latched12 vdd vss pdwa_latch
+Xlatch12 b4_12 ck1 ck1b latched12 vdd vss pdwa_latch
 Xselpre12 latched12 selb12 vdd vss pdwa_sel_pre
 Xseldrive12 selb12 sel[12] vdd vss pdwa_sel_driver
-Xlatch13 b4_13 ck2 ck2b latched13 vdd vss pdwa_latch
+Xlatch13 b4_13 ck1 ck1b latched13 vdd vss pdwa_latch
 Xselpre13 latched13 selb13 vdd vss pdwa_sel_pre
 Xseldrive13 selb13 sel[13] vdd vss pdwa_sel_driver
-Xlatch14 b4_14 ck2 ck2b latched14 vdd vss pdwa_latch
+Xlatch14 b4_14 ck1 ck1b latched14 vdd vss pdwa_latch
 Xselpre14 latched14 selb14 vdd vss pdwa_sel_pre
 Xseldrive14 selb14 sel[14] vdd vss pdwa_sel_driver
-Xlatch15 b4_15 ck2 ck2b latched15 vdd vss pdwa_latch
+Xlatch15 b4_15 ck1 ck1b latched15 vdd vss pdwa_latch
 Xselpre15 latched15 selb15 vdd vss pdwa_sel_pre
 Xseldrive15 selb15 sel[15] vdd vss pdwa_sel_driver
-Xlatch16 b4_16 ck2 ck2b latched16 vdd vss pdwa_latch
+Xlatch16 b4_16 ck1 ck1b latched16 vdd vss pdwa_latch
 Xselpre16 latched16 selb16 vdd vss pdwa_sel_pre
 Xseldrive16 selb16 sel[16] vdd vss pdwa_sel_driver
-Xlatch17 b4_17 ck2 ck2b latched17 vdd vss pdwa_latch
+Xlatch17 b4_17 ck1 ck1b latched17 vdd vss pdwa_latch
 Xselpre17 latched17 selb17 vdd vss pdwa_sel_pre
 Xseldrive17 selb17 sel[17] vdd vss pdwa_sel_driver
-Xlatch18 b4_18 ck2 ck2b latched18 vdd vss pdwa_latch
+Xlatch18 b4_18 ck1 ck1b latched18 vdd vss pdwa_latch
 Xselpre18 latched18 selb18 vdd vss pdwa_sel_pre
 Xseldrive18 selb18 sel[18] vdd vss pdwa_sel_driver
-Xlatch19 b4_19 ck2 ck2b latched19 vdd vss pdwa_latch
+Xlatch19 b4_19 ck1 ck1b latched19 vdd vss pdwa_latch
 Xselpre19 latched19 selb19 vdd vss pdwa_sel_pre
 Xseldrive19 selb19 sel[19] vdd vss pdwa_sel_driver
-Xlatch20 b4_20 ck2 ck2b latched20 vdd vss pdwa_latch
+Xlatch20 b4_20 ck1 ck1b latched20 vdd vss pdwa_latch
 Xselpre20 latched20 selb20 vdd vss pdwa_sel_pre
 Xseldrive20 selb20 sel[20] vdd vss pdwa_sel_driver
-Xlatch21 b4_21 ck2 ck2b latched21 vdd vss pdwa_latch
+Xlatch21 b4_21 ck1 ck1b latched21 vdd vss pdwa_latch
 Xselpre21 latched21 selb21 vdd vss pdwa_sel_pre
 Xseldrive21 selb21 sel[21] vdd vss pdwa_sel_driver
-Xlatch22 b4_22 ck2 ck2b latched22 vdd vss pdwa_latch
+Xlatch22 b4_22 ck1 ck1b latched22 vdd vss pdwa_latch
 Xselpre22 latched22 selb22 vdd vss pdwa_sel_pre
 Xseldrive22 selb22 sel[22] vdd vss pdwa_sel_driver
-Xlatch23 b4_23 ck2 ck2b latched23 vdd vss pdwa_latch
+Xlatch23 b4_23 ck1 ck1b latched23 vdd vss pdwa_latch
 Xselpre23 latched23 selb23 vdd vss pdwa_sel_pre
 Xseldrive23 selb23 sel[23] vdd vss pdwa_sel_driver
-Xlatch24 b4_24 ck2 ck2b latched24 vdd vss pdwa_latch
+Xlatch24 b4_24 ck1 ck1b latched24 vdd vss pdwa_latch
 Xselpre24 latched24 selb24 vdd vss pdwa_sel_pre
 Xseldrive24 selb24 sel[24] vdd vss pdwa_sel_driver
-Xlatch25 b4_25 ck2 ck2b latched25 vdd vss pdwa_latch
+Xlatch25 b4_25 ck1 ck1b latched25 vdd vss pdwa_latch
 Xselpre25 latched25 selb25 vdd vss pdwa_sel_pre
 Xseldrive25 selb25 sel[25] vdd vss pdwa_sel_driver
-Xlatch26 b4_26 ck2 ck2b latched26 vdd vss pdwa_latch
+Xlatch26 b4_26 ck1 ck1b latched26 vdd vss pdwa_latch
 Xselpre26 latched26 selb26 vdd vss pdwa_sel_pre
 Xseldrive26 selb26 sel[26] vdd vss pdwa_sel_driver
-Xlatch27 b4_27 ck2 ck2b latched27 vdd vss pdwa_latch
+Xlatch27 b4_27 ck1 ck1b latched27 vdd vss pdwa_latch
 Xselpre27 latched27 selb27 vdd vss pdwa_sel_pre
 Xseldrive27 selb27 sel[27] vdd vss pdwa_sel_driver
-Xlatch28 b4_28 ck2 ck2b latched28 vdd vss pdwa_latch
+Xlatch28 b4_28 ck1 ck1b latched28 vdd vss pdwa_latch
 Xselpre28 latched28 selb28 vdd vss pdwa_sel_pre
 Xseldrive28 selb28 sel[28] vdd vss pdwa_sel_driver
-Xlatch29 b4_29 ck2 ck2b latched29 vdd vss pdwa_latch
+Xlatch29 b4_29 ck1 ck1b latched29 vdd vss pdwa_latch
 Xselpre29 latched29 selb29 vdd vss pdwa_sel_pre
 Xseldrive29 selb29 sel[29] vdd vss pdwa_sel_driver
-Xlatch30 b4_30 ck2 ck2b latched30 vdd vss pdwa_latch
+Xlatch30 b4_30 ck1 ck1b latched30 vdd vss pdwa_latch
 Xselpre30 latched30 selb30 vdd vss pdwa_sel_pre
 Xseldrive30 selb30 sel[30] vdd vss pdwa_sel_driver
 Xthermb1 therm[1] thermb1 vdd vss pdwa_encoder_inv

@@ -13,7 +13,10 @@ of its cases was simulated. The blocks they concern are not built yet, so each
 fix is written as the rule that the later block must follow, and each case
 stands in the reason of its row on the project's pending list until that
 block is built. Their arithmetic was recomputed and holds. The changed plan
-was then read once more, which gave DR-13 to DR-17.
+was then read once more, which gave DR-13 to DR-17. A fourth reading, of the
+selection logic's two departures from the plan (registers that move at the φ1
+edge and an encoder of grouped runs), gave DR-23 and DR-24; the first was
+confirmed by simulation on the project's benches.
 
 Built so far are the DAC array (the unit capacitor sized from kT/C and the
 kit's MIM data, the gdstk layout of 62 units in a dummy ring, and the ``mc``
@@ -212,15 +215,13 @@ to a later block, the last column says so.
      - The settling bench must switch the DAC bits from the previous code to
        the new one after the φ2-to-``sel`` delay of the extracted logic at the
        same corner, with the real switch gates as its load.
-     - Partly. ``settle`` first runs the selection logic's schematic at the
-       same corner with the switch gates as capacitors, reads the last
-       ``sel`` edge rising and falling, and replays both into the switches:
-       at ss and 125 °C the edges cross half the supply 0.337 ns and
-       0.371 ns after the φ2 edge, and the bench reads 6.41 ns and 0.022%
-       (``.ci/run`` of commit 6e9a13d, every corner in the OTA's
-       datasheet). ``pdwa_delay`` gives t_sel to the 10% band, 0.29 ns to
-       0.42 ns over the corners. The logic is not yet extracted, and the
-       OTA's sizing and the loop's worst pair still assume 0.5 ns.
+     - Met by a change of clocking (DR-23). The selection latches are open in
+       φ1 and hold ``sel`` through φ2, so the selection is in place before the
+       φ2 edge and no φ2-to-``sel`` delay is left to time. ``pdwa_delay``
+       prints when the last ``sel`` settles after the φ1 edge and its margin
+       to the fall of φ1 at every corner (the selection logic's datasheet),
+       and ``settle`` holds the new code's selection from before the φ2
+       edge.
    * - SR-2
      - high
      - Input switches sized only for 0.1% settling (RC up to 1.08 ns at ss and
@@ -256,10 +257,9 @@ to a later block, the last column says so.
        when it is added.
      - Partly. ``loop_tone`` and the loop part of ``mc`` are timed in the
        behavioural loop's datasheet, and ``pdwa_function`` and
-       ``pdwa_delay`` at each corner in the selection logic's datasheet
-       (``.ci/run`` of commit 2b42aa7 and ``signoff sim`` runs of the
-       searched sizes). The sampling bench and the t_sel runs of the
-       settling bench are not built yet.
+       ``pdwa_delay`` at each corner in the selection logic's datasheet. The
+       settling bench runs no logic since the selection latch opened in φ1
+       (DR-23). The sampling bench is not built yet.
    * - DR-14
      - high
      - The ``no_lsb_inversion`` patch removed the mux from the netlist writer
@@ -278,10 +278,12 @@ to a later block, the last column says so.
        while the loop's worst pair of consecutive codes leaves about 0.16%.
      - The behavioural loop writes the worst pair (input, previous code, new
        code) to ``design/loop.toml``, and the settling bench drives it.
-     - Partly. ``ticas size loop`` writes the pair, found with the plan's
-       t_sel of 0.5 ns and τ of 1.07 ns until both are measured, and
-       ``tests/test_loop.py`` checks the pair's arithmetic. The settling
-       bench is not built yet.
+     - Replaced by DR-23. With the selection latch open in φ1 the code is in
+       place before φ2, so the previous code leaves the transfer and the
+       worst cycle is the largest step. ``ticas size loop`` writes that
+       cycle with its Pseudo DWA pointer (``[largest_step]``), and
+       ``tests/test_loop.py`` checks it in both orders and on the committed
+       file.
    * - DR-16
      - medium
      - A bootstrapped switch with its body on vss has about 2.7 V from gate
@@ -297,6 +299,43 @@ to a later block, the last column says so.
        better than at fB/3, and a 110 dB floor was out of ngspice's reach.
      - One input cycle in 96 samples, and a floor of at least 100 dB.
      - Not built yet. It comes with the sampling bench.
+   * - DR-23
+     - high
+     - The settling bench set its old and new selections unrotated, so for
+       its pair (codes 14 then 17) 3 bits moved, where the logic moves 14
+       down and 17 up at the φ2 latch, 24 to 34 ps apart. With the rotated
+       selections the extracted OTA and array of ae0aa85 read 0.0315% and
+       6.69 ns at ss and 125 °C against the bench's 0.0223% and 6.41 ns.
+     - The selection latches open in φ1 and hold through φ2
+       (``ticas/pdwa/description.py``), the search bounds the time from the
+       code's arrival to the last ``sel`` at 90% of what φ1 leaves after the
+       flash, and the settling bench holds the new code's selection, rotated
+       as the reference model rotates it, from before the φ2 edge, on the
+       loop's largest step in both signs. The worst pair and the assumed
+       t_sel and τ are gone from ``design/loop.toml`` and the OTA's
+       requirements, and the OTA was sized again on the new stimulus.
+     - ``tests/test_settle_bench.py`` holds the bench's selection equal to
+       the reference model's for a run inside units 0 to 30, one that wraps
+       past unit 30, one from pointer 31 and the committed step, in both
+       signs, and a copy of the bench without the rotation
+       (``tests/cases/settle_unrotated.patch``) fails it.
+       ``pdwa_function`` passes at every corner with the new latch phase and
+       still catches ``no_lsb_inversion``, and ``pdwa_delay`` prints the
+       ``sel`` settling time and margin in φ1 (figures and runs in the
+       selection logic's and the OTA's datasheets).
+   * - DR-24
+     - low
+     - The delay bench timed the encoder on 31 to 0 and 0 to 31, where code
+       bits 0 to 3 pass one gate fewer than their deepest tree (2 to 1 takes
+       seven gates against six).
+     - The bench also times the code changes 15 to 16 and 16 to 15, which
+       pass every code bit through its deepest tree in both directions, and
+       keeps the worst encoder edge.
+     - ``tests/test_pdwa_delay.py`` walks every code change through the
+       description's encoder gates with one step a gate and finds that the
+       bench's edges reach the greatest depth of every bit in both
+       directions; the worse of the two stimuli is kept in both orders of two
+       unequal figures.
    * - L-1
      - high
      - Without noise, the loop with its input exactly at fs/2048 settles into
@@ -469,8 +508,10 @@ to a later block, the last column says so.
        still passed.
      - The test computes the hand figures from the code and compares them
        with an ngspice operating point of the committed schematic.
-     - ``tests/test_ota_sizing.py``: gm 8.906 against 8.962 mS, Id 849.1
-       against 798.2 µA, power 4.841 against 4.825 mW, within 10%.
+     - ``tests/test_ota_sizing.py``: on the OTA sized on the largest step
+       (DR-23), gm 7.735 against 7.802 mS, Id 773.2 against 724.5 µA, power
+       4.420 against 4.408 mW, within 10% (the first sizing gave gm 8.906
+       against 8.962 mS).
    * - C-6
      - low
      - ``settling.measure`` accepted a held run of exactly 17.51 ns, because
@@ -501,9 +542,11 @@ to a later block, the last column says so.
        change (the t_sel formula), the tone statistic, the switch resistance
        table and the switches' junction and overlap capacitance.
      - None needed. Each agrees with its second method.
-     - A single pole of 1 ns with the code changed 0.5 ns late reads
-       0.037716% and 0.131084% against the formula's 0.037707% and
-       0.131049% (``tests/test_settling.py``). The plain per-sample loop
+     - The late code change left the settling budget with DR-23. The window
+       formula that sizes the OTA, 100·exp(-7.51 ns/τ)%, is held within 2%
+       by a single pole of 1 ns stepped at the φ2 edge in both signs, read
+       through the settling bench's own measurement
+       (``tests/test_settle_bench.py``). The plain per-sample loop
        gives the vectorized model's tones at -30 dBFS to 1e-12 dB
        (-96.387 and -108.113 dBFS, ``tests/test_loop_benches.py``). A direct
        ngspice point at ss and -40 °C is within 1% of the resistance table,

@@ -164,22 +164,33 @@ def test_nan_input_refused(coefficients):
 
 # settling stimulus
 
-def test_worst_pair_either_order():
-    inputs = np.zeros(4)
-    early = loop.worst_pair(inputs, np.array([16, 20, 16, 18]), 1.0, 0.0, 1.0)
-    late = loop.worst_pair(inputs, np.array([16, 18, 16, 20]), 1.0, 0.0, 1.0)
-    assert (early["cycle"], early["previous_code"], early["new_code"]) == (1, 16, 20)
-    assert (late["cycle"], late["previous_code"], late["new_code"]) == (3, 16, 20)
-    assert early["bracket"] == late["bracket"] == pytest.approx(9 / 31)
+@pytest.mark.parametrize("codes, cycle", [([16, 20, 16, 18], 1), ([16, 18, 16, 20], 3)],
+                         ids=["largest-first", "largest-last"])
+def test_largest_step_cycle_in_either_order(codes, cycle):
+    found = loop.largest_step_cycle(np.zeros(4), np.array(codes), 1.0, 1.0)
+    assert (found["cycle"], found["code"]) == (cycle, 20)
+    assert found["step"] == pytest.approx(-9 / 31)
 
 
-def test_worst_pair_counts_the_late_selection():
-    # the same new code is worse after a previous code that pulled the other way
-    codes = np.array([10, 20, 16, 12, 20])
-    pair = loop.worst_pair(np.zeros(5), codes, 1.0, 0.5, 1.0)
-    assert (pair["previous_code"], pair["new_code"]) == (10, 20)
-    levels = modulator.output(codes)
-    assert pair["bracket"] == pytest.approx(abs(-levels[1] + 0.5 * levels[0]))
+def test_largest_step_cycle_takes_the_pointer_of_the_model():
+    # the pointer in force at cycle 3 is 10 + 20 + 5 less 31
+    found = loop.largest_step_cycle(np.zeros(4), np.array([10, 20, 5, 31]), 1.0, 1.0)
+    assert (found["cycle"], found["code"], found["pointer"]) == (3, 31, 4)
+
+
+def test_largest_step_cycle_skips_the_warm_up():
+    found = loop.largest_step_cycle(np.zeros(4), np.array([0, 20, 16, 18]), 1.0, 1.0, start=1)
+    assert (found["cycle"], found["pointer"]) == (1, 0)
+
+
+@pytest.mark.parametrize("inputs, codes, start", [
+    (np.zeros(3), np.array([1, 2]), 0),
+    (np.array([0.0, math.nan]), np.array([1, 2]), 0),
+    (np.zeros(2), np.array([1, 2]), 2),
+], ids=["lengths", "nan", "start"])
+def test_largest_step_cycle_refuses_garbled_input(inputs, codes, start):
+    with pytest.raises(ntf.LoopDesignError):
+        loop.largest_step_cycle(inputs, codes, 1.0, 1.0, start=start)
 
 
 @pytest.mark.parametrize("trace, step", [
@@ -197,13 +208,11 @@ def test_largest_step_of_a_garbled_trace_refused(trace):
         loop.largest_step(np.array(trace))
 
 
-def test_committed_pair_matches_its_bracket(designed):
-    pair = designed["worst_pair"]
-    alpha = 1 - math.exp(-pair["assumed_tsel_ns"] / pair["assumed_tau_ns"])
-    assert pair["bracket_v"] == pytest.approx(abs(pair["new_step_v"] - alpha * pair["old_step_v"]), rel=1e-4)
-    levels = modulator.output(np.array([pair["previous_code"], pair["new_code"]]))
-    assert pair["new_step_v"] == pytest.approx(pair["input_v"] - levels[1], abs=1e-5)
-    assert pair["old_step_v"] == pytest.approx(pair["input_v"] - levels[0], abs=1e-5)
+def test_committed_step_matches_its_code_and_input(designed):
+    step = designed["largest_step"]
+    level = modulator.output(np.array([step["code"]]))[0]
+    assert step["step_v"] == pytest.approx(designed["coefficients"]["a1"] * (step["input_v"] - level), abs=1e-5)
+    assert abs(step["step_v"]) == pytest.approx(designed["swing"]["largest_step_v"], rel=1e-5)
 
 
 def test_vectorized_loop_against_plain_python(coefficients):

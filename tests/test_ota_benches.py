@@ -10,7 +10,6 @@ import pytest
 from benches import common, settle
 from ticas import ngspice, tomlfile
 from ticas.ota import decks
-from ticas.pdwa import delay
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = ROOT / "cells" / "ota.spice"
@@ -114,22 +113,17 @@ def test_gain_line_read(text, gain):
 
 # settling bench
 
-# sel edges near those of the selection logic at ss -40 C
-EDGES = {True: delay.SelEdge(True, 0.3405, 0.0998, "s9"), False: delay.SelEdge(False, 0.3621, 0.0845, "s9")}
-
-def test_both_signs_drive_mirrored_codes_and_input():
+def test_both_signs_drive_mirrored_selections_and_input():
     requirements = settle.requirements()
-    pair = settle.values(requirements, 1, EDGES)
-    mirrored = settle.values(requirements, -1, EDGES)
-    assert pair["vin"] == pytest.approx(-mirrored["vin"])
-    previous, new = requirements.pair.previous_code, requirements.pair.new_code
-    assert sum(pair[f"old{index}"] for index in range(31)) == previous
-    assert sum(pair[f"new{index}"] for index in range(31)) == new
-    assert sum(mirrored[f"old{index}"] for index in range(31)) == 31 - previous
-    assert sum(mirrored[f"new{index}"] for index in range(31)) == 31 - new
+    step = settle.values(requirements, 1)
+    mirrored = settle.values(requirements, -1)
+    assert step["vin"] == pytest.approx(-mirrored["vin"])
+    assert sum(step[f"sel{index}"] for index in range(31)) == requirements.step.code
+    # the mirror moves every bottom plate to the other reference
+    assert all(step[f"sel{index}"] + mirrored[f"sel{index}"] == 1 for index in range(31))
 
 
-@pytest.mark.parametrize("order", [("pair", "mirrored"), ("mirrored", "pair")])
+@pytest.mark.parametrize("order", [("step", "mirrored"), ("mirrored", "step")])
 def test_worst_sign_is_taken_in_both_orders(order):
     entries = {order[0]: {"settle_ns": 6.0, "error_end_pct": 0.02},
                order[1]: {"settle_ns": 6.5, "error_end_pct": 0.01}}
@@ -137,8 +131,8 @@ def test_worst_sign_is_taken_in_both_orders(order):
 
 
 @pytest.mark.parametrize("entries", [
-    {"pair": {"settle_ns": 6.0, "error_end_pct": 0.02}},
-    {"pair": {"settle_ns": float("nan"), "error_end_pct": 0.02}, "mirrored": {"settle_ns": 6.0, "error_end_pct": 0.01}},
+    {"step": {"settle_ns": 6.0, "error_end_pct": 0.02}},
+    {"step": {"settle_ns": float("nan"), "error_end_pct": 0.02}, "mirrored": {"settle_ns": 6.0, "error_end_pct": 0.01}},
 ])
 def test_worst_sign_refuses_a_missing_or_nan_figure(entries):
     with pytest.raises(settle.settling.SettlingError):
@@ -166,13 +160,13 @@ def test_device_bypass_leaves_the_waveform_unchanged(tmp_path, design):
     waves = {}
     for name, options in (("bypass", "bypass=1"), ("full", "bypass=0")):
         folder = tmp_path / name
-        ngspice.run(settle.deck(header, netlist, design, requirements, EDGES, signs={"pair": 1}, runs=("drawn",),
+        ngspice.run(settle.deck(header, netlist, design, requirements, signs={"step": 1}, runs=("drawn",),
                                 options=options), folder, "settle.sp")
-        waves[name] = settle.settling.read_waveform(folder / "pair_drawn.txt")
+        waves[name] = settle.settling.read_waveform(folder / "step_drawn.txt")
     time = np.linspace(settle.EDGE_NS + 5, settle.EDGE_NS + settle.DRAWN_NS, 500)
     bypass = np.interp(time, *waves["bypass"])
     full = np.interp(time, *waves["full"])
-    band = settle.settling.BAND * abs(requirements.pair.new_step_v)
+    band = settle.settling.BAND * abs(requirements.step.step_v)
     assert np.max(np.abs(bypass - full)) < band / 50
 
 
@@ -185,9 +179,10 @@ def test_switch_logic_reaches_the_rails_in_the_settling_deck_at_ss_cold(tmp_path
     netlist.write_text("".join((ROOT / "cells" / name).read_text()
                                for name in ("dac_array.spice", "ota.spice", "switches.spice")))
     requirements = settle.requirements()
-    text = settle.deck(header, netlist, design, requirements, EDGES, signs={"pair": 1}, runs=())
-    previous = requirements.pair.previous_code
-    probes = {f"xswitches.selb_{index}": 1.62 * (index >= previous) for index in (0, previous - 1, previous, 30)}
+    text = settle.deck(header, netlist, design, requirements, signs={"step": 1}, runs=())
+    selected = settle.selected(requirements, 1)
+    first = selected.index(1)
+    probes = {f"xswitches.selb_{index}": 1.62 * (1 - selected[index]) for index in (0, first - 1, first, 30)}
     probes.update({f"xswitches.gate_refp_p_{index}": 1.62 for index in (0, 30)})
     text = text.replace(".endc", "op\nprint " + " ".join(f"v({node})" for node in probes) + "\n.endc")
     log = ngspice.run(text, tmp_path / "run", "settle.sp")

@@ -61,24 +61,24 @@ def test_misses_name_the_row_and_corner(requirements):
 
 def test_window_error_at_the_target_time_constant(requirements):
     tau = needs.tau_target_ns(requirements)
-    assert needs.window_error_pct(requirements, tau) == pytest.approx(requirements.window_target_pct, rel=1e-6)
-
-    # hand check: |T_new - alpha T_old| exp(-(7.51 - t_sel)/tau) / |T_new|
-    pair = requirements.pair
-    alpha = 1 - math.exp(-requirements.tsel_ns / tau)
-    left = abs(pair.new_step_v - alpha * pair.old_step_v) / abs(pair.new_step_v)
-    assert 100 * left * math.exp(-(7.51 - requirements.tsel_ns) / tau) == pytest.approx(
-        requirements.window_target_pct, rel=1e-6)
+    assert needs.window_error_pct(tau) == pytest.approx(requirements.window_target_pct, rel=1e-6)
+    # hand check: 0.1% less the 10% margin in 7.51 ns is 7.51 / ln(1100) = 1.0724 ns
+    assert tau == pytest.approx(7.51 / math.log(1100), rel=1e-6)
+    assert tau == pytest.approx(1.0724, abs=1e-4)
 
 
-def test_scaled_pair_gives_the_settling_step(requirements):
+def test_scaled_step_gives_the_settling_step(requirements):
     loop = tomlfile.read(DESIGN / "loop.toml")
-    assert abs(requirements.pair.new_step_v) == pytest.approx(loop["swing"]["settling_step_v"])
-    assert requirements.pair.previous_code == loop["worst_pair"]["previous_code"]
-    assert requirements.pair.new_code == loop["worst_pair"]["new_code"]
+    step = requirements.step
+    assert abs(step.step_v) == pytest.approx(loop["swing"]["settling_step_v"])
+    assert (step.code, step.pointer) == (loop["largest_step"]["code"], loop["largest_step"]["pointer"])
+    # the same sign as the loop's step, from the code's own DAC level
+    assert step.step_v * loop["largest_step"]["step_v"] > 0
+    level = (2 * step.code - 31) / 31
+    assert step.step_v == pytest.approx(step.input_v - level, rel=1e-9)
 
 
-@pytest.mark.parametrize("change", [{"window_max_pct": 0.0}, {"tsel_ns": 8.0}])
+@pytest.mark.parametrize("change", [{"window_max_pct": 0.0}, {"window_max_pct": 120.0}])
 def test_an_infeasible_window_names_the_constraint(requirements, change):
     with pytest.raises(needs.RequirementError, match="settling window"):
         needs.tau_target_ns(dataclasses.replace(requirements, **change))
@@ -89,10 +89,14 @@ def test_a_missing_loop_file_names_it(tmp_path):
         needs.read(DESIGN / "modulator.toml", DESIGN / "unitcap.toml", tmp_path / "loop.toml", LIMITS)
 
 
-def test_a_loop_file_without_its_pair_fails():
+@pytest.mark.parametrize("key, value", [("code", None), ("pointer", 32), ("pointer", -1), ("code", 17.0)])
+def test_a_loop_file_without_a_usable_step_fails(key, value):
     loop = tomlfile.read(DESIGN / "loop.toml")
-    del loop["worst_pair"]["previous_code"]
-    with pytest.raises(needs.RequirementError, match="previous_code"):
+    if value is None:
+        del loop["largest_step"][key]
+    else:
+        loop["largest_step"][key] = value
+    with pytest.raises(needs.RequirementError, match=f"largest_step.{key}"):
         needs.load(tomlfile.read(DESIGN / "modulator.toml"), tomlfile.read(DESIGN / "unitcap.toml"), loop,
                    tomlfile.read(LIMITS))
 

@@ -13,7 +13,7 @@ import pytest
 
 from benches import pdwa_delay
 from ticas import gmid, ngspice, tomlfile
-from ticas.pdwa import delay, function, netlist, sizing
+from ticas.pdwa import delay, description, function, netlist, sizing
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "ticas.limits.toml"
@@ -21,6 +21,7 @@ CACHE = ROOT / "build" / "gmid"
 SIZES = ROOT / "design" / "pdwa_logic.toml"
 VDD = 1.62
 PS = 1e-3
+UNITS = 31
 
 
 def ramp(time_ns, start_ns, length_ns, before, after):
@@ -118,10 +119,11 @@ def test_window_of_one_point_fails():
         delay.crossing(COARSE, swing(COARSE, True), VDD / 2, 5.9)
 
 
-# worst
+# worst and least
 
 def edge(name, **delays):
-    values = {"encoder_ns": 1.0, "shifter_ns": 1.0, "t_sel_ns": 0.5, **delays}
+    values = {"encoder_ns": 1.0, "shifter_ns": 1.0, "sel_ns": 2.0, "sel_settle_ns": 3.4, "sel_margin_ns": 4.0,
+              **delays}
     return delay.Edge(name, 1 if name == "falling" else 2, delay.POINTER_HELD, **values)
 
 
@@ -131,16 +133,81 @@ def test_worst_takes_the_larger(first, second):
     assert delay.worst(edges, "shifter_ns") == 2.4
 
 
+@pytest.mark.parametrize("first, second", [(3.1, 3.4), (3.4, 3.1)])
+def test_least_takes_the_smaller(first, second):
+    edges = (edge("falling", sel_margin_ns=first), edge("rising", sel_margin_ns=second))
+    assert delay.least(edges, "sel_margin_ns") == 3.1
+
+
 def test_worst_of_no_edge_fails():
     with pytest.raises(delay.DelayError, match="no timed edge"):
         delay.worst((), "encoder_ns")
+    with pytest.raises(delay.DelayError, match="no timed edge"):
+        delay.least((), "sel_margin_ns")
 
 
 @pytest.mark.parametrize("value", [math.nan, None])
 def test_worst_refuses_a_missing_value(value):
-    edges = (edge("falling"), edge("rising", t_sel_ns=value))
-    with pytest.raises(delay.DelayError, match="t_sel_ns of the rising edge is"):
-        delay.worst(edges, "t_sel_ns")
+    edges = (edge("falling"), edge("rising", sel_ns=value))
+    with pytest.raises(delay.DelayError, match="sel_ns of the rising edge is"):
+        delay.worst(edges, "sel_ns")
+    edges = (edge("falling"), edge("rising", sel_margin_ns=value))
+    with pytest.raises(delay.DelayError, match="sel_margin_ns of the rising edge is"):
+        delay.least(edges, "sel_margin_ns")
+
+
+# the encoder's deepest paths
+
+GATES = {"inv": lambda a: 1 - a, "nand2": lambda a, b: 1 - (a & b), "nor2": lambda a, b: 1 - (a | b)}
+
+
+def unit_delay(before, after):
+    """Last change of each code bit, in gate delays, when the thermometer code goes from
+    before to after with every gate taking one step."""
+    gates = description.encoder()
+    levels = {description.therm(index): int(index < before) for index in range(UNITS)}
+    for _ in range(len(gates)):
+        for gate in gates:
+            levels[gate.outputs[0]] = GATES[description.VARIANTS[gate.variant]](*[levels[net] for net in gate.inputs])
+    levels.update({description.therm(index): int(index < after) for index in range(UNITS)})
+    last = {}
+    for step in range(1, len(gates)):
+        changed = {}
+        for gate in gates:
+            level = GATES[description.VARIANTS[gate.variant]](*[levels[net] for net in gate.inputs])
+            if level != levels[gate.outputs[0]]:
+                changed[gate.outputs[0]] = level
+        if not changed:
+            break
+        levels.update(changed)
+        last.update(dict.fromkeys(changed, step))
+    assert sum(levels[f"code{bit}"] << bit for bit in range(5)) == after
+    return {bit: last[f"code{bit}"] for bit in range(5) if (before ^ after) >> bit & 1}
+
+
+def deepest():
+    """The largest unit delay of each code bit and direction over every code change."""
+    found = {}
+    for before in range(UNITS + 1):
+        for after in range(UNITS + 1):
+            if before != after:
+                for bit, depth in unit_delay(before, after).items():
+                    key = (bit, after >> bit & 1)
+                    found[key] = max(found.get(key, 0), depth)
+    return found
+
+
+def test_encoder_edges_reach_every_bit_through_its_deepest_tree():
+    wanted = deepest()
+    reached = {}
+    for cycle in list(delay.TIMED) + list(delay.ENCODER_TIMED):
+        before, after = delay.CODES[cycle - 1], delay.CODES[cycle]
+        for bit, depth in unit_delay(before, after).items():
+            key = (bit, after >> bit & 1)
+            reached[key] = max(reached.get(key, 0), depth)
+    assert reached == wanted
+    # 2 to 1 passes one gate more than 31 to 0 (design review DR-24)
+    assert unit_delay(2, 1)[0] == unit_delay(31, 0)[0] + 1
 
 
 # synthetic bench trace
@@ -148,19 +215,22 @@ def test_worst_refuses_a_missing_value(value):
 RAMP_NS = 0.2
 STEP_NS = 0.02
 
-# the figures built into the trace, per edge; each part is worst at a different edge
-BUILT = {"falling": {"encoder_ns": 1.9, "shifter_ns": 2.3, "t_sel_ns": 0.45},
-         "rising": {"encoder_ns": 1.6, "shifter_ns": 2.6, "t_sel_ns": 0.52}}
-CYCLES = {0: "rising", 1: "falling", 2: "rising"}
-GROUPS = {"encoder_ns": delay.ENCODER, "shifter_ns": delay.SHIFTER, "t_sel_ns": function.SEL}
+# the figures built into the trace, per edge; each part is worst at a different edge, the
+# encoder at an encoder edge
+BUILT = {"falling": {"encoder_ns": 1.9, "shifter_ns": 2.3, "sel_ns": 2.45},
+         "rising": {"encoder_ns": 1.6, "shifter_ns": 2.6, "sel_ns": 2.9},
+         "15 to 16": {"encoder_ns": 2.1}, "16 to 15": {"encoder_ns": 1.7}}
+NAMES = {**delay.TIMED, **delay.ENCODER_TIMED}
+OTHER_NS = 1.0      # delay of every output in a cycle that is not timed
+GROUPS = {"shifter_ns": delay.SHIFTER, "sel_ns": function.SEL}
 
 
 def therm_ns(cycle):
     return function.cycle_start(cycle) + function.VALID_NS - function.THERM_EDGE_NS / 2
 
 
-def phi2_ns(cycle):
-    return function.cycle_start(cycle) + function.PHI2_AT_NS + function.EDGE_NS / 2
+def phi1_ns(cycle):
+    return function.cycle_start(cycle) + function.EDGE_NS / 2
 
 
 def points(moves, first):
@@ -170,7 +240,8 @@ def points(moves, first):
     """
     found = [(0.0, first)]
     for at_ns, level in moves:
-        found += [(at_ns - (1 - delay.BAND) * RAMP_NS, found[-1][1]), (at_ns + delay.BAND * RAMP_NS, level)]
+        if level != found[-1][1]:
+            found += [(at_ns - (1 - delay.BAND) * RAMP_NS, found[-1][1]), (at_ns + delay.BAND * RAMP_NS, level)]
     return found
 
 
@@ -182,37 +253,52 @@ def edges(times_ns, first, width_ns):
     return found
 
 
-def built_nets(pointers):
+def therm_net(index):
+    levels = [int(index < code) for code in delay.CODES]
+    times = [therm_ns(cycle) for cycle in range(len(levels)) if levels[cycle] != ([0] + levels)[cycle]]
+    return edges(times, 0, function.THERM_EDGE_NS)
+
+
+def built_nets(pointers, built):
     """Corners of every probed net, in parts of vdd; pointers is the pointer held from each cycle on."""
-    nets = {function.THERM[0]: edges([therm_ns(cycle) for cycle in CYCLES], 0, function.THERM_EDGE_NS),
-            "phi2": edges([at for cycle in range(-1, 3) for at in (phi2_ns(cycle),
-                                                                   phi2_ns(cycle) + function.PHI2_HIGH_NS)],
-                          0, function.EDGE_NS)}
+    nets = {net: therm_net(function.THERM.index(net)) for net in delay.inputs() if net != "phi1"}
+    nets["phi1"] = edges([at for cycle in range(-1, len(delay.CODES))
+                          for at in (phi1_ns(cycle), phi1_ns(cycle) + function.PHI1_HIGH_NS)], 0, function.EDGE_NS)
+
+    # code bits follow the codes; the last bit to settle is the highest that moves
+    for bit, net in enumerate(delay.ENCODER):
+        moves = []
+        for cycle, code in enumerate(delay.CODES):
+            before = delay.CODES[cycle - 1] if cycle else 0
+            moved = [index for index in range(5) if (before ^ code) >> index & 1]
+            rank = moved[::-1].index(bit) if bit in moved else 0
+            late = built[NAMES[cycle]]["encoder_ns"] if cycle in NAMES else OTHER_NS
+            moves.append((therm_ns(cycle) + late - 0.01 * rank, code >> bit & 1))
+        nets[net] = points(moves, 0)
+
+    # the shifter and sel move in cycles 0 to 2 only, all together
     for key, group in GROUPS.items():
         for index, net in enumerate(group):
             moves = []
-            for cycle, name in CYCLES.items():
+            for cycle in range(3):
+                name = NAMES.get(cycle, "rising")
                 # the slowest net is the last of its group on a falling edge, the first on a rising one
                 rank = len(group) - 1 - index if name == "falling" else index
-                origin = phi2_ns(cycle) if key == "t_sel_ns" else therm_ns(cycle)
-                moves.append((origin + BUILT[name][key] - 0.01 * rank, int(name == "rising")))
+                late = built[name][key] if cycle in NAMES else OTHER_NS
+                moves.append((therm_ns(cycle) + late - 0.01 * rank, int(name == "rising")))
             nets[net] = points(moves, 0)
 
     # the pointer moves early in phi1, before the thermometer edge
     for bit, net in enumerate(function.POINTER):
         levels = {cycle: pointer >> bit & 1 for cycle, pointer in pointers.items()}
-        moves, level = [], 0
-        for cycle in sorted(levels):
-            if levels[cycle] != level:
-                moves.append((function.cycle_start(cycle) + 0.3, levels[cycle]))
-                level = levels[cycle]
+        moves = [(function.cycle_start(cycle) + 0.3, levels[cycle]) for cycle in sorted(levels)]
         nets[net] = points(moves, 0)
     return nets
 
 
-def built_trace(pointers=None):
+def built_trace(pointers=None, built=BUILT):
     pointers = {1: 31, 2: 31} if pointers is None else pointers
-    nets = built_nets(pointers)
+    nets = built_nets(pointers, built)
     corners = [at for found in nets.values() for at, _ in found]
     stop = delay.stop_ns()
     time_ns = np.union1d(np.arange(0, stop, STEP_NS), [at for at in corners if 0 <= at <= stop] + [stop])
@@ -230,14 +316,19 @@ def write_trace(path, trace, names):
 
 def check_figures(figures):
     assert [(found.name, found.cycle, found.pointer) for found in figures.edges] == \
-        [("falling", 1, 31), ("rising", 2, 31)]
+        [("falling", 1, 31), ("rising", 2, 31), ("15 to 16", 4, 31), ("16 to 15", 5, 31)]
     for found in figures.edges:
         for key, value in BUILT[found.name].items():
             assert getattr(found, key) == pytest.approx(value, abs=PS), (found.name, key)
-    assert figures.encoder_ns == pytest.approx(1.9, abs=PS)
+    assert figures.encoder_ns == pytest.approx(2.1, abs=PS)
     assert figures.shifter_ns == pytest.approx(2.6, abs=PS)
-    assert figures.t_sel_ns == pytest.approx(0.52, abs=PS)
-    assert figures.total_ns == pytest.approx(4.5, abs=PS)
+    assert figures.sel_ns == pytest.approx(2.9, abs=PS)
+    assert figures.total_ns == pytest.approx(4.7, abs=PS)
+
+    # the code arrives 1.425 ns after the phi1 edge's middle, which falls 7.515 ns later
+    arrival = function.VALID_NS - (function.THERM_EDGE_NS + function.EDGE_NS) / 2
+    assert figures.sel_settle_ns == pytest.approx(arrival + 2.9, abs=PS)
+    assert figures.sel_margin_ns == pytest.approx(function.PHI1_HIGH_NS - arrival - 2.9, abs=PS)
 
 
 def test_measure_reads_the_built_figures():
@@ -263,6 +354,32 @@ def test_pointer_between_levels_fails():
     trace.values[net][trace.time_ns >= function.cycle_start(2)] = VDD / 2
     with pytest.raises(delay.DelayError, match="the rising edge of cycle 2 was taken with the pointer at None"):
         delay.measure(trace, VDD)
+
+
+@pytest.mark.parametrize("encoder", [(1.9, 2.1), (2.1, 1.9)], ids=["encoder-edge-worse", "whole-edge-worse"])
+def test_encoder_takes_the_worse_stimulus_in_both_orders(encoder):
+    built = {name: dict(values) for name, values in BUILT.items()}
+    built["falling"]["encoder_ns"], built["15 to 16"]["encoder_ns"] = encoder
+    found = delay.measure(built_trace(built=built), VDD)
+    assert found.encoder_ns == pytest.approx(2.1, abs=PS)
+    assert found.total_ns == pytest.approx(2.1 + 2.6, abs=PS)
+
+
+def test_encoder_bit_that_does_not_toggle_at_an_encoder_edge_fails():
+    trace = built_trace()
+    net = delay.ENCODER[2]
+    trace.values[net][trace.time_ns >= function.cycle_start(4)] = VDD
+    with pytest.raises(delay.DelayError, match=rf"^{re.escape(net)}: "):
+        delay.measure(trace, VDD)
+
+
+def test_sel_that_settles_after_phi1_falls_reads_a_negative_margin():
+    built = {name: dict(values) for name, values in BUILT.items()}
+    built["rising"]["sel_ns"] = 6.5
+    found = delay.measure(built_trace(built=built), VDD)
+    assert found.sel_margin_ns < 0
+    assert found.sel_margin_ns == pytest.approx(function.PHI1_HIGH_NS + function.EDGE_NS / 2
+                                                - (function.VALID_NS - function.THERM_EDGE_NS / 2) - 6.5, abs=PS)
 
 
 def test_output_that_does_not_toggle_fails():
@@ -292,9 +409,12 @@ def test_garbled_trace_fails(tmp_path):
 # bench command
 
 def figures(encoder_ns, shifter_ns):
-    found = (edge("falling", encoder_ns=encoder_ns, shifter_ns=shifter_ns, t_sel_ns=0.4),
-             edge("rising", encoder_ns=encoder_ns - 0.1, shifter_ns=shifter_ns - 0.2, t_sel_ns=0.3))
-    return delay.Figures(found, encoder_ns, shifter_ns, 0.4)
+    found = (edge("falling", encoder_ns=encoder_ns, shifter_ns=shifter_ns, sel_ns=2.4, sel_settle_ns=3.8,
+                  sel_margin_ns=3.7),
+             edge("rising", encoder_ns=encoder_ns - 0.1, shifter_ns=shifter_ns - 0.2, sel_ns=2.3,
+                  sel_settle_ns=3.7, sel_margin_ns=3.8),
+             delay.Edge("15 to 16", 4, 15, encoder_ns - 0.2))
+    return delay.Figures(found, encoder_ns, shifter_ns, 2.4, 3.8, 3.7)
 
 
 @pytest.fixture
@@ -333,9 +453,11 @@ def test_bench_prints_the_figures(bench, capsys):
     assert calls == [(1.62, sizing.sel_load_ff(tomlfile.read(SIZES)))]
     printed = capsys.readouterr().out
     assert printed_figures(printed) == {"analysis_s": "12.5", "encoder_ns": "1.900000", "shifter_ns": "2.600000",
-                                        "t_sel_ns": "0.400000", "total_ns": "4.500000"}
-    assert "falling 1 31 1.9000 2.6000 0.4000" in printed
-    assert "rising 2 31 1.8000 2.4000 0.3000" in printed
+                                        "sel_ns": "2.400000", "sel_settle_ns": "3.800000",
+                                        "sel_margin_ns": "3.700000", "total_ns": "4.500000"}
+    assert "falling 1 31 1.9000 2.6000 2.4000 3.8000 3.7000" in printed
+    assert "rising 2 31 1.8000 2.4000 2.3000 3.7000 3.8000" in printed
+    assert "15 to 16 4 15 1.7000 - - - -" in printed
 
 
 def test_bench_prints_a_total_past_the_limit_as_it_is(bench, capsys):
@@ -395,7 +517,7 @@ def fanout_deck(sizes):
               f"Vin a 0 pulse(0 {VDD:g} {RISE_NS:g}n {EDGE_PS}p {EDGE_PS}p {HIGH_NS:g}n {2 * STOP_NS:g}n)",
               "Xdriver a y supply 0 pdwa_inv"]
     lines += [f"Xload{index} y load{index} supply 0 pdwa_inv" for index in range(FANOUT)]
-    step = delay.MAX_STEP_PS
+    step = delay.STEP_PS
     lines += [".save v(a) v(y)", f".options {delay.OPTIONS}",
               ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=9",
               f"tran {step:g}p {STOP_NS:g}n 0 {step:g}p", "wrdata fanout.txt v(a) v(y)", ".endc", ".end"]
@@ -460,7 +582,7 @@ def test_inverter_delay_agrees_with_the_hand_estimate(tmp_path, typical):
 
 TIGHT = ROOT / "tests" / "cases" / "pdwa_delay_tight.json"
 NETLIST = ROOT / "cells" / "pdwa_logic.spice"
-FIGURES = ("encoder_ns", "shifter_ns", "t_sel_ns", "total_ns")
+FIGURES = ("encoder_ns", "shifter_ns", "sel_ns", "sel_settle_ns", "total_ns")
 
 # the bench's figures may sit this far from the tight run's
 SETTINGS_PS = 20
@@ -472,11 +594,13 @@ def settings_differences(found, netlist_text):
     if found.get("netlist_sha256") != hashlib.sha256(netlist_text).hexdigest():
         problems.append("the record is of another netlist; run tests/cases/make_pdwa_delay_tight.py")
     bench, tight = found.get("bench", {}), found.get("tight", {})
-    if (bench.get("options"), bench.get("step_ps")) != (delay.OPTIONS, delay.MAX_STEP_PS):
+    if (bench.get("options"), bench.get("step_ps"), bench.get("max_step_ns")) != \
+            (delay.OPTIONS, delay.STEP_PS, delay.MAX_STEP_NS):
         problems.append(f"the record's bench settings {bench.get('options')!r} at {bench.get('step_ps')} ps "
-                        f"are not the bench's")
-    if (tight.get("options"), tight.get("step_ps")) != (delay.TIGHT_OPTIONS, delay.TIGHT_STEP_PS):
-        problems.append("the record's tight settings are not delay.TIGHT_OPTIONS and TIGHT_STEP_PS")
+                        f"and {bench.get('max_step_ns')} ns are not the bench's")
+    if (tight.get("options"), tight.get("step_ps"), tight.get("max_step_ns")) != \
+            (delay.TIGHT_OPTIONS, delay.TIGHT_STEP_PS, delay.TIGHT_STEP_PS * PS):
+        problems.append("the record's tight settings are not delay.TIGHT_OPTIONS with TIGHT_STEP_PS everywhere")
     for name in FIGURES:
         values = (bench.get(name), tight.get(name))
         if not all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
@@ -484,22 +608,6 @@ def settings_differences(found, netlist_text):
             problems.append(f"{name} is missing or not a number: {values}")
         elif abs(values[0] - values[1]) > SETTINGS_PS * PS:
             problems.append(f"{name} {values[0]:.4f} ns with the bench's settings, {values[1]:.4f} ns tight")
-
-    # the settling bench's sel edges, at the function bench's settings
-    bench, tight = bench.get("sel_edges", {}), tight.get("sel_edges", {})
-    if (bench.get("options"), bench.get("step_ns")) != (function.OPTIONS, function.MAX_STEP_NS):
-        problems.append("the record's sel edges were not read at the function bench's settings")
-    if (tight.get("options"), tight.get("step_ns")) != (delay.TIGHT_OPTIONS, delay.TIGHT_STEP_PS * PS):
-        problems.append("the record's tight sel edges were not read at the tight settings")
-    for direction in ("rising", "falling"):
-        for name in ("middle_ns", "transition_ns"):
-            values = (bench.get(direction, {}).get(name), tight.get(direction, {}).get(name))
-            if not all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
-                       for value in values):
-                problems.append(f"sel {direction} {name} is missing or not a number: {values}")
-            elif abs(values[0] - values[1]) > SETTINGS_PS * PS:
-                problems.append(f"sel {direction} {name} {values[0]:.4f} ns with the function bench's settings, "
-                                f"{values[1]:.4f} ns tight")
     return problems
 
 
@@ -521,86 +629,18 @@ def test_settings_record_just_past_the_tolerance_fails(tight_record, name, sign)
         assert (settings_differences(record, NETLIST.read_bytes()) == []) == passes
 
 
-@pytest.mark.parametrize("direction", ["rising", "falling"])
-@pytest.mark.parametrize("name", ["middle_ns", "transition_ns"])
-@pytest.mark.parametrize("sign", [1, -1])
-def test_sel_edge_record_just_past_the_tolerance_fails(tight_record, direction, name, sign):
-    for offset, passes in ((0.99, True), (1.01, False)):
-        record = copy.deepcopy(tight_record)
-        edges = record["bench"]["sel_edges"]
-        edges[direction][name] = record["tight"]["sel_edges"][direction][name] + sign * offset * SETTINGS_PS * PS
-        assert (settings_differences(record, NETLIST.read_bytes()) == []) == passes
-
-
-@pytest.mark.parametrize("spoil", ["netlist", "missing", "text", "settings", "edge", "edge settings"])
+@pytest.mark.parametrize("spoil", ["netlist", "missing", "text", "settings", "coarse step"])
 def test_a_stale_or_garbled_settings_record_fails(tight_record, spoil):
     record = copy.deepcopy(tight_record)
     netlist_text = NETLIST.read_bytes()
     if spoil == "netlist":
         netlist_text += b"* changed\n"
     elif spoil == "missing":
-        del record["tight"]["t_sel_ns"]
+        del record["tight"]["sel_ns"]
     elif spoil == "text":
         record["bench"]["total_ns"] = "0.95"
     elif spoil == "settings":
         record["bench"]["step_ps"] = 50
-    elif spoil == "edge":
-        del record["tight"]["sel_edges"]["falling"]
     else:
-        record["bench"]["sel_edges"]["step_ns"] = 0.1
+        record["bench"]["max_step_ns"] = 2.0
     assert settings_differences(record, netlist_text)
-
-
-# sel edges for the settling bench
-
-SEL_MIDDLE_NS = {True: 0.34, False: 0.36}
-SEL_RAMP_NS = 0.125
-
-
-def sel_trace(order=1, switches=True):
-    """phi2 and every sel: rising at cycle 0's phi2 edge and falling at cycle 1's, a full
-    ramp of SEL_RAMP_NS; the last sel to switch is the highest index, or the lowest for order -1."""
-    stop = function.cycle_start(1) + function.PHI2_AT_NS + delay.EDGE_READ_NS
-    nets = {"phi2": edges([at for cycle in (-1, 0, 1) for at in (phi2_ns(cycle), phi2_ns(cycle) + function.PHI2_HIGH_NS)
-                           if at < stop], 0, function.EDGE_NS)}
-    for index, net in enumerate(function.SEL):
-        rank = index if order > 0 else len(function.SEL) - 1 - index
-        found = [(0.0, 0)]
-        for cycle, rising in delay.EDGE_CYCLES.items():
-            middle = phi2_ns(cycle) + SEL_MIDDLE_NS[rising] - 0.002 * (len(function.SEL) - 1 - rank)
-            level = int(rising) if switches or index else found[-1][1]
-            found += [(middle - SEL_RAMP_NS / 2, found[-1][1]), (middle + SEL_RAMP_NS / 2, level)]
-        nets[net] = found
-    time_ns = np.union1d(np.arange(0, stop, STEP_NS), [at for found in nets.values() for at, _ in found
-                                                        if 0 <= at <= stop] + [stop])
-    return function.Trace(time_ns, {net: VDD * np.interp(time_ns, *zip(*found)) for net, found in nets.items()})
-
-
-@pytest.mark.parametrize("order", [1, -1])
-@pytest.mark.parametrize("rising", [True, False])
-def test_sel_edge_reads_the_last_sel_in_both_orders(order, rising):
-    cycle = next(cycle for cycle, direction in delay.EDGE_CYCLES.items() if direction == rising)
-    found = delay.sel_edge(sel_trace(order), cycle, rising, VDD)
-    assert found.rising == rising
-    assert found.net == function.SEL[-1 if order > 0 else 0]
-    assert found.middle_ns == pytest.approx(SEL_MIDDLE_NS[rising], abs=PS)
-    assert found.transition_ns == pytest.approx(0.8 * SEL_RAMP_NS, abs=PS)
-
-
-def test_sel_edge_of_the_wrong_sense_fails():
-    with pytest.raises(delay.DelayError, match="not within 10% of the rail"):
-        delay.sel_edge(sel_trace(), 0, False, VDD)
-
-
-def test_sel_that_does_not_switch_fails():
-    with pytest.raises(delay.DelayError, match=f"^{re.escape(function.SEL[0])}: "):
-        delay.sel_edge(sel_trace(switches=False), 0, True, VDD)
-
-
-def test_phi2_edge_is_its_rise_when_phi2_falls_early():
-    # phi2 high 7.4 ns instead of 7.51: its fall lies inside phi2 as the bench counts it
-    trace = built_trace()
-    shape = edges([at for cycle in range(-1, 3) for at in (phi2_ns(cycle), phi2_ns(cycle) + 7.4)], 0,
-                  function.EDGE_NS)
-    trace.values["phi2"][:] = VDD * np.interp(trace.time_ns, *zip(*shape))
-    check_figures(delay.measure(trace, VDD))

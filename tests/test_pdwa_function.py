@@ -26,22 +26,24 @@ def model_outputs(stimulus, interval=selection.INVERSION_INTERVAL):
     return selections, pointers
 
 
+# a synthetic trace's selection takes each cycle's value this long after its phi1 edge,
+# and its pointer the value a cycle leaves POINTER_NS after the next phi1 edge
+SETTLED_NS = 2.0
+POINTER_NS = 0.3
+
+
 def write_trace(path, selections, pointers, cycles=None, step_ns=0.5, override=None):
-    """A wrdata file whose outputs take each cycle's values at its phi2 edge."""
+    """A wrdata file whose selection settles SETTLED_NS into each cycle's phi1."""
     cycles = len(selections) if cycles is None else cycles
-    edges = [function.cycle_start(cycle) + function.PHI2_AT_NS + offset
-             for cycle in range(cycles) for offset in (-0.01, 0)]
+    edges = [function.cycle_start(cycle) + delay + offset for cycle in range(cycles + 1)
+             for delay in (SETTLED_NS, POINTER_NS) for offset in (-0.01, 0)]
     times = np.union1d(np.arange(0, function.stop_ns(cycles) + step_ns, step_ns), edges)
     lines = ["time " + " ".join(f"v({name})" for name in NAMES)]
     for time in times:
-        current = -1
-        for cycle in range(cycles):
-            if time >= function.cycle_start(cycle) + function.PHI2_AT_NS:
-                current = cycle
-        if current < 0:
-            bits, pointer = [0] * len(function.SEL), 0
-        else:
-            bits, pointer = [int(bit) for bit in selections[current]], pointers[current]
+        current = max([-1] + [cycle for cycle in range(cycles) if time >= function.cycle_start(cycle) + SETTLED_NS])
+        left = max([-1] + [cycle for cycle in range(cycles) if time >= function.cycle_start(cycle + 1) + POINTER_NS])
+        bits = [0] * len(function.SEL) if current < 0 else [int(bit) for bit in selections[current]]
+        pointer = 0 if left < 0 else pointers[left]
         values = [VDD * bit for bit in bits] + [VDD * (pointer >> index & 1) for index in range(5)]
         if override:
             values = override(time, values)
@@ -105,13 +107,13 @@ def test_one_flipped_bit_is_one_error(tmp_path, stimulus):
 
 
 def test_late_level_at_the_first_reading_differs(tmp_path, stimulus):
-    # sel[3] only reaches its level after mid phi2 in cycle 20
+    # sel[3] only reaches its level in cycle 20 after phi1 has fallen, where the latch closed
     selections, pointers = model_outputs(stimulus)
     start = function.cycle_start(20)
     wanted = int(selections[20][3])
 
     def late(time, values):
-        if start + function.PHI2_AT_NS <= time < start + function.READ_NS[0] + 0.5:
+        if start + SETTLED_NS <= time < start + function.READ_NS[0] + 0.5:
             values[3] = VDD * (1 - wanted)
         return values
     result = judge(write_trace(tmp_path / "t.txt", selections, pointers, override=late), stimulus)
@@ -205,12 +207,13 @@ def test_wrong_stimulus_is_refused():
         function.Stimulus((1, 2), resets=(5,))
 
 
-def test_crossings_from_the_phi2_edge(tmp_path, stimulus):
-    # sel[4] of cycle 30 crosses half the supply 0.4 ns after the phi2 edge, on a ramp
+def test_crossings_from_the_phi1_edge(tmp_path, stimulus):
+    # sel[4] of cycle 30 crosses half the supply 0.4 ns after the start of its ramp, SETTLED_NS
+    # after the phi1 edge
     selections, pointers = model_outputs(stimulus)
     selections[29] = [False] * 31
     selections[30] = [index == 4 for index in range(31)]
-    edge = function.cycle_start(30) + function.PHI2_AT_NS
+    edge = function.cycle_start(30) + SETTLED_NS
 
     def ramp(time, values):
         if edge <= time < edge + 0.8:
@@ -218,7 +221,7 @@ def test_crossings_from_the_phi2_edge(tmp_path, stimulus):
         return values
     path = write_trace(tmp_path / "t.txt", selections, pointers, step_ns=0.05, override=ramp)
     found = function.crossings(function.read_trace(path, NAMES), 144, VDD)
-    assert found[30][4] == pytest.approx(0.4, abs=0.01)
+    assert found[30][4] == pytest.approx(SETTLED_NS + 0.4, abs=0.01)
     assert found[30][5] is None
 
 
@@ -227,7 +230,7 @@ def test_crossing_is_the_last_of_a_glitch(tmp_path, stimulus):
     selections, pointers = model_outputs(stimulus)
     selections[29] = [False] * 31
     selections[30] = [index == 4 for index in range(31)]
-    edge = function.cycle_start(30) + function.PHI2_AT_NS
+    edge = function.cycle_start(30) + SETTLED_NS
 
     def glitch(time, values):
         if edge <= time < edge + 0.3:
@@ -237,7 +240,7 @@ def test_crossing_is_the_last_of_a_glitch(tmp_path, stimulus):
         return values
     path = write_trace(tmp_path / "t.txt", selections, pointers, step_ns=0.05, override=glitch)
     found = function.crossings(function.read_trace(path, NAMES), 144, VDD)
-    assert 0.55 <= found[30][4] <= 0.6
+    assert SETTLED_NS + 0.55 <= found[30][4] <= SETTLED_NS + 0.6 + 1e-9
 
 
 def test_sources_follow_the_cycles():

@@ -22,7 +22,7 @@ SIZES = ROOT / "design" / "pdwa_logic.toml"
 SPICE = ROOT / "cells" / "pdwa_logic.spice"
 OTA = ROOT / "design" / "ota.toml"
 
-# clock pins: 31 selection latches on ck2, 7 counter and 5 pointer flops on both phases
+# clock pins: 31 selection latches on ck1, 7 counter and 5 pointer flops on both phases
 LATCHES = 31
 FLOPS = 12
 
@@ -140,7 +140,7 @@ def test_ports_follow_the_architecture():
 def test_committed_sizes_name_their_generator():
     # the sizes themselves are held to the first cut and the search in test_pdwa_search
     assert SIZES.read_text().startswith("# Pseudo DWA selection logic, written by ticas size logic from "
-                                        "design/ota.toml, design/loop.toml, signoff/ticas.limits.toml\n")
+                                        "design/ota.toml, signoff/ticas.limits.toml\n")
 
 
 def test_committed_netlist_is_what_netlist_writes(monkeypatch, tmp_path):
@@ -382,7 +382,7 @@ def test_driver_loads_counted_by_hand(sized, tables):
     assert loads["sel_driver_ff"] == pytest.approx(sized["sel_load_ff"], abs=1e-3)
     assert loads["sel_pre_ff"] == pytest.approx(gate_ff("sel_driver"), abs=1e-3)
 
-    # ck2b carries the latches and the flops, one nfet and one pfet gate each, and the second driver
+    # ck1b carries the latches and the flops, one nfet and one pfet gate each, and the second driver
     clock_pins = (LATCHES + FLOPS) * gate_ff("latch")
     assert loads["clock_driver_ff"] == pytest.approx(clock_pins + gate_ff("clock_driver"), abs=1e-3)
 
@@ -412,7 +412,7 @@ def test_clock_load_counts_every_clock_pin():
         for pin, net in item.pins:
             if net in clock_pins and pin in ("en", "enb", "cka", "ckab", "ckb", "ckbb"):
                 counted[net] += 1
-    assert counted == {"ck1": FLOPS, "ck1b": FLOPS, "ck2": LATCHES + FLOPS, "ck2b": LATCHES + FLOPS}
+    assert counted == {"ck1": LATCHES + FLOPS, "ck1b": LATCHES + FLOPS, "ck2": FLOPS, "ck2b": FLOPS}
     assert [device[3] for device in cells.LATCH.devices].count("en") == 2
 
 

@@ -17,7 +17,7 @@ OTA = ROOT / "design" / "ota.toml"
 
 REPLAYED = 3
 
-# clock pins on ck2 outside the slice: 30 selection latches and 12 registers
+# clock pins on ck1 outside the slice: 30 selection latches and 12 registers
 OTHER_LATCHES = 30
 FLOPS = 12
 
@@ -44,13 +44,12 @@ def committed():
 
 @pytest.fixture(scope="module")
 def bounds():
-    return search.limits(search.delay_row(tomlfile.read(LIMITS), LIMITS),
-                         search.assumed_t_sel(tomlfile.read(ROOT / "design" / "loop.toml"), "loop"))
+    return search.limits(search.delay_row(tomlfile.read(LIMITS), LIMITS))
 
 
-def figures(total=1.0, shifter=0.4, t_sel=0.4):
-    edge = delay.Edge("falling", 1, None, total - shifter, shifter, t_sel)
-    return delay.Figures((edge,), total - shifter, shifter, t_sel)
+def figures(total=1.0, shifter=0.4, sel=0.9):
+    edge = delay.Edge("falling", 1, None, total - shifter, shifter, sel, sel + 1.425, 6.09 - sel)
+    return delay.Figures((edge,), total - shifter, shifter, sel, sel + 1.425, 6.09 - sel)
 
 
 # the committed point
@@ -90,14 +89,16 @@ def test_first_trials_replay_the_trace(first, bounds, corners, tables, tmp_path)
 
 def test_bounds_carry_the_margin(bounds):
     assert bounds.total_ns == pytest.approx(7.8 / 1.1)
-    assert bounds.t_sel_ns == 0.5
+    # phi1 is 7.515 ns; the flash keeps 1.5 ns of it, and sel may take 90% of the rest
+    assert bounds.shifter_ns == pytest.approx(6.015)
+    assert bounds.sel_ns == pytest.approx(0.9 * 6.015)
 
 
-@pytest.mark.parametrize("name", ["total", "shifter", "t_sel"])
+@pytest.mark.parametrize("name", ["total", "shifter", "sel"])
 def test_each_bound_just_inside_and_just_past(bounds, name):
     for scale, meets in ((0.999, True), (1.001, False)):
-        parts = {"total": 1.0, "shifter": 0.4, "t_sel": 0.4}
-        parts[name] = scale * {"total": bounds.total_ns, "shifter": bounds.shifter_ns, "t_sel": bounds.t_sel_ns}[name]
+        parts = {"total": 1.0, "shifter": 0.4, "sel": 0.9}
+        parts[name] = scale * {"total": bounds.total_ns, "shifter": bounds.shifter_ns, "sel": bounds.sel_ns}[name]
         if name == "shifter":
             parts["total"] = parts["shifter"] + 0.5
         found = {"ss_cold": figures(**parts)}
@@ -108,17 +109,13 @@ def test_each_bound_just_inside_and_just_past(bounds, name):
 
 
 def test_cost_is_the_area_only_when_every_corner_meets(bounds, committed):
-    good, bad = figures(), figures(t_sel=bounds.t_sel_ns * 1.5)
+    good, bad = figures(), figures(sel=bounds.sel_ns * 1.05)
     assert search.cost(committed, bounds, {"ss_hot": good, "ss_cold": good}) == search.area_um2(committed)
     for order in (("ss_hot", "ss_cold"), ("ss_cold", "ss_hot")):
         found = {order[0]: good, order[1]: bad}
         assert search.cost(committed, bounds, found) > search.INFEASIBLE
-        assert search.misses(bounds, found) == [f"t_sel_ns 0.750 over 0.500 at {order[1]}"]
-
-
-def test_missing_assumed_t_sel_fails():
-    with pytest.raises(search.SearchError, match="loop.toml has no worst_pair.assumed_tsel_ns"):
-        search.assumed_t_sel({"worst_pair": {"previous_code": 17}}, "loop.toml")
+        assert search.misses(bounds, found) == [f"sel_ns {bounds.sel_ns * 1.05:.3f} over {bounds.sel_ns:.3f} "
+                                                f"at {order[1]}"]
 
 
 def test_missing_delay_row_fails():
@@ -126,10 +123,10 @@ def test_missing_delay_row_fails():
         search.delay_row({"spec": [{"name": "settling", "max": 7.8}]}, "limits")
 
 
-@pytest.mark.parametrize("total, t_sel", [(None, 0.5), (7.8, None), (7.8, 0), (float("nan"), 0.5), (True, 0.5)])
-def test_bad_bounds_fail(total, t_sel):
+@pytest.mark.parametrize("total", [None, 0, -7.8, float("nan"), True, "7.8"])
+def test_bad_bounds_fail(total):
     with pytest.raises(search.SearchError, match="not a positive number"):
-        search.limits(total, t_sel)
+        search.limits(total)
 
 
 def test_an_infeasible_result_names_the_bound_and_writes_nothing(first, bounds, monkeypatch, tmp_path, capsys):
@@ -185,7 +182,7 @@ def test_clock_load_outside_the_slice_counted_by_hand(first, tables):
         widths = first["cells"][variant]
         return count * (widths["nfet_w_um"] * caps["gate"]["nfet"] + widths["pfet_w_um"] * caps["gate"]["pfet"])
 
-    assert loads["ck2"] == pytest.approx(gates("latch", OTHER_LATCHES) + gates("flop", FLOPS), rel=1e-9)
+    assert loads["ck1"] == pytest.approx(gates("latch", OTHER_LATCHES) + gates("flop", FLOPS), rel=1e-9)
 
 
 def test_slice_holds_one_column_of_every_stage():

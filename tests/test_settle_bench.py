@@ -1,17 +1,18 @@
+import dataclasses
 import hashlib
+import importlib.util
 import json
 import math
-import types
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from benches import common, settle
-from ticas import gmid, loop, ngspice, settling, tomlfile
-from ticas.ota import decks
+from ticas import gmid, ngspice, selection, settling, tomlfile
 from ticas.ota import requirements as needs
-from ticas.pdwa import delay
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -20,18 +21,15 @@ EDGE_NS = settle.EDGE_NS
 STOP_NS = EDGE_NS + settling.HELD_NS + 0.05
 
 
-# late selection through a single pole
+# the window formula through a single pole
 
 TAU_NS = 1.0
-TSEL_NS = 0.5
 START_V = 0.2
+STEPS = {"rising": 0.147406, "falling": -0.147406}
 
-# previous code, new code and input sample of the loop, in full-scale units
-PAIRS = {"same": (14, 17, 0.5), "opposite": (12, 20, 0.05)}
-
-POLE_DECK = """* single pole, tau = 1 ns, selection late by t_sel
-.param old=0 new=0
-Vin in 0 pwl(0 {start} {edge}n {start} {edge_end}n {{{start}+old}} {tsel}n {{{start}+old}} {tsel_end}n {{{start}+new}})
+POLE_DECK = """* single pole, tau = 1 ns, the step at the phi2 edge
+.param step=0
+Vin in 0 pwl(0 {start} {edge}n {start} {edge_end}n {{{start}+step}})
 R in out 1k
 C out 0 1p
 {options}
@@ -44,85 +42,87 @@ C out 0 1p
 """
 
 
-def pole_pair(name):
-    previous, new, input_v = PAIRS[name]
-    alpha = 1 - math.exp(-TSEL_NS / TAU_NS)
-    return loop.worst_pair(np.array([0.0, input_v]), np.array([previous, new]), 1.0, alpha, 1.0)
-
-
 @pytest.fixture(scope="module")
 def pole_folder(tmp_path_factory):
     folder = tmp_path_factory.mktemp("pole")
     runs = []
-    for name in PAIRS:
-        pair = pole_pair(name)
-        runs += [f"alterparam old={pair['old_step']:.12g}", f"alterparam new={pair['new_step']:.12g}", "reset",
-                 settling.tran(STOP_NS), f"wrdata {name}_held.txt v(out)", "destroy all"]
-    tsel = EDGE_NS + TSEL_NS
-    deck = POLE_DECK.format(start=START_V, edge=EDGE_NS, edge_end=EDGE_NS + 0.001, tsel=tsel,
-                            tsel_end=tsel + 0.001, options=settling.OPTIONS, wrdata=settling.WRDATA,
-                            runs="\n".join(runs))
+    for name, step in STEPS.items():
+        runs += [f"alterparam step={step:.12g}", "reset", settling.tran(STOP_NS), f"wrdata {name}_held.txt v(out)",
+                 "destroy all"]
+    deck = POLE_DECK.format(start=START_V, edge=EDGE_NS, edge_end=EDGE_NS + 0.001, options=settling.OPTIONS,
+                            wrdata=settling.WRDATA, runs="\n".join(runs))
     ngspice.run(deck, folder, "pole.sp")
     return folder
 
 
-@pytest.mark.parametrize("name", list(PAIRS))
-def test_late_selection_formula_against_a_single_pole(pole_folder, name):
-    pair = pole_pair(name)
-    assert (pair["old_step"] * pair["new_step"] > 0) == (name == "same")
-
+@pytest.mark.parametrize("name", list(STEPS))
+def test_window_formula_against_a_single_pole(pole_folder, name):
     result, step = settle.measure_sign(pole_folder, name)
-    assert step == pytest.approx(pair["new_step"], rel=1e-6)
-
-    steps = needs.Pair(pair["previous_code"], pair["new_code"], pair["input"], pair["old_step"], pair["new_step"])
-    hand = types.SimpleNamespace(tsel_ns=TSEL_NS, pair=steps)
-    predicted = needs.window_error_pct(hand, TAU_NS)
-    assert result.error_end_pct == pytest.approx(predicted, rel=0.02)
-
-    # the loop ranks the pairs by the same bracket
-    left = math.exp(-(settling.PHI2_HIGH_NS - TSEL_NS) / TAU_NS) / abs(pair["new_step"])
-    assert result.error_end_pct == pytest.approx(100 * pair["bracket"] * left, rel=0.02)
+    assert step == pytest.approx(STEPS[name], rel=1e-6)
+    assert result.error_end_pct == pytest.approx(needs.window_error_pct(TAU_NS), rel=0.02)
+    assert result.settle_ns == pytest.approx(TAU_NS * math.log(1 / settling.BAND), abs=0.02)
 
 
-# the replayed sel edge against t_sel = 0, through the same single pole
+# the bench's selection against the Pseudo DWA reference model
 
-REPLAY_DECK = """* single pole, tau = 1 ns, selection on a replayed edge or at the phi2 edge
-Vlate late 0 pwl(0 {start} {edge}n {start} {edge_end}n {after_old} {ramp_start}n {after_old} {ramp_end}n {after_new})
-Rlate late outlate 1k
-Clate outlate 0 1p
-Vnow now 0 pwl(0 {start} {edge}n {start} {edge_end}n {after_new})
-Rnow now outnow 1k
-Cnow outnow 0 1p
-{options}
-.control
-{wrdata}
-{tran}
-wrdata replay.txt v(outlate) v(outnow)
-.endc
-.end
-"""
+# pointer and code: a run that stays inside units 0 to 30, one that wraps past unit 30,
+# one from the one's complement zero, and the committed step
+SELECTIONS = {"inside": (11, 17), "wrapping": (20, 17), "from 31": (31, 5)}
+UNROTATED = CASES / "settle_unrotated.patch"
 
 
-@pytest.mark.parametrize("name", list(PAIRS))
-@pytest.mark.parametrize("rising", [True, False])
-def test_replayed_edge_against_a_selection_at_the_phi2_edge(tmp_path, name, rising):
-    # The end error with the code on the replayed edge over the one with the code at the
-    # phi2 edge is (T_new - (1 - exp(-t/tau)) T_old) exp(t/tau) / T_new, t the edge's middle.
-    pair = pole_pair(name)
-    ramp_start, ramp_end = settle.ramp(EDGES[rising])
-    deck = REPLAY_DECK.format(start=START_V, edge=EDGE_NS, edge_end=EDGE_NS + 0.001,
-                              after_old=START_V + pair["old_step"], after_new=START_V + pair["new_step"],
-                              ramp_start=ramp_start, ramp_end=ramp_end, options=settling.OPTIONS,
-                              wrdata=settling.WRDATA, tran=settling.tran(EDGE_NS + settling.PHI2_HIGH_NS + 0.1))
-    ngspice.run(deck, tmp_path, "replay.sp")
-    table = np.loadtxt(tmp_path / "replay.txt", skiprows=1)
-    end = EDGE_NS + settling.PHI2_HIGH_NS
-    late, now = (np.interp(end, table[:, 0] * 1e9, table[:, column]) for column in (1, 2))
-    target = START_V + pair["new_step"]
-    middle = EDGES[rising].middle_ns + decks.CLOCK_RISE_NS / 2
-    alpha = 1 - math.exp(-middle / TAU_NS)
-    predicted = (pair["new_step"] - alpha * pair["old_step"]) * math.exp(middle / TAU_NS) / pair["new_step"]
-    assert (target - late) / (target - now) == pytest.approx(predicted, rel=0.01)
+def with_step(code, pointer):
+    requirements = settle.requirements()
+    return dataclasses.replace(requirements, step=dataclasses.replace(requirements.step, code=code, pointer=pointer))
+
+
+def model_selections(code, pointer):
+    """The model's selections of the step and of its mirror, the complementary code in the
+    cycle after it, from reset with the pointer set by a first cycle."""
+    chosen, _ = selection.pseudo_dwa_reference([pointer, code, selection.UNITS - code])
+    return {1: [int(bit) for bit in chosen[1]], -1: [int(bit) for bit in chosen[2]]}
+
+
+def differing(module, code, pointer):
+    requirements = with_step(code, pointer)
+    wanted = model_selections(code, pointer)
+    return [sign for sign in (1, -1) if module.selected(requirements, sign) != wanted[sign]]
+
+
+@pytest.mark.parametrize("pointer, code", list(SELECTIONS.values()), ids=list(SELECTIONS))
+def test_bench_selection_is_the_model_selection(pointer, code):
+    assert differing(settle, code, pointer) == []
+
+
+def test_committed_step_selection_is_the_model_selection():
+    step = settle.requirements().step
+    assert differing(settle, step.code, step.pointer) == []
+    # the committed step's selection and its mirror: one of the two wraps past unit 30
+    wrapped = [selected[-1] == 1 and selected[0] == 1 for selected in model_selections(step.code, step.pointer).values()]
+    assert wrapped.count(True) == 1
+
+
+def test_wrapping_case_wraps():
+    pointer, code = SELECTIONS["wrapping"]
+    chosen = model_selections(code, pointer)[1]
+    assert chosen[0] == chosen[30] == 1 and chosen[pointer - 1] == 0
+
+
+@pytest.fixture
+def unrotated(tmp_path):
+    """A copy of the bench with the deliberate test bug of tests/cases/settle_unrotated.patch."""
+    copy = tmp_path / "settle.py"
+    shutil.copy(ROOT / "benches" / "settle.py", copy)
+    subprocess.run(["patch", "--quiet", str(copy), str(UNROTATED)], check=True)
+    spec = importlib.util.spec_from_file_location("benches.settle_unrotated", copy)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("pointer, code", list(SELECTIONS.values()), ids=list(SELECTIONS))
+def test_a_bench_without_the_rotation_fails_the_comparison(unrotated, pointer, code):
+    assert differing(unrotated, code, pointer) != []
 
 
 # step reading on synthetic held runs
@@ -144,7 +144,7 @@ def wrdata_text(time_ns, value):
     return " time                v(outp,outn)       \n" + rows
 
 
-SIGNED = {"pair": (0.12, -0.147406), "mirrored": (-0.05, 0.147406)}
+SIGNED = {"step": (0.12, -0.147406), "mirrored": (-0.05, 0.147406)}
 
 
 @pytest.mark.parametrize("name", list(SIGNED))
@@ -168,14 +168,8 @@ def environment(tmp_path):
             "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.62"}
 
 
-# sel edges near those of the selection logic at ss -40 C
-EDGES = {True: delay.SelEdge(True, 0.3405, 0.0998, "s9"), False: delay.SelEdge(False, 0.3621, 0.0845, "s9")}
-
-
 def fake_ngspice(monkeypatch, files):
-    """ngspice.run that writes the given held runs and nothing else, and the logic's edges without a run."""
-    monkeypatch.setattr(settle.delay, "sel_edges", lambda *arguments: EDGES)
-
+    """ngspice.run that writes the given held runs and nothing else."""
     def run(deck, folder, name="deck.sp"):
         for file_name, text in files.items():
             (Path(folder) / file_name).write_text(text)
@@ -189,8 +183,7 @@ def good_runs():
 
 def test_bench_reads_both_signs(monkeypatch, environment):
     fake_ngspice(monkeypatch, good_runs())
-    figures, edges = settle.measure(environment)
-    assert edges == EDGES
+    figures = settle.measure(environment)
     for name, (before, step) in SIGNED.items():
         assert figures[name]["step_v"] == pytest.approx(step, rel=1e-9)
         assert figures[name]["error_end_pct"] == pytest.approx(100 * math.exp(-settling.PHI2_HIGH_NS), rel=1e-3)
@@ -301,34 +294,23 @@ def hold_moves(data, corners, deck, held_ns):
     return moves
 
 
-def fixture_edges(data):
-    """The sel edges that the hold fixture's deck was written with."""
-    try:
-        return {rising: delay.SelEdge(rising, data["edges"][name]["middle_ns"], data["edges"][name]["transition_ns"],
-                                      "s9")
-                for rising, name in ((True, "rising"), (False, "falling"))}
-    except (KeyError, TypeError):
-        raise HoldError(f"the fixture holds no usable sel edges; {REMAKE}") from None
-
-
-def bench_deck(monkeypatch, held_ns, edges):
+def bench_deck(monkeypatch, held_ns):
     monkeypatch.setattr(settling, "HELD_NS", held_ns)
-    return settle.deck("header.spice", "cells.spice", tomlfile.read(common.OTA), settle.requirements(), edges)
+    return settle.deck("header.spice", "cells.spice", tomlfile.read(common.OTA), settle.requirements())
 
 
 def test_phi2_held_30_ns_reads_the_figures_of_60_ns(monkeypatch):
     held_ns = settling.HELD_NS
     corners = [corner.name for corner in gmid.corners(LIMITS)]
     data = read_hold(HOLD)
-    moves = hold_moves(data, corners, bench_deck(monkeypatch, LONG_NS, fixture_edges(data)), held_ns)
+    moves = hold_moves(data, corners, bench_deck(monkeypatch, LONG_NS), held_ns)
     assert moves["settle_ns"] <= HOLD_TOLERANCES["settle_ns"]
     assert moves["error_end_pct"] <= HOLD_TOLERANCES["error_end_pct"]
 
 
 def test_hold_fixture_is_not_the_deck_of_the_short_hold(monkeypatch):
     with pytest.raises(HoldError, match="made with another deck"):
-        data = read_hold(HOLD)
-        hold_moves(data, ["tt"], bench_deck(monkeypatch, 30, fixture_edges(data)), 30)
+        hold_moves(read_hold(HOLD), ["tt"], bench_deck(monkeypatch, 30), 30)
 
 
 # short cases of the comparison
@@ -361,7 +343,7 @@ def test_hold_move_just_inside_passes(key, sense):
 @pytest.mark.parametrize("sense", [1, -1])
 def test_hold_move_just_past_fails(key, sense):
     move = sense * 1.01 * HOLD_TOLERANCES[key]
-    with pytest.raises(HoldError, match=f"ss_hot pair: {key} moved by"):
+    with pytest.raises(HoldError, match=f"ss_hot step: {key} moved by"):
         hold_moves(hold_data(moves={"ss_hot": {key: move}}), ["tt", "ss_hot"], DECK, 30)
 
 
@@ -388,7 +370,7 @@ def test_hold_missing_sign_fails():
 
 
 def test_hold_without_a_read_at_the_bench_length_fails():
-    with pytest.raises(HoldError, match="tt pair: no settle_ns read at 25 ns"):
+    with pytest.raises(HoldError, match="tt step: no settle_ns read at 25 ns"):
         hold_moves(hold_data(), ["tt"], DECK, 25)
 
 

@@ -74,15 +74,14 @@ def size_logic(arguments):
     corners = gmid.corners(arguments.limits)
     tables = [gmid.table(corner, limits=arguments.limits) for corner in corners]
     first = pdwa_sizing.size(design, tables, source=arguments.design)
-    bounds = pdwa_search.limits(pdwa_search.delay_row(tomlfile.read(arguments.limits), arguments.limits),
-                                pdwa_search.assumed_t_sel(tomlfile.read(arguments.loop), arguments.loop))
+    bounds = pdwa_search.limits(pdwa_search.delay_row(tomlfile.read(arguments.limits), arguments.limits))
     log = print if arguments.verbose else None
     data, history = pdwa_search.size(first, bounds, corners, pdwa_sizing.capacitance(tables), arguments.work,
                                      arguments.seed, jobs=arguments.jobs, log=log)
 
     trace = Path(arguments.trace or Path(arguments.out).parent) / pdwa_search.TRACE
     tomlfile.write(arguments.out, data, f"Pseudo DWA selection logic, written by ticas size logic "
-                                        f"from {arguments.design}, {arguments.loop}, {arguments.limits}")
+                                        f"from {arguments.design}, {arguments.limits}")
     pdwa_search.write_trace(trace, history, arguments.seed)
     loads = data["loads"]
     print(f"{arguments.out}: sel load {data['sel_load_ff']:g} fF, shift lines {loads['pointer_driver_ff']:g} fF, "
@@ -94,8 +93,8 @@ def size_logic(arguments):
     for corner, found in search["predicted"].items():
         before = search["first_cut"][corner]
         print(f"  {corner}: encoder {found['encoder_ns']:.3f} ns, shifter {found['shifter_ns']:.3f} ns, "
-              f"t_sel {found['t_sel_ns']:.3f} ns, total {found['total_ns']:.3f} ns "
-              f"(first cut {before['encoder_ns']:.3f}, {before['shifter_ns']:.3f}, {before['t_sel_ns']:.3f}, "
+              f"sel {found['sel_ns']:.3f} ns, total {found['total_ns']:.3f} ns "
+              f"(first cut {before['encoder_ns']:.3f}, {before['shifter_ns']:.3f}, {before['sel_ns']:.3f}, "
               f"{before['total_ns']:.3f})")
 
 
@@ -243,7 +242,6 @@ def main(argv=None):
     command.set_defaults(run=size_ota)
     command = size.add_parser("logic", help="sizes of the Pseudo DWA selection logic: first cut, then search")
     command.add_argument("--design", default=OTA)
-    command.add_argument("--loop", default=LOOP)
     command.add_argument("--limits", default=LIMITS)
     command.add_argument("--seed", type=int, default=1)
     command.add_argument("--jobs", type=int, default=2, help="corners simulated at once")

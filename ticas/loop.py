@@ -8,8 +8,7 @@ from . import loopbench, modulator, ntf, selection, spectrum
 from .tomlfile import DesignFileError
 
 REQUIRED = ("oversampling_ratio", "levels", "full_scale_v", "out_of_band_gain",
-            "first_integrator_gain", "integrator_swing_v", "settling_step_margin",
-            "assumed_tsel_ns", "assumed_tau_ns")
+            "first_integrator_gain", "integrator_swing_v", "settling_step_margin")
 
 # amplitude sweep of the design run, in dBFS
 SWEEP_LOW = -12.0
@@ -56,23 +55,26 @@ def largest_swings(states):
     return np.abs(states).max(axis=0)
 
 
-def worst_pair(inputs, codes, a1, alpha, full_scale_v):
-    """Cycle whose charge transfer leaves the most error when sel arrives late.
+def largest_step_cycle(inputs, codes, a1, full_scale_v, start=0):
+    """Cycle from start on whose charge transfer takes the largest step, with the selection it uses.
 
-    For t_sel the DAC still holds the previous code, so the first integrator
-    heads for T_old = a1 (u - v_old) and reaches alpha T_old, alpha being
-    1 - exp(-t_sel/tau), before it turns to T_new = a1 (u - v_new). The error
-    left at the end of phi2 grows with |T_new - alpha T_old|.
+    The first integrator moves by a1 (u - v) in a cycle, u the input sample and
+    v the DAC level of the cycle's code. The pointer is the Pseudo DWA
+    reference model's at that cycle, run on the codes from the first cycle on.
     """
-    levels = modulator.output(codes)
-    old = a1 * full_scale_v * (inputs[1:] - levels[:-1])
-    new = a1 * full_scale_v * (inputs[1:] - levels[1:])
-    bracket = np.abs(new - alpha * old)
-    cycle = int(np.argmax(bracket)) + 1
-    return {"cycle": cycle, "input": float(inputs[cycle] * full_scale_v),
-            "previous_code": int(codes[cycle - 1]), "new_code": int(codes[cycle]),
-            "old_step": float(old[cycle - 1]), "new_step": float(new[cycle - 1]),
-            "bracket": float(bracket[cycle - 1])}
+    inputs = np.asarray(inputs, dtype=float)
+    codes = np.asarray(codes)
+    if inputs.ndim != 1 or inputs.shape != codes.shape or inputs.size < 1:
+        raise ntf.LoopDesignError(f"inputs and codes must be 1-D of one length, got {inputs.shape} and {codes.shape}")
+    if not np.all(np.isfinite(inputs)):
+        raise ntf.LoopDesignError("the inputs hold a non-finite value")
+    if not 0 <= start < inputs.size:
+        raise ntf.LoopDesignError(f"first cycle {start} is outside the {inputs.size} cycles")
+    steps = a1 * full_scale_v * (inputs - modulator.output(codes))
+    cycle = start + int(np.argmax(np.abs(steps[start:])))
+    _, pointers = selection.pseudo_dwa_reference(codes[:cycle + 1])
+    return {"cycle": cycle, "input": float(inputs[cycle] * full_scale_v), "code": int(codes[cycle]),
+            "pointer": int(pointers[cycle]), "step": float(steps[cycle])}
 
 
 def design(parameters):
@@ -103,13 +105,15 @@ def design(parameters):
     factors = (a1 / unscaled.a[0], swing / reached[1], swing / reached[2])
     scaled = ntf.scale(unscaled, factors)
 
-    # the scaled loop at the peak input gives the swings, the step and the pair
+    # the scaled loop at the peak input gives the swings and the largest step with its cycle
     inputs, result, sndrs = run_sweep(scaled, [peak_dbfs], keep_states=True)
     states = result.states[loopbench.WARMUP:, 0, :] * full_scale
     swings = largest_swings(states)
     step = largest_step(states[:, 0])
-    alpha = 1 - math.exp(-_number(parameters, "assumed_tsel_ns") / _number(parameters, "assumed_tau_ns"))
-    pair = worst_pair(inputs[0, loopbench.WARMUP:], result.codes[loopbench.WARMUP:, 0], scaled.a[0], alpha, full_scale)
+    largest = largest_step_cycle(inputs[0], result.codes[:, 0], scaled.a[0], full_scale, start=loopbench.WARMUP)
+    if not math.isclose(abs(largest["step"]), step, rel_tol=1e-9):
+        raise ntf.LoopDesignError(f"the largest step's cycle {largest['cycle']} ({largest['step']:.6g} V) is not "
+                                  f"the largest step after the warm-up ({step:.6g} V)")
     margin = _number(parameters, "settling_step_margin")
 
     return {
@@ -139,15 +143,12 @@ def design(parameters):
             "largest_step_v": step,
             "settling_step_v": step * (1 + margin),
         },
-        "worst_pair": {
-            "assumed_tsel_ns": _number(parameters, "assumed_tsel_ns"),
-            "assumed_tau_ns": _number(parameters, "assumed_tau_ns"),
-            "input_v": pair["input"],
-            "previous_code": pair["previous_code"],
-            "new_code": pair["new_code"],
-            "old_step_v": pair["old_step"],
-            "new_step_v": pair["new_step"],
-            "bracket_v": pair["bracket"],
+        "largest_step": {
+            "cycle": largest["cycle"],
+            "input_v": largest["input"],
+            "code": largest["code"],
+            "pointer": largest["pointer"],
+            "step_v": largest["step"],
         },
     }
 

@@ -21,7 +21,6 @@ sys.path.insert(0, str(ROOT))
 
 from benches import common, settle  # noqa: E402
 from ticas import gmid, ngspice, settling, tomlfile  # noqa: E402
-from ticas.pdwa import delay  # noqa: E402
 
 OUT = ROOT / "tests" / "cases" / "settle_hold.json"
 LIMITS = ROOT / "signoff" / "ticas.limits.toml"
@@ -33,22 +32,12 @@ SHORT_NS = 30
 WORKERS = 2
 
 
-# The sel edges are near the logic's at ss -40 C and the same at every corner here, so
-# that one deck serves every corner; the hold does not depend on when the code moves.
-EDGES = {True: delay.SelEdge(True, 0.3405, 0.0998, "s9"), False: delay.SelEdge(False, 0.3621, 0.0845, "s9")}
-
-
-def edges_table(edges):
-    return {("rising" if rising else "falling"): {"middle_ns": edge.middle_ns, "transition_ns": edge.transition_ns}
-            for rising, edge in edges.items()}
-
-
-def deck_text(edges=EDGES):
+def deck_text():
     """The bench's deck at 60 ns, with the header and cells named as files beside it."""
     held_ns = settling.HELD_NS
     settling.HELD_NS = LONG_NS
     try:
-        return settle.deck(HEADER, NETLIST, tomlfile.read(common.OTA), settle.requirements(), edges)
+        return settle.deck(HEADER, NETLIST, tomlfile.read(common.OTA), settle.requirements())
     finally:
         settling.HELD_NS = held_ns
 
@@ -91,7 +80,6 @@ def main():
     data = {"about": "written by tests/cases/make_settle_hold.py: the settle bench on the schematic OTA, "
                      "array and switch cell, phi2 held 60 ns, figures read at edge + 60 ns and edge + 30 ns",
             "deck_sha256": hashlib.sha256(deck.encode()).hexdigest(),
-            "edges": edges_table(EDGES),
             "corners": found}
     OUT.write_text(json.dumps(data, indent=1) + "\n")
 

@@ -90,8 +90,8 @@ def bottom_levels(requirements, code):
 # DAC array's datasheet), mostly met4 over met3 at the top-plate patch.
 ARRAY_WIRING = 1.045
 
-# The switch cell's gates reach the reference switches about 0.1 ns after a phi2 or a
-# sel edge at ss -40 C (its test holds them under 0.15 ns).
+# The switch cell's gates reach the reference switches about 0.1 ns after a phi2 edge at
+# ss -40 C (its test holds them under 0.15 ns).
 LOGIC_NS = 0.1
 
 
@@ -100,19 +100,18 @@ def search_settle_circuit(requirements, switches, reference_ohm, bottom_ff, edge
 
     The bottom plates of each side are driven together, through the reference
     switches' resistance in parallel and with the switches' capacitance on them,
-    from the input sample to the previous code's level after the phi2 edge and to
-    the new code's level t_sel later, each after the gates' delay.
+    from the input sample to the code's level after the phi2 edge and the gates'
+    delay. The selection is in place before phi2, as the selection latch, open
+    in phi1, delivers it.
     """
-    pair = requirements.pair
-    input_v = pair.input_v
-    old_p, old_n = bottom_levels(requirements, pair.previous_code)
-    new_p, new_n = bottom_levels(requirements, pair.new_code)
+    step = requirements.step
+    input_v = step.input_v
+    level_p, level_n = bottom_levels(requirements, step.code)
     start = edge_ns + LOGIC_NS
-    tsel = edge_ns + requirements.tsel_ns + LOGIC_NS
     rise = 0.05
 
-    def plate(name, sample, old, final):
-        points = [(start, sample), (start + rise, old), (tsel, old), (tsel + rise, final)]
+    def plate(name, sample, final):
+        points = [(start, sample), (start + rise, final)]
         text = " ".join(f"{time:.4g}n {level:.6g}" for time, level in points)
         return f"V{name} drive{name} 0 pwl(0 {sample:.6g} {text})"
 
@@ -127,8 +126,8 @@ def search_settle_circuit(requirements, switches, reference_ohm, bottom_ff, edge
              "Vcm vcm 0 0.81",
              f"Ibias {SUPPLY} ibias {{ibias_a}}",
              "Vtop vtop 0 {vicm}",
-             plate("p", needs.OUTPUT_CM_V + input_v / 2, old_p, new_p),
-             plate("n", needs.OUTPUT_CM_V - input_v / 2, old_n, new_n),
+             plate("p", needs.OUTPUT_CM_V + input_v / 2, level_p),
+             plate("n", needs.OUTPUT_CM_V - input_v / 2, level_n),
              f"Rrefp drivep botp {reference_ohm / units:.6g}",
              f"Rrefn driven botn {reference_ohm / units:.6g}",
              f"XCsp topp botp {UNIT} w={width:g} l={length:g} m={units}",

@@ -23,13 +23,12 @@ class RequirementError(Exception):
 
 
 @dataclass(frozen=True)
-class Pair:
-    """The consecutive codes that the settling bench drives, input scaled to the settling step."""
-    previous_code: int
-    new_code: int
+class Step:
+    """The loop's cycle with the largest step, its input moved so that the step is the settling step."""
+    code: int
+    pointer: int             # Pseudo DWA pointer in force at the cycle
     input_v: float           # differential input sample
-    old_step_v: float        # output step the previous code would give
-    new_step_v: float        # output step of the new code
+    step_v: float            # output step, a1 (input - DAC level)
 
 
 @dataclass(frozen=True)
@@ -42,8 +41,7 @@ class Requirements:
     next_units: int          # next stage's sampling capacitor, in units
     full_scale_v: float
     supply_v: float
-    tsel_ns: float
-    pair: Pair
+    step: Step
     gain_min: float
     settle_max_ns: float
     window_max_pct: float
@@ -98,22 +96,21 @@ def rows(limits):
     return found
 
 
-def scaled_pair(loop, full_scale_v, a1):
-    """The loop's worst pair with its input moved so that the new step is the settling step."""
-    worst = loop.get("worst_pair")
-    swing = loop.get("swing")
-    previous = worst.get("previous_code") if isinstance(worst, dict) else None
-    new = worst.get("new_code") if isinstance(worst, dict) else None
-    for name, code in (("previous_code", previous), ("new_code", new)):
-        if isinstance(code, bool) or not isinstance(code, int):
-            raise RequirementError(f"loop file: worst_pair.{name} is missing or not a code: {code!r}")
-    step = _number(swing, "settling_step_v", "loop file [swing]", low=0)
-    sign = math.copysign(1.0, _number(worst, "new_step_v", "loop file [worst_pair]"))
+def scaled_step(loop, full_scale_v, a1, units):
+    """The loop's largest step with its input moved so that the step is the settling step."""
+    largest = loop.get("largest_step")
+    found = {}
+    for name in ("code", "pointer"):
+        value = largest.get(name) if isinstance(largest, dict) else None
+        if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value <= units:
+            raise RequirementError(f"loop file: largest_step.{name} is missing or not from 0 to {units}: {value!r}")
+        found[name] = value
+    step = _number(loop.get("swing"), "settling_step_v", "loop file [swing]", low=0)
+    sign = math.copysign(1.0, _number(largest, "step_v", "loop file [largest_step]"))
 
-    old_level = full_scale_v * float(modulator.output(previous))
-    new_level = full_scale_v * float(modulator.output(new))
-    input_v = new_level + sign * step / a1
-    return Pair(previous, new, input_v, a1 * (input_v - old_level), a1 * (input_v - new_level))
+    level = full_scale_v * float(modulator.output(found["code"]))
+    input_v = level + sign * step / a1
+    return Step(found["code"], found["pointer"], input_v, a1 * (input_v - level))
 
 
 def load(modulator_parameters, unitcap, loop, limits):
@@ -128,13 +125,12 @@ def load(modulator_parameters, unitcap, loop, limits):
     length = _number(unitcap, "length_um", "unit capacitor file", low=0)
     coefficients = loop.get("coefficients")
     a1 = _number(coefficients, "a1", "loop file [coefficients]", low=1e-3)
-    tsel = _number(loop.get("worst_pair"), "assumed_tsel_ns", "loop file [worst_pair]", low=0)
 
     unit = unit_ff(width, length)
     bounds = rows(limits)
     return Requirements(units=units, unit_w_um=width, unit_l_um=length, unit_ff=unit, a1=a1,
                         next_units=max(1, round(next_ff / unit)), full_scale_v=full_scale,
-                        supply_v=supply, tsel_ns=tsel, pair=scaled_pair(loop, full_scale, a1),
+                        supply_v=supply, step=scaled_step(loop, full_scale, a1, units),
                         gain_min=bounds["gain"], settle_max_ns=bounds["settle"],
                         window_max_pct=bounds["window"])
 
@@ -146,27 +142,19 @@ def read(modulator_path, unitcap_path, loop_path, limits_path):
 
 # hand figures
 
-def window_error_pct(requirements, tau_ns):
-    """Error left when phi2 opens for a single-pole integrator of time constant tau."""
-    pair = requirements.pair
-    alpha = 1 - math.exp(-requirements.tsel_ns / tau_ns)
-    left = abs(pair.new_step_v - alpha * pair.old_step_v)
-    return 100 * left * math.exp(-(PHI2_HIGH_NS - requirements.tsel_ns) / tau_ns) / abs(pair.new_step_v)
+def window_error_pct(tau_ns):
+    """Error left when phi2 opens for a single-pole integrator of time constant tau, whose
+    selection is in place at the phi2 edge."""
+    return 100 * math.exp(-PHI2_HIGH_NS / tau_ns)
 
 
 def tau_target_ns(requirements):
     """Largest closed-loop time constant that meets the window with the margin."""
-    low, high = 0.01, 10.0
-    if window_error_pct(requirements, low) > requirements.window_target_pct:
-        raise RequirementError("the settling window cannot be met by any time constant: "
-                               f"{requirements.window_target_pct:.3g}% in {PHI2_HIGH_NS} ns")
-    for _ in range(60):
-        middle = (low + high) / 2
-        if window_error_pct(requirements, middle) > requirements.window_target_pct:
-            high = middle
-        else:
-            low = middle
-    return low
+    target = requirements.window_target_pct
+    if not 0 < target < 100:
+        raise RequirementError(f"the settling window cannot be met by any time constant: {target:.3g}% "
+                               f"in {PHI2_HIGH_NS} ns")
+    return PHI2_HIGH_NS / math.log(100 / target)
 
 
 def feedback(requirements, cap, input_ff, switch_ff, output_ff):

@@ -1,12 +1,16 @@
-"""Delay bench of the selection logic: encoder, shifter and t_sel at the worst input change.
+"""Delay bench of the selection logic: encoder, shifter and sel at the worst input changes.
 
 The run takes the function bench's clocks and sources with the codes 31, 0,
-31 from reset. Cycle 0 moves the pointer from 0 to 31, and 31 + 0 and
-31 + 31 both leave it at 31, so cycle 1 (every thermometer bit falling) and
-cycle 2 (every bit rising) are timed with each shifter stage passing the
-signal through its shifted leg. Each delay runs from the thermometer edge,
-or the phi2 edge for t_sel, to the last output entering the band within 10%
-of the rail that it ends at.
+31, 15, 16, 15 from reset. Cycle 0 moves the pointer from 0 to 31, and
+31 + 0 and 31 + 31 both leave it at 31, so cycle 1 (every thermometer bit
+falling) and cycle 2 (every bit rising) are timed whole, with each shifter
+stage passing the signal through its shifted leg. Cycles 4 and 5 (15 to 16
+and back) pass every code bit through its encoder tree's deepest path, one
+gate deeper than 31 to 0 for bits 0 to 3 (design review DR-24), and time the
+encoder alone. Each delay runs from the thermometer edge to the last output
+entering the band within 10% of the rail that it ends at. The selection
+latches are open in phi1, so sel is timed in phi1 as well: from the code's
+arrival, from the phi1 edge, and to the fall of phi1, where the latches close.
 """
 
 import math
@@ -19,23 +23,27 @@ import numpy as np
 from .. import ngspice
 from . import description, function
 
-CODES = (31, 0, 31)
+CODES = (31, 0, 31, 15, 16, 15)
 TIMED = {1: "falling", 2: "rising"}
+ENCODER_TIMED = {4: "15 to 16", 5: "16 to 15"}
 POINTER_HELD = 2 ** description.POINTER_BITS - 1
 
 # an output is settled inside this part of the rail from its final level
 BAND = 0.1
 
-# Transient settings. A test holds these to a run at TIGHT_OPTIONS and TIGHT_STEP_PS.
+# Transient settings. The step is STEP_PS over FINE_NS from each timed cycle's thermometer
+# edge, forced by a source's corners, and up to MAX_STEP_NS elsewhere. A test holds these
+# to a run at TIGHT_OPTIONS with TIGHT_STEP_PS everywhere.
 OPTIONS = "klu reltol=1e-3 vntol=1e-4 abstol=1e-10"
-MAX_STEP_PS = 20
+STEP_PS = 20
+MAX_STEP_NS = function.MAX_STEP_NS
+FINE_NS = 3.0
 TIGHT_OPTIONS = "klu reltol=1e-4 vntol=1e-6 abstol=1e-12 chgtol=1e-15"
 TIGHT_STEP_PS = 5
 
 # nets of the block that the bench probes
 ENCODER = tuple(f"xdut.code{bit}" for bit in range(description.POINTER_BITS))
 SHIFTER = tuple(f"xdut.{net}" for net in description.shifter()[1])
-INPUTS = (function.THERM[0], "phi2")
 NETS = {"encoder": ENCODER, "shifter": SHIFTER, "sel": function.SEL, "pointer": function.POINTER}
 
 
@@ -43,42 +51,78 @@ class DelayError(Exception):
     pass
 
 
+def toggled(cycle):
+    """The thermometer input that a timed cycle's delays run from: the lowest bit that changes."""
+    if not 1 <= cycle < len(CODES) or CODES[cycle] == CODES[cycle - 1]:
+        raise DelayError(f"cycle {cycle} changes no thermometer bit of the codes {CODES}")
+    return function.THERM[min(CODES[cycle - 1], CODES[cycle])]
+
+
+def inputs():
+    return tuple(dict.fromkeys(toggled(cycle) for cycle in sorted({**TIMED, **ENCODER_TIMED}))) + ("phi1",)
+
+
 @dataclass(frozen=True)
 class Edge:
-    name: str               # falling or rising thermometer
+    name: str               # falling or rising thermometer, or the code change of an encoder edge
     cycle: int
     pointer: int            # read at the thermometer edge; None when a bit is between levels or not probed
     encoder_ns: float
-    shifter_ns: float
-    t_sel_ns: float
+    shifter_ns: float = None        # the rest only on an edge timed whole
+    sel_ns: float = None            # code's arrival to the last sel
+    sel_settle_ns: float = None     # phi1 edge to the last sel
+    sel_margin_ns: float = None     # last sel to the fall of phi1
 
 
 @dataclass(frozen=True)
 class Figures:
     edges: tuple
-    encoder_ns: float       # worse edge
-    shifter_ns: float       # worse edge
-    t_sel_ns: float         # worse edge
+    encoder_ns: float       # worst edge, encoder edges included
+    shifter_ns: float       # worse edge timed whole
+    sel_ns: float
+    sel_settle_ns: float
+    sel_margin_ns: float    # least
 
     @property
     def total_ns(self):
-        # each part at its own worse edge, so the sum is never below either edge's
+        # each part at its own worst edge, so the sum is never below either edge's
         return self.encoder_ns + self.shifter_ns
 
 
 def probes():
-    return INPUTS + ENCODER + SHIFTER + function.SEL + function.POINTER
+    return inputs() + ENCODER + SHIFTER + function.SEL + function.POINTER
 
 
-def deck(header, netlist, load_ff, options=OPTIONS):
+def windows():
+    """Where the fine step runs: FINE_NS from a little before each timed cycle's thermometer edge."""
+    found = []
+    for cycle in sorted({**TIMED, **ENCODER_TIMED}):
+        start = function.cycle_start(cycle) + function.VALID_NS - function.THERM_EDGE_NS - 0.1
+        found.append((start, start + FINE_NS))
+    return found
+
+
+def time_grid(step_ps, spans):
+    """A source on its own node whose corners force a time point every step_ps over each span."""
+    corners = []
+    for start, stop in spans:
+        count = round((stop - start) * 1e3 / step_ps)
+        corners += [(start + step * step_ps * 1e-3, step % 2 * 1e-3) for step in range(count + 1)]
+    text = " ".join(f"{at:.4f}n {level:g}" for at, level in corners)
+    return [f"Vgrid grid 0 pwl(0 0 {text})", "Rgrid grid 0 1k"]
+
+
+def deck(header, netlist, load_ff, options=OPTIONS, step_ps=STEP_PS):
     stimulus = function.Stimulus(CODES)
     return function.deck(header, netlist, stimulus, load_ff, options, probes(),
-                         title="* Pseudo DWA selection logic, delay at the worst input change")
+                         title="* Pseudo DWA selection logic, delay at the worst input changes",
+                         extra=time_grid(step_ps, windows()))
 
 
 def stop_ns():
-    """End of phi2 of the last timed cycle."""
-    return function.cycle_start(max(TIMED)) + function.PHI2_AT_NS + function.PHI2_HIGH_NS
+    """End of phi2 of the last cycle timed whole, or of phi1 of the last encoder edge."""
+    whole = function.cycle_start(max(TIMED)) + function.PHI2_AT_NS + function.PHI2_HIGH_NS
+    return max(whole, function.cycle_start(max(ENCODER_TIMED)) + function.PHI2_AT_NS)
 
 
 # measurement
@@ -141,129 +185,95 @@ def pointer_at(trace, nets, at_ns, vdd):
 
 
 def latest(trace, nets, start_ns, end_ns, vdd, rising):
-    return max(settled(trace.time_ns, trace.values[net], start_ns, end_ns, vdd, rising, net) for net in nets)
+    """When the last of nets enters its band; rising is one direction for all, or one per net."""
+    directions = rising if isinstance(rising, (list, tuple)) else [rising] * len(nets)
+    return max(settled(trace.time_ns, trace.values[net], start_ns, end_ns, vdd, direction, net)
+               for net, direction in zip(nets, directions))
+
+
+def code_bits(code):
+    return [code >> bit & 1 for bit in range(description.POINTER_BITS)]
+
+
+def measure_encoder(trace, cycle, vdd, nets):
+    """From the thermometer edge to the last code bit that toggles, each in its own direction."""
+    start = function.cycle_start(cycle)
+    phi2_at = start + function.PHI2_AT_NS
+    therm = edge_time(trace, toggled(cycle), start, phi2_at, vdd)
+    before, after = code_bits(CODES[cycle - 1]), code_bits(CODES[cycle])
+    moved = [bit for bit in range(description.POINTER_BITS) if before[bit] != after[bit]]
+    encoder = latest(trace, [nets["encoder"][bit] for bit in moved], therm, phi2_at, vdd,
+                     [bool(after[bit]) for bit in moved]) - therm
+    return therm, encoder
 
 
 def measure_edge(trace, cycle, name, vdd, nets=NETS):
-    """One timed cycle: the encoder, shifter and sel delays."""
+    """One cycle timed whole: the encoder, the shifter and sel, which the latches pass in phi1."""
     start = function.cycle_start(cycle)
     phi2_at = start + function.PHI2_AT_NS
     end = phi2_at + function.PHI2_HIGH_NS
     rising = name == "rising"
 
-    therm = edge_time(trace, function.THERM[0], start, phi2_at, vdd)
-    encoder = latest(trace, nets["encoder"], therm, phi2_at, vdd, rising) - therm
+    therm, encoder = measure_encoder(trace, cycle, vdd, nets)
     shifter = latest(trace, nets["shifter"], therm, phi2_at, vdd, rising) - therm
-    clock = edge_time(trace, "phi2", phi2_at - function.GAP_NS, phi2_at + function.PHI2_HIGH_NS / 2, vdd)
-    t_sel = latest(trace, nets["sel"], clock, end, vdd, rising) - clock
-    return Edge(name, cycle, pointer_at(trace, nets["pointer"], therm, vdd), encoder, shifter, t_sel)
+    last_sel = latest(trace, nets["sel"], therm, end, vdd, rising)
+    phi1_rise = edge_time(trace, "phi1", start - function.GAP_NS, start + function.PHI1_HIGH_NS / 2, vdd)
+    phi1_fall = edge_time(trace, "phi1", start + function.PHI1_HIGH_NS / 2, phi2_at, vdd)
+    return Edge(name, cycle, pointer_at(trace, nets["pointer"], therm, vdd), encoder, shifter,
+                last_sel - therm, last_sel - phi1_rise, phi1_fall - last_sel)
 
 
-def worst(edges, key):
-    """The larger of a delay over the timed edges; a missing or NaN value raises."""
+def measure_encoder_edge(trace, cycle, name, vdd, nets=NETS):
+    therm, encoder = measure_encoder(trace, cycle, vdd, nets)
+    return Edge(name, cycle, pointer_at(trace, nets["pointer"], therm, vdd), encoder)
+
+
+def _values(edges, key):
     values = [getattr(edge, key) for edge in edges]
     if not values:
         raise DelayError("no timed edge")
     for edge, value in zip(edges, values):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise DelayError(f"{key} of the {edge.name} edge is {value!r}")
-    return max(values)
+    return values
+
+
+def worst(edges, key):
+    """The largest of a delay over the edges; a missing or NaN value raises."""
+    return max(_values(edges, key))
+
+
+def least(edges, key):
+    """The smallest of a margin over the edges; a missing or NaN value raises."""
+    return min(_values(edges, key))
 
 
 def measure(trace, vdd, nets=NETS):
-    """Both timed edges; where the pointer is probed, a pointer other than 31 at either raises."""
-    edges = tuple(measure_edge(trace, cycle, name, vdd, nets) for cycle, name in TIMED.items())
-    for edge in edges:
+    """Every timed edge; where the pointer is probed, a pointer other than 31 at an edge timed whole raises."""
+    whole = tuple(measure_edge(trace, cycle, name, vdd, nets) for cycle, name in TIMED.items())
+    for edge in whole:
         if nets["pointer"] and edge.pointer != POINTER_HELD:
             raise DelayError(f"the {edge.name} edge of cycle {edge.cycle} was taken with the pointer at "
                              f"{edge.pointer}, not {POINTER_HELD}")
-    return Figures(edges, worst(edges, "encoder_ns"), worst(edges, "shifter_ns"), worst(edges, "t_sel_ns"))
+    encoder = tuple(measure_encoder_edge(trace, cycle, name, vdd, nets) for cycle, name in ENCODER_TIMED.items())
+    edges = whole + encoder
+    return Figures(edges, worst(edges, "encoder_ns"), worst(whole, "shifter_ns"), worst(whole, "sel_ns"),
+                   worst(whole, "sel_settle_ns"), least(whole, "sel_margin_ns"))
 
 
 # run
 
-def simulate(header, netlist, folder, vdd, load_ff, options=OPTIONS, max_step_ps=MAX_STEP_PS):
-    """The three cycles in one ngspice process; returns the figures and the analysis time."""
+def simulate(header, netlist, folder, vdd, load_ff, options=OPTIONS, step_ps=STEP_PS, max_step_ns=MAX_STEP_NS):
+    """Every cycle in one ngspice process; returns the figures and the analysis time."""
     folder = Path(folder)
     names = probes()
     vectors = " ".join(f"v({name})" for name in names)
     (folder / "delay.txt").unlink(missing_ok=True)
-    with ngspice.Session(deck(header, netlist, load_ff, options), folder, "pdwa_delay.sp") as session:
+    with ngspice.Session(deck(header, netlist, load_ff, options, step_ps), folder, "pdwa_delay.sp") as session:
         started = time.monotonic()
         session.command(function.WRDATA + [
-                         f"tran {max_step_ps:g}p {stop_ns():g}n 0 {max_step_ps:g}p",
+                         f"tran {step_ps:g}p {stop_ns():g}n 0 {max_step_ns * 1e3:g}p",
                          f"wrdata delay.txt {vectors}"])
         seconds = time.monotonic() - started
     trace = function.read_trace(folder / "delay.txt", names)
     return measure(trace, vdd), seconds
-
-
-# sel edges for the settling bench
-
-# From reset, every sel rises at cycle 0's phi2 edge (31 from pointer 0) and falls at
-# cycle 1's (0 from pointer 31). The run stops EDGE_READ_NS after the second edge.
-EDGE_CODES = (31, 0)
-EDGE_CYCLES = {0: True, 1: False}
-EDGE_READ_NS = 2.0
-
-# At the function bench's settings the transitions read 20 ps long against a tight run.
-# A source whose corners lie every GRID_PS over GRID_NS from each phi2 edge puts time
-# points there, and the edges then read within a few ps of the tight run.
-GRID_PS = 20
-GRID_NS = 0.8
-
-
-@dataclass(frozen=True)
-class SelEdge:
-    rising: bool
-    middle_ns: float        # phi2 edge to the last sel crossing half the supply
-    transition_ns: float    # that sel's 10% to 90%
-    net: str
-
-
-def sel_edge(trace, cycle, rising, vdd):
-    """The last sel to switch at a cycle's phi2 edge: its middle and its transition."""
-    phi2_at = function.cycle_start(cycle) + function.PHI2_AT_NS
-    end = phi2_at + EDGE_READ_NS
-    clock = edge_time(trace, "phi2", phi2_at - function.GAP_NS, end, vdd)
-    window = trace.time_ns <= end
-    middles = []
-    for net in function.SEL:
-        settled(trace.time_ns, trace.values[net], clock, end, vdd, rising, net)
-        middles.append((crossing(trace.time_ns[window], trace.values[net][window], vdd / 2, clock), net))
-    middle, net = max(middles)
-    low = crossing(trace.time_ns[window], trace.values[net][window], BAND * vdd, clock)
-    high = crossing(trace.time_ns[window], trace.values[net][window], (1 - BAND) * vdd, clock)
-    transition = high - low if rising else low - high
-    if not transition > 0:
-        raise DelayError(f"{net}: its 10% and 90% crossings at {low:.3f} and {high:.3f} ns are in the wrong order "
-                         f"for a {'rising' if rising else 'falling'} edge")
-    return SelEdge(rising, middle - clock, transition, net)
-
-
-def time_grid():
-    """A source on its own node whose corners force time points after each timed phi2 edge."""
-    corners = []
-    for cycle in EDGE_CYCLES:
-        edge = function.cycle_start(cycle) + function.PHI2_AT_NS
-        corners += [(edge + step * GRID_PS * 1e-3, step % 2 * 1e-3) for step in range(round(GRID_NS * 1e3 / GRID_PS) + 1)]
-    text = " ".join(f"{at:.4f}n {level:g}" for at, level in corners)
-    return [f"Vgrid grid 0 pwl(0 0 {text})", "Rgrid grid 0 1k"]
-
-
-def sel_edges(header, netlist, folder, vdd, load_ff, options=function.OPTIONS, max_step_ns=function.MAX_STEP_NS):
-    """Rising and falling sel edges from reset, by default at the function bench's settings."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    names = ("phi2",) + function.SEL
-    stop = function.cycle_start(max(EDGE_CYCLES)) + function.PHI2_AT_NS + EDGE_READ_NS
-    (folder / "edges.txt").unlink(missing_ok=True)
-    deck_text = function.deck(header, netlist, function.Stimulus(EDGE_CODES), load_ff, options, names,
-                              title="* Pseudo DWA selection logic, sel edges for the settling bench",
-                              extra=time_grid())
-    with ngspice.Session(deck_text, folder, "sel_edges.sp") as session:
-        session.command(function.WRDATA + [
-                         f"tran {min(function.STEP_NS, max_step_ns):g}n {stop:g}n 0 {max_step_ns:g}n",
-                         "wrdata edges.txt " + " ".join(f"v({name})" for name in names)])
-    trace = function.read_trace(folder / "edges.txt", names)
-    return {rising: sel_edge(trace, cycle, rising, vdd) for cycle, rising in EDGE_CYCLES.items()}

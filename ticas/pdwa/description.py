@@ -5,14 +5,15 @@ a change here reaches the schematic, the layout and the extracted netlist
 alike. Sizes are not part of it: each instance names a variant, and the
 variant's widths come from design/pdwa_logic.toml.
 
-Timing is two-phase. During phi1 the thermometer code runs through the
-encoder and the shifter, which rotates it by the pointer. At the rising edge
-of phi2 the selection latches open and pass the rotated code to sel, and
-they hold it through the next phi1. The registers (pointer and counter) are
-pairs of latches, the first open in phi2 and the second in phi1, so the
-pointer moves at the phi1 edge: the shifter's output then holds through
-phi2, while the code is still held by the flash, and one latch a column is
-enough. The adder has both phases to form the next pointer.
+Timing is two-phase. The registers (pointer and counter) are pairs of
+latches, the first open in phi2 and the second in phi1, so the pointer moves
+at the phi1 edge. During phi1 the thermometer code runs through the encoder
+and the shifter, which rotates it by the pointer, and the selection latches,
+open in phi1, pass the rotated code to sel. They close as phi1 ends and hold
+sel through phi2, so the selection is in place when the DAC's reference
+switches close at the phi2 edge (design review DR-23). Neither the pointer
+nor the flash's code moves in phi2, so one latch a column is enough. The
+adder has both phases to form the next pointer.
 """
 
 from dataclasses import dataclass
@@ -175,7 +176,7 @@ def selection_latches(shifted):
     found = []
     for column in range(UNITS):
         found += [instance(f"latch{column}", "latch", d=shifted[column], q=f"latched{column}",
-                           en="ck2", enb="ck2b"),
+                           en="ck1", enb="ck1b"),
                   instance(f"selpre{column}", "sel_pre", a=f"latched{column}", y=f"selb{column}"),
                   instance(f"seldrive{column}", "sel_driver", a=f"selb{column}", y=sel(column))]
     return found

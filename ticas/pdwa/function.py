@@ -2,10 +2,12 @@
 
 A run starts with one reset cycle (numbered -1), then cycles 0, 1 and so on.
 Cycle c starts at the rising edge of phi1 and takes the thermometer code of
-y_c VALID_NS later. Its selection appears at the rising edge of phi2, and
-the pointer that it leaves at the next phi1 edge. The selection is read
-twice in phi2 and the pointer late in the next phi1, and both are compared
-with the Pseudo DWA reference model.
+y_c VALID_NS later. Its selection settles in phi1, through the selection
+latches that are open in phi1, and they hold it through phi2; the pointer
+that it leaves appears at the next phi1 edge. The selection is read where
+the latches hold it, just before phi1 falls and just before phi2 falls, and
+the pointer late in the next phi1, and both are compared with the Pseudo DWA
+reference model.
 """
 
 import math
@@ -39,9 +41,10 @@ THERM_EDGE_NS = 0.1
 # the first phi1 edge, so that the operating point is taken with both phases low
 START_NS = 0.5
 
-# instants from a cycle's start at which its outputs are read: the selection mid
-# phi2 and just before phi2 falls, the pointer just before the next phi1 falls
-READ_NS = (PHI2_AT_NS + PHI2_HIGH_NS / 2, PHI2_AT_NS + PHI2_HIGH_NS - 0.05)
+# instants from a cycle's start at which its outputs are read: the selection just
+# before phi1 falls, where the latches close, and just before phi2 falls, the end of
+# their hold; the pointer just before the next phi1 falls
+READ_NS = (PHI1_HIGH_NS - 0.05, PHI2_AT_NS + PHI2_HIGH_NS - 0.05)
 POINTER_READ_NS = PERIOD_NS + PHI1_HIGH_NS - 0.05
 
 # a logic level is read as 1 above HIGH and 0 below LOW, in parts of vdd
@@ -50,7 +53,11 @@ LOW = 0.1
 
 # Transient settings of the bench. A test runs the first 16 cycles with these and with
 # tight ones (TIGHT_OPTIONS, a 50 ps step) and compares the readings of every cycle.
-OPTIONS = "klu bypass=1 reltol=1e-3 vntol=1e-3 abstol=1e-9"
+# With the selection latches open in phi1, sel crosses half the supply about 1 ns after
+# the phi1 edge where the pointer moves it, and there ngspice's default trtol of 7 read
+# the crossings up to 53 ps later than the tight run at tt; trtol 5 reads them within
+# 40 ps for about 15% more time.
+OPTIONS = "klu bypass=1 reltol=1e-3 vntol=1e-3 abstol=1e-9 trtol=5"
 STEP_NS = 1.0
 MAX_STEP_NS = 1.0
 TIGHT_OPTIONS = "klu reltol=1e-4 vntol=1e-6 abstol=1e-12 chgtol=1e-15"
@@ -282,12 +289,12 @@ def observe(trace, cycles, vdd):
 
 
 def crossings(trace, cycles, vdd):
-    """Per cycle and sel output, ns from the phi2 edge to its last crossing of vdd/2 in
-    phi2, or None where it did not cross."""
+    """Per cycle and sel output, ns from the phi1 edge to its last crossing of vdd/2 in
+    phi1, where the latches pass the shifter's output, or None where it did not cross."""
     found = []
     for cycle in range(cycles):
-        edge = cycle_start(cycle) + PHI2_AT_NS
-        inside = (trace.time_ns >= edge) & (trace.time_ns <= edge + PHI2_HIGH_NS)
+        edge = cycle_start(cycle)
+        inside = (trace.time_ns >= edge) & (trace.time_ns <= edge + PHI1_HIGH_NS)
         time = trace.time_ns[inside]
         row = []
         for net in SEL:

@@ -1,11 +1,11 @@
 """Seeded search of the selection logic's sizes on a slice of its timed paths.
 
 The slice holds the whole encoder and one column of the shifter, with its
-selection latch and sel drivers, and the phi2 clock drivers. With the pointer
+selection latch and sel drivers, and the phi1 clock drivers. With the pointer
 at 31 and every thermometer bit toggling, every column of the shifter carries
 the same waveform, so one column whose muxes take the previous node on both
 legs sees the loads of the whole array. What the slice leaves out (the adder
-on the code bits, the other latches and the registers on the clocks) is put
+on the code bits, the other latches and the registers on the phi1 clocks) is put
 back as capacitors from the kit's gate and junction capacitance. The delay
 bench runs the whole block and checks what the search predicts.
 
@@ -44,8 +44,9 @@ SEED = 1
 POPULATION = 3
 GENERATIONS = 5
 
-# The slice runs at a coarser step than the delay bench; on the first-cut sizes at
-# ss -40 C the whole block's delays moved by 3% from a 20 ps step to 50 ps.
+# The slice runs at a coarser step than the delay bench over the same windows. On the
+# first-cut sizes at ss -40 C, with one step over the whole run, the whole block's delays
+# moved by 3% from a 20 ps step to 50 ps.
 STEP_PS = 50
 INFEASIBLE = 1e3
 
@@ -64,7 +65,10 @@ class Stop(Exception):
 class Limits:
     total_ns: float         # the delay row less its margin
     shifter_ns: float       # phi1 after the flash's reserve
-    t_sel_ns: float         # the t_sel that the settling was judged with
+    sel_ns: float           # 90% of that: the code's arrival to the last sel
+
+
+BOUNDS = ("total_ns", "shifter_ns", "sel_ns")
 
 
 def delay_row(limits_file, source):
@@ -76,20 +80,12 @@ def delay_row(limits_file, source):
     return rows[0].get("max")
 
 
-def assumed_t_sel(loop_file, source):
-    """The t_sel that the OTA's settling was sized and judged with."""
-    worst = loop_file.get("worst_pair")
-    if not isinstance(worst, dict) or "assumed_tsel_ns" not in worst:
-        raise SearchError(f"{source} has no worst_pair.assumed_tsel_ns")
-    return worst["assumed_tsel_ns"]
-
-
-def limits(total_max_ns, t_sel_ns):
-    for name, value in (("selection_delay max", total_max_ns), ("assumed t_sel", t_sel_ns)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
-                or value <= 0:
-            raise SearchError(f"{name} is not a positive number: {value!r}")
-    return Limits(total_max_ns / (1 + MARGIN), function.PHI1_HIGH_NS - function.VALID_NS, float(t_sel_ns))
+def limits(total_max_ns):
+    if isinstance(total_max_ns, bool) or not isinstance(total_max_ns, (int, float)) \
+            or not math.isfinite(total_max_ns) or total_max_ns <= 0:
+        raise SearchError(f"selection_delay max is not a positive number: {total_max_ns!r}")
+    phi1_left = function.PHI1_HIGH_NS - function.VALID_NS
+    return Limits(total_max_ns / (1 + MARGIN), phi1_left, phi1_left * (1 - MARGIN))
 
 
 # sizes
@@ -124,11 +120,11 @@ def area_um2(sizes):
 SHIFT_ON, SHIFT_OFF = "shift_on", "shift_off"
 SEL = "sel"
 LATCH = "latch"
-CLOCK_DRIVERS = ("clock2b", "clock2")
+CLOCK_DRIVERS = ("clock1b", "clock1")
 
 
 def slice_instances():
-    """Encoder, one shifter column with its latch and drivers, and the phi2 clock drivers."""
+    """Encoder, one shifter column with its latch and drivers, and the phi1 clock drivers."""
     found = description.encoder()
     source = description.therm(0)
     for stage in range(description.STAGES):
@@ -139,17 +135,17 @@ def slice_instances():
             found.append(description.instance(f"buffer{stage}", "shift_buffer", a=out, y=f"b{stage}"))
             out = f"b{stage}"
         source = out
-    found += [description.instance(LATCH, "latch", d=source, q="latched", en="ck2", enb="ck2b"),
+    found += [description.instance(LATCH, "latch", d=source, q="latched", en="ck1", enb="ck1b"),
               description.instance("selpre", "sel_pre", a="latched", y="selb"),
               description.instance("seldrive", "sel_driver", a="selb", y=SEL),
-              description.instance("clock2b", "clock_driver", a="phi2", y="ck2b"),
-              description.instance("clock2", "clock_driver", a="ck2b", y="ck2")]
+              description.instance("clock1b", "clock_driver", a="phi1", y="ck1b"),
+              description.instance("clock1", "clock_driver", a="ck1b", y="ck1")]
     return found, source
 
 
 def outside_loads(sizes, caps):
     """fF on each net of the slice that the rest of the block loads: the adder on the code
-    bits, and the other latches and the registers on the phi2 clocks."""
+    bits, and the other latches and the registers on the phi1 clocks."""
     found = description.instances()
     encoder = {item.name for item in description.encoder()}
     column = next(item for item in found if item.name == "latch0")
@@ -160,7 +156,7 @@ def outside_loads(sizes, caps):
               for variant, entry in sizes["cells"].items()}
     outputs = {net for item in description.encoder() for net in item.outputs}
     loads = {}
-    for net in sorted(outputs | {"ck2", "ck2b"}):
+    for net in sorted(outputs | {"ck1", "ck1b"}):
         value = sizing.net_ff(net, nets, widths, caps, {})
         if value > 0:
             loads[net] = value
@@ -181,6 +177,7 @@ def slice_deck(header, sizes, load_ff, loads):
             lines += netlist.subcircuit(variant, sizes, parametric=searched)
     lines += ["Vdd vdd 0 {vdd}", f"V{SHIFT_ON} {SHIFT_ON} 0 {{vdd}}", f"V{SHIFT_OFF} {SHIFT_OFF} 0 0"]
     lines += function.sources(function.Stimulus(delay.CODES))
+    lines += delay.time_grid(STEP_PS, delay.windows())
     for item in found:
         nets = " ".join(ports.get(net, net) for _, net in item.pins)
         lines.append(f"X{item.name} {nets} vdd 0 pdwa_{item.variant}")
@@ -192,8 +189,7 @@ def slice_deck(header, sizes, load_ff, loads):
 
 
 def slice_probes(shifted):
-    return (function.THERM[0], "phi2") + tuple(f"code{bit}" for bit in range(description.POINTER_BITS)) \
-        + (shifted, SEL)
+    return delay.inputs() + tuple(f"code{bit}" for bit in range(description.POINTER_BITS)) + (shifted, SEL)
 
 
 def slice_nets(shifted):
@@ -228,7 +224,7 @@ class Corner:
                  for variant in searched for device, width in netlist.widths(sizes, variant).items()]
         step = STEP_PS
         self.session.command(alter + ["reset"] + function.WRDATA
-                             + [f"tran {step:g}p {delay.stop_ns():g}n 0 {step:g}p",
+                             + [f"tran {step:g}p {delay.stop_ns():g}n 0 {delay.MAX_STEP_NS:g}n",
                                 "wrdata slice.txt " + " ".join(f"v({name})" for name in names)])
         trace = function.read_trace(trace_file, names)
         return delay.measure(trace, self.corner.vdd, slice_nets(self.shifted))
@@ -245,18 +241,16 @@ def shortfall(limits_, figures):
     """Sum over corners of how far each bound is missed, in parts of the bound."""
     total = 0.0
     for found in figures.values():
-        total += max(0.0, found.total_ns / limits_.total_ns - 1)
-        total += max(0.0, found.shifter_ns / limits_.shifter_ns - 1)
-        total += max(0.0, found.t_sel_ns / limits_.t_sel_ns - 1)
+        for name in BOUNDS:
+            total += max(0.0, getattr(found, name) / getattr(limits_, name) - 1)
     return total
 
 
 def misses(limits_, figures):
     found = []
     for corner, figure in figures.items():
-        for name, bound in (("total_ns", limits_.total_ns), ("shifter_ns", limits_.shifter_ns),
-                            ("t_sel_ns", limits_.t_sel_ns)):
-            value = getattr(figure, name)
+        for name in BOUNDS:
+            value, bound = getattr(figure, name), getattr(limits_, name)
             if value > bound:
                 found.append(f"{name} {value:.3f} over {bound:.3f} at {corner}")
     return found
@@ -355,7 +349,8 @@ def best_before(history, share):
 
 def rounded(figures):
     return {corner: {"encoder_ns": round(found.encoder_ns, 4), "shifter_ns": round(found.shifter_ns, 4),
-                     "t_sel_ns": round(found.t_sel_ns, 4), "total_ns": round(found.total_ns, 4)}
+                     "sel_ns": round(found.sel_ns, 4), "sel_settle_ns": round(found.sel_settle_ns, 4),
+                     "total_ns": round(found.total_ns, 4)}
             for corner, found in figures.items()}
 
 
@@ -373,8 +368,7 @@ def design(first, result, limits_, predicted, first_predicted, seed):
                        "area_um2": round(area_um2(result.sizes), 3),
                        "area_nine_tenths_um2": round(best_before(result.history, 0.9), 3),
                        "first_area_um2": round(area_um2(first), 3),
-                       "bounds": {"total_ns": round(limits_.total_ns, 4), "shifter_ns": round(limits_.shifter_ns, 4),
-                                  "t_sel_ns": limits_.t_sel_ns},
+                       "bounds": {name: round(getattr(limits_, name), 4) for name in BOUNDS},
                        "predicted": rounded(predicted), "first_cut": rounded(first_predicted)}}
 
 

@@ -26,9 +26,9 @@ We keep a1 = 1, so Cint = Cs and the feedback factor of the OTA stays near 0.5. 
 | Swing of integrators 1, 2, 3 | 0.086 V, 0.400 V, 0.400 V |
 | Largest first-integrator step | 0.123 V |
 | Settling bench step (largest plus 20%) | 0.147 V |
-| Worst consecutive pair (DR-15) | input -0.026 V, code 14 then 17, bracket 0.149 V |
+| Cycle of the largest step | cycle 11273, input -0.026 V, code 17, Pseudo DWA pointer 11 |
 
-The worst pair is the cycle with the largest |T_new - α T_old|, where T_old and T_new are the steps that the previous and the new code would give and α = 1 - exp(-t_sel/τ). Until the selection logic and the OTA are built, it uses the plan's t_sel of 0.5 ns and τ of 1.07 ns, and the file says so.
+The settling bench's stimulus is the cycle of the largest step: its input sample, its code and the pointer that the Pseudo DWA reference model holds at that cycle, run on the loop's codes from the first cycle (`[largest_step]` of `design/loop.toml`). The selection latch is open in φ1, so the DAC holds the new code's selection before the φ2 edge and the previous code does not enter the transfer (design review DR-23). The worst pair of consecutive codes that the loop used to write under an assumed t_sel of 0.5 ns is gone with it.
 
 ## Model
 

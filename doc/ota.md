@@ -20,32 +20,34 @@ Every gate voltage comes from `ibias`. The nfet mirrors and the sinks share the 
 
 | Group | Device | W (µm) | L (µm) | Fingers |
 |---|---|---|---|---|
-| pair | pfet_01v8 | 440.55 | 0.18 | 89 |
-| tail | pfet_01v8 | 795 | 0.5 | 159 |
-| sink | nfet_01v8 | 477.12 | 1 | 96 |
-| ncas | nfet_01v8 | 74.1 | 0.5 | 15 |
-| pcas | pfet_01v8_lvt | 533.93 | 0.35 | 107 |
-| source | pfet_01v8 | 59.52 | 0.5 | 12 |
-| source_cmfb | pfet_01v8 | 178.56 | 0.5 | 36 |
+| pair | pfet_01v8 | 321.1 | 0.18 | 65 |
+| tail | pfet_01v8 | 723.55 | 0.5 | 145 |
+| sink | nfet_01v8 | 434.13 | 1 | 87 |
+| ncas | nfet_01v8 | 75.52 | 0.5 | 16 |
+| pcas | pfet_01v8_lvt | 486.08 | 0.35 | 98 |
+| source | pfet_01v8 | 54.23 | 0.5 | 11 |
+| source_cmfb | pfet_01v8 | 162.69 | 0.5 | 33 |
 | bias_n | nfet_01v8 | 7.02 | 1 | 2 |
 | bias_p | pfet_01v8 | 9.36 | 0.5 | 2 |
 | bias_ncas | nfet_01v8 | 0.76 | 1 | 1 |
 | bias_pcas | pfet_01v8_lvt | 11.58 | 1 | 3 |
-| cmfb_tail | nfet_01v8 | 33.53 | 1 | 7 |
-| cmfb_pair | nfet_01v8_lvt | 63.7 | 0.35 | 13 |
-| cmfb_load | pfet_01v8 | 44.64 | 0.5 | 9 |
+| cmfb_tail | nfet_01v8 | 30.52 | 1 | 7 |
+| cmfb_pair | nfet_01v8_lvt | 57.96 | 0.35 | 12 |
+| cmfb_load | pfet_01v8 | 40.68 | 0.5 | 9 |
 
-The design currents are 849 µA in each half of the pair, 509 µA in each folded branch and 96 µA in each feedback pair, 2.99 mA from the supply with the bias. Three quarters of each upper source is under the common-mode feedback, because the branch current is the difference of the sinks' and the tail's mirrored currents and those drift apart over corners. The widths are totals over the fingers, as LVS compares them.
+The design currents are 773 µA in each half of the pair, 464 µA in each folded branch and 87 µA in each feedback pair, 2.73 mA from the supply with the bias. Three quarters of each upper source is under the common-mode feedback, because the branch current is the difference of the sinks' and the tail's mirrored currents and those drift apart over corners. The widths are totals over the fingers, as LVS compares them.
 
 ## What the loop asks
 
-`ticas size ota` reads the unit capacitor, the loop coefficients, the settling step and the worst pair of consecutive codes, and the three binding rows with a margin of 10%: a gain of at least 165 V/V, settling in 7.09 ns and 0.0909% left when φ2 opens.
+`ticas size ota` reads the unit capacitor, the loop coefficients, the settling step and the loop's cycle with the largest step, and the three binding rows with a margin of 10%: a gain of at least 165 V/V, settling in 7.09 ns and 0.0909% left when φ2 opens.
 
-The settling bench drives the worst pair from `design/loop.toml`, codes 14 then 17, with the input moved to -0.0506 V so that the new step is the 0.147 V settling step. With the plan's t_sel of 0.5 ns the single-pole error left at 7.51 ns is
+The settling bench drives the cycle of the largest step from `design/loop.toml`, code 17 with the Pseudo DWA pointer at 11, with the input moved to -0.0506 V so that the step is the 0.147 V settling step, and its mirror. The selection latches of the logic are open in φ1, so the selection is in place before the φ2 edge (design review DR-23), and a single pole leaves
 
-    |T_new - (1 - exp(-t_sel/τ)) T_old| exp(-(7.51 ns - t_sel)/τ) / |T_new|
+    exp(-7.51 ns/τ)
 
-which meets 0.0909% up to τ = 0.984 ns. At ss and 125 °C, with the high-capacitance MIM, the pair's gate and the summing-node switches, the feedback factor is 0.448 and the load of each half is 2.47 pF, so a single pole would need gm = C/(βτ) of 5.6 mS. The sized pair has 9.0 mS there: the switches, the folding node and the allowance below take the rest.
+of the step when φ2 opens, which meets 0.0909% up to τ = 1.072 ns. At ss and 125 °C, with the high-capacitance MIM, the pair's gate and the summing-node switches, the feedback factor is 0.457 and the load of each half is 2.44 pF, so a single pole would need gm = C/(βτ) of 5.0 mS. The sized pair has 7.8 mS there: the switches, the folding node and the allowance below take the rest.
+
+Until the selection logic's clocking changed, the loop wrote a worst pair of consecutive codes (14 then 17) under an assumed t_sel of 0.5 ns, the settling bench drove it unrotated, and the OTA was sized for τ = 0.984 ns at 4.82 mW (commit ae0aa85). Sized again on the largest step, the same search gives the design above at 4.41 mW.
 
 ## Sizing
 
@@ -61,18 +63,18 @@ Both topologies were searched at the worst-corner load (DR-12):
 
 | Topology | Input common mode | Best power at ss, 125 °C | Result |
 |---|---|---|---|
-| Folded cascode, pfet pair | 0.3 V | 4.82 mW | met every row with the margin |
-| Telescopic, nfet_01v8_lvt pair | 0.95 V | 3.83 mW | missed: 133 V/V at ss 125 °C |
+| Folded cascode, pfet pair | 0.3 V | 4.41 mW | met every row with the margin |
+| Telescopic, nfet_01v8_lvt pair | 0.95 V | 3.40 mW | missed: 131 V/V and 7.11 ns (target 7.09 ns) at ss 125 °C |
 
-The telescopic stage needs about 1 V at its input to keep its tail in saturation at ss and -40 °C, and there only a pfet_01v8_lvt switch conducts (about 15 to 18 kΩ·µm). Its sum switch then has to be 464 µm wide and its reset switch 1114 µm, which brings β down to 0.36 and the gm it needs up to 8.2 mS. Within its 40 trials it did not reach the gain target at ss and 125 °C. The stretch row `ota_power` (1.5 mW) is missed by both; it gates nothing.
+The telescopic stage needs about 1 V at its input to keep its tail in saturation at ss and -40 °C, and there only a pfet_01v8_lvt switch conducts (about 15 to 18 kΩ·µm). Its sum switch then has to be 464 µm wide and its reset switch 1114 µm, which brings β down to 0.36 and the gm it needs up to 8.2 mS. Within its 40 trials it reached neither the gain target nor, by 0.02 ns, the settling target at ss and 125 °C. The stretch row `ota_power` (1.5 mW) is missed by both; it gates nothing.
 
 At ss and 125 °C the sizing's hand figures and ngspice agree within 10%, which a test holds:
 
 | Quantity | Hand | ngspice (gain deck) |
 |---|---|---|
-| gm of one half of the pair | 8.91 mS (gm/Id 10.5 from the table at the design current density) | 8.99 mS |
-| Drain current of one half | 849 µA (the mirror ratio) | 797 µA |
-| Supply power | 4.84 mW (2.99 mA × 1.62 V) | 4.82 mW |
+| gm of one half of the pair | 7.73 mS (gm/Id 10.0 from the table at the design current density) | 7.80 mS |
+| Drain current of one half | 773 µA (the mirror ratio) | 724 µA |
+| Supply power | 4.42 mW (2.73 mA × 1.62 V) | 4.41 mW |
 
 ## Switches
 
@@ -84,7 +86,7 @@ The switch cell (`cells/switches.spice`, written by `ticas netlist switches` fro
 | Reference to refp (1.31 V) | pfet_01v8 | 24.5 | 0.042 ns | ss -40 °C | 0.05 ns |
 | Reference to refn (0.31 V) | nfet_01v8 | 5 | 0.039 ns | ss 125 °C | 0.05 ns |
 | Top plate to 0.3 V (φ1e) | nfet_01v8 | 78 | 0.083 ns | ss 125 °C, 0.35 V | 0.1 ns |
-| Top plate to the OTA input (φ2) | nfet_01v8 | 95 | 0.034 ns | ss 125 °C, 0.35 V | 0.1 ns |
+| Top plate to the OTA input (φ2) | nfet_01v8 | 87 | 0.037 ns | ss 125 °C, 0.35 V | 0.1 ns |
 
 At 0.3 V the summing-node switches are worst at 125 °C, not at -40 °C. The input switches' linearity, the sampling bench and the layout of the cell come in their own issue.
 

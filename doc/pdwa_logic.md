@@ -1,13 +1,13 @@
 # Pseudo DWA selection logic
 
-The `pdwa_logic` cell turns the flash's thermometer code into the element selection of the 31-unit DAC. It rotates the code by a pointer in a five-stage transmission-gate shifter, latches the rotated code at the φ2 edge onto `sel[0:30]`, and moves the pointer on by the code, in one's complement modulo 31. Every 128th cycle, from cycle 8 after reset, the code's least significant bit is inverted for the pointer update only, which skips or re-selects one element (Pseudo DWA, section III of the reference paper). The cell is static CMOS apart from the shifter's transmission gates, and every device is a kit `nfet_01v8` or `pfet_01v8` at L = 0.15 µm. It has a schematic only: the layout generator is the subject of its own issue, and the cell's rows are judged on the schematic (`selection_function/schematic` and `selection_delay/schematic`) until then.
+The `pdwa_logic` cell turns the flash's thermometer code into the element selection of the 31-unit DAC. It rotates the code by a pointer in a five-stage transmission-gate shifter, passes the rotated code onto `sel[0:30]` through latches that are open in φ1 and hold it through φ2, and moves the pointer on by the code, in one's complement modulo 31. Every 128th cycle, from cycle 8 after reset, the code's least significant bit is inverted for the pointer update only, which skips or re-selects one element (Pseudo DWA, section III of the reference paper). The cell is static CMOS apart from the shifter's transmission gates, and every device is a kit `nfet_01v8` or `pfet_01v8` at L = 0.15 µm. It has a schematic only: the layout generator is the subject of its own issue, and the cell's rows are judged on the schematic (`selection_function/schematic` and `selection_delay/schematic`) until then.
 
 ## Ports
 
 | Port | Direction | Description |
 |---|---|---|
 | `therm[0:30]` | input | Thermometer code from the flash, valid 1.5 ns after the φ1 edge and held through φ2 |
-| `sel[0:30]` | output | Element selection, from the latches that open at the φ2 edge, held through the next φ1 |
+| `sel[0:30]` | output | Element selection, settled in φ1 through latches open in φ1, held through φ2 |
 | `phi1`, `phi2` | input | Non-overlapping clocks |
 | `rst` | input | Synchronous reset: the pointer to 0 and the counter to 119, taken in φ2 |
 | `vdd`, `vss` | supply | 1.62 V and ground |
@@ -19,7 +19,7 @@ One description (`ticas/pdwa/description.py`) lists the block as instances of se
 | Part | Instances | Devices | What it does |
 |---|---|---|---|
 | Shifter | 217 | 744 | Five stages of 31 muxes; stage k of column i passes column i or column (i - 2^k) mod 31, under the pointer bit k and its complement; inverting buffers after the third and fifth stages |
-| Selection latches and drivers | 93 | 372 | One latch a column, open in φ2, then two inverters onto `sel` |
+| Selection latches and drivers | 93 | 372 | One latch a column, open in φ1, then two inverters onto `sel` |
 | Encoder | 71 | 246 | The code's bits from the 1-to-0 transition of the padded thermometer code, see below; its gates are variants of their own (`encoder_inv`, `encoder_nand2`, `encoder_nor2`), so the search sizes them apart from the adder's and the counter's |
 | Counter | 38 | 260 | Seven-bit synchronous binary counter, reset to 119, whose terminal count (127) comes at cycle 8 and every 128 cycles after |
 | Inversion mux | 1 | 4 | Takes the code's LSB or its complement, on the terminal count |
@@ -28,7 +28,7 @@ One description (`ticas/pdwa/description.py`) lists the block as instances of se
 | Clocks | 5 | 10 | Two inverters for each phase, and the reset's complement |
 | Total | 501 | 2048 | |
 
-The registers are pairs of latches, the first open in φ2 and the second in φ1, so the pointer and the counter move at the φ1 edge. During φ1 the shifter settles with the new pointer and then with the code, 1.5 ns after the edge. At the φ2 edge the shifter's output is steady, because neither the pointer nor the flash's code moves in φ2, and one latch a column passes it to `sel`. The adder has φ1 and φ2 to form the next pointer, which the registers take at the end of φ2. The plan's clocking has the pointer register take the next pointer at the φ2 edge; with that timing the shifter's output would change in φ2 and every column would need a second latch, 248 devices more, which the function bench's time cannot carry.
+The registers are pairs of latches, the first open in φ2 and the second in φ1, so the pointer and the counter move at the φ1 edge. During φ1 the shifter settles with the new pointer and then with the code, 1.5 ns after the edge, and the selection latches, open in φ1, pass it to `sel`. They close as φ1 falls and hold `sel` through φ2, so the selection is in place before the φ2 edge, when the switch cell's φ2 gating closes the reference switches; the changes of `sel` during φ1 reach no capacitor. Neither the pointer nor the flash's code moves in φ2, so one latch a column is enough. The adder has φ1 and φ2 to form the next pointer, which the registers take at the end of φ2. The first drawing of this block had the selection latch open in φ2, which put the logic's delay and the previous code into the OTA's settling (design review DR-23).
 
 The encoder is the plan's transition detector with its terms grouped. The code is padded with a 1 below bit 0 and a 0 above bit 30 (design review DR-11). Bit k of y is set when the transition lies in one of the runs of 2^k positions that start at 2^k, 3·2^k and so on, and a run from a to b holds it exactly when `therm[a-1]` is high and `therm[b]` low. The last run of each bit ends on the padding, so its term is `therm[a-1]` alone, and y = 31 encodes as 31 and y = 0 as 0. That is 31 terms and 26 gates in NAND and NOR trees instead of 31 transition detectors and 75 gates, 246 devices instead of 494. A test walks every code from 0 to 31 through the description's gates.
 
@@ -44,7 +44,7 @@ The gate and junction capacitance per µm come from the project's gm/Id tables a
 |---|---|---|
 | Unit (inverter, latch, flip-flop) | 0.42 / 1.37 | |
 | `pointer_pre`, `pointer_driver` | 2.17 / 7.08, 6.51 / 21.24 | 155 fF on each shifter select line (31 muxes) |
-| `clock_driver` (first cut) | 6.02 / 19.64 | 143 fF on `ck2b` (31 latches and 12 flip-flops) |
+| `clock_driver` (first cut) | 6.02 / 19.64 | 143 fF on `ck1b` (31 latches and 12 flip-flops) |
 
 The `sel` load is the gate capacitance of what each `sel` drives in the switch cell, from the switch sizing in `design/ota.toml`: the select inverter (1.07 / 2.14 µm), the P side's NAND input (2.23 / 4.46 µm) and NOR input (1.0 / 3.0 µm), 4.30 µm of nfet and 9.60 µm of pfet gate, 19.59 fF. A test compares the per-µm figure with the kit's model card (Cox over the effective length plus the overlaps): 1.577 against 1.532 fF/µm for the nfet and 1.403 against 1.355 fF/µm for the pfet. Wiring is not counted yet; the layout brings it.
 
