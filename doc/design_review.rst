@@ -70,12 +70,11 @@ to a later block, the last column says so.
        paper's NMOS shifter, which the statement of work does not require.
      - Partly. The logic's shifter uses transmission gates with inverting
        buffers after the third and fifth stages. On the schematic with the
-       searched sizes, ``pdwa_delay`` reads the shifter at 0.43 ns and
-       encoder plus shifter at 1.53 ns at ss and -40 °C, the worst corner,
-       and ``pdwa_function`` meets its row at every corner (``signoff sim``
-       of both benches before the commit of the sizing search, in the
-       selection logic's datasheet). The extracted cell comes with its
-       layout.
+       searched sizes, ``pdwa_delay`` reads the shifter at 0.54 ns and
+       encoder plus shifter at 1.59 ns at ss and -40 °C, the worst corner,
+       and ``pdwa_function`` meets its row at every corner (``.ci/run`` of
+       commit c857be9, in the selection logic's datasheet). The extracted
+       cell comes with its layout.
    * - DR-3
      - high
      - The fault build reran the sizing search, which undid the halved-pair
@@ -88,11 +87,14 @@ to a later block, the last column says so.
        copy's figures until a check that a designer would hold anyway catches
        it (the OTA's in-band input noise against the kT/C excess factor is
        the first candidate).
-     - Partly. ``make views`` builds from ``design/ota.toml`` without the
-       search, the sizing report gives the halved pair's figures at every
-       corner, and ``tests/faults/halved_input_pair.patch`` is entered as a
-       fault on the schematic (O-4). The LVS device list of the faulty copy
-       comes with the OTA layout.
+     - ``make views`` builds from ``design/ota.toml`` without the search,
+       the sizing report gives the halved pair's figures at every corner, and
+       ``tests/faults/halved_input_pair.patch`` is a fault whose build draws
+       and extracts the faulty copy. On the OTA sized on the loop's largest
+       step (DR-23) the faulty copy settles in 7.89 ns and leaves 0.145% at
+       ss and 125 °C, past both bounds, and the fault is caught by
+       ``spec:settling_window/schematic`` (``.ci/run`` of commit c857be9).
+       No noise check was needed (design review DR-22).
    * - DR-4
      - high
      - At 32768 points the largest in-band bin is mostly noise, so even an

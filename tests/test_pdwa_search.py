@@ -118,6 +118,13 @@ def test_cost_is_the_area_only_when_every_corner_meets(bounds, committed):
                                                 f"at {order[1]}"]
 
 
+def test_every_area_costs_less_than_a_miss(first):
+    # a feasible point of the greatest area must not read as infeasible
+    largest = search.scaled(first, {group: search.SCALES[1] for group in search.GROUPS})
+    assert search.area_um2(largest) < search.INFEASIBLE
+    assert search.area_um2(largest) > 1e3
+
+
 def test_missing_delay_row_fails():
     with pytest.raises(search.SearchError, match="0 selection_delay rows"):
         search.delay_row({"spec": [{"name": "settling", "max": 7.8}]}, "limits")

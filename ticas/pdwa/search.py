@@ -48,7 +48,10 @@ GENERATIONS = 5
 # first-cut sizes at ss -40 C, with one step over the whole run, the whole block's delays
 # moved by 3% from a 20 ps step to 50 ps.
 STEP_PS = 50
-INFEASIBLE = 1e3
+
+# A point that misses a bound costs more than any area: every searched scale at its top
+# gives 1369 um2 on the first cut of the committed OTA's loads.
+INFEASIBLE = 1e4
 
 TRACE = "pdwa_logic_trace.csv"
 

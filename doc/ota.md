@@ -57,7 +57,7 @@ A seeded compass search then moves five variables in steps of 25% that halve whe
 
 The lumped deck still leaves out the extracted array's parasitics and the switch cell's transistors. On the first sized design (3.37 mW, a signoff run of the working tree that was not committed) the settling bench read the settling time 0.12 to 0.65 ns later than the lumped deck, and at ss and 125 °C it read 8.11 ns and 0.20% where the lumped deck had read 7.46 ns and 0.090%. The search therefore times its figures from a φ2 edge 0.7 ns earlier than the real one (`MODEL_ALLOWANCE_NS`), so the settling times in `design/ota.toml` are 0.7 ns longer than the lumped deck's own.
 
-A trial's cost is the largest supply power over the corners if every row meets its target and the output common mode is within 50 mV of 0.81 V at every corner, and otherwise a penalty that grows with the shortfalls. The budget is 40 trials a topology with seed 1, about eight minutes on two cores. `ticas size ota` also writes every trial of both topologies to `design/ota_trace.csv`. The tests no longer rerun the whole search: they re-evaluate the committed point at every corner against the figures in `design/ota.toml` and replay the first three trials of each topology against the trace. In pytest runs on two cores before the commit of the selection logic's search, the whole search's test took 153 s and the two new simulating tests 22 s together. `make size` reruns it whole.
+A trial's cost is the largest supply power over the corners if every row meets its target and the output common mode is within 50 mV of 0.81 V at every corner, and otherwise a penalty that grows with the shortfalls. The budget is 40 trials a topology with seed 1: about eight minutes on two cores for the first sizing, and 1.6 minutes for the present one with its five corners at once on six cores (`ticas size ota --jobs 5`). `ticas size ota` also writes every trial of both topologies to `design/ota_trace.csv`. The tests no longer rerun the whole search: they re-evaluate the committed point at every corner against the figures in `design/ota.toml` and replay the first three trials of each topology against the trace. In pytest runs on two cores before the commit of the selection logic's search, the whole search's test took 153 s and the two new simulating tests 22 s together. `make size` reruns it whole.
 
 Both topologies were searched at the worst-corner load (DR-12):
 
@@ -94,11 +94,11 @@ At 0.3 V the summing-node switches are worst at 125 °C, not at -40 °C. The inp
 
 ![OTA layout](ota.png)
 
-`ticas draw ota` draws the cell from `design/ota.toml` and the wiring table that the schematic writer also reads, so a change of sizes (the halved-pair fault, say) moves the schematic and the layout together. The picture comes from `build/gds/ota.gds` through `doc/layout_picture.py`. The cell is 99.8 µm wide and 281 µm tall (28,052 µm², signoff's figure in the CI run of the Figures).
+`ticas draw ota` draws the cell from `design/ota.toml` and the wiring table that the schematic writer also reads, so a change of sizes (the halved-pair fault, say) moves the schematic and the layout together. The picture comes from `build/gds/ota.gds` through `doc/layout_picture.py`. The cell is 105.2 µm wide and 259.9 µm tall (27,332 µm², the bounding box of the GDS that `make views` drew for commit c857be9); the first sizing's cell was 99.8 µm by 281 µm.
 
 Every transistor is drawn by the project's generator (`ticas/layout/mos.py`) from the kit's layers. A unit is an island of diffusion with two fingers, source, drain and source, contacted on every column, with the two gates joined by a poly strap below the diffusion and contacted there under npc. Gates go down to met2 tracks under the row and sources and drains go up on met1 to met2 tracks over it. A tie stripe of tap, li1, met1 and met2 runs between rows, and stripes and two tap columns close a ring around each group. Each device kind is also drawn alone at two sizes (`ticas draw devices`), and `signoff run` holds these eight cells to drc and lvs beside the blocks.
 
-Devices of one model and length share a ring, and the seven rings are stacked from the bottom:
+Devices of one model and length share a ring, and the seven rings are stacked from the bottom (rows and sizes as drawn for the first sizing, commit ae0aa85; the present rings hold the same devices, and their sizes were not read again):
 
 | Ring | Devices | Rows | Size (µm) |
 |---|---|---|---|
@@ -112,15 +112,15 @@ Devices of one model and length share a ring, and the seven rings are stacked fr
 
 The pfet rings share one n-well. Inside a ring the units sit on a grid that is point symmetric for every device and mirror symmetric about the vertical axis with each device exchanged for its partner (`pair_p` for `pair_n`, `sink_n` for `sink_p`, `cm_ref1` for `cm_ref2`, and so on). So the input pair and every mirror in the ring are common centroid on the axis, and the two halves of the differential path are mirror images; `tests/test_ota_layout.py` checks both on the drawn units. Bias devices without a partner stand as one-finger units in a centre column, in pairs of rows about the middle, so the reference diode shares its centroid with the sinks and tails it sets. Every row ends in a dummy unit on each side, tied off to the ring's supply.
 
-To fill the symmetric grid the drawn finger counts differ a little from the schematic's: the pair has 88 fingers of 5.005 µm against 89 of 4.95 µm, the pfet cascodes 108 against 107, the nfet cascodes 16 against 15, the feedback pairs 12 against 13, the tail 160 against 159. LVS compares the total widths, and these agree within 0.1%.
+To fill the symmetric grid the drawn finger counts differ a little from the schematic's. On the first sizing (commit ae0aa85) the pair had 88 fingers of 5.005 µm against 89 of 4.95 µm, the pfet cascodes 108 against 107, the nfet cascodes 16 against 15, the feedback pairs 12 against 13, the tail 160 against 159; these counts were not read again on the present sizing. LVS compares the total widths, which signoff's lvs matched in the CI run of c857be9.
 
-Tracks leave each ring on met2 for met3 trunks in both margins. A net of the n side (`inp`, `foldn`, `outn`, `highn`, `cmt2`) has its trunk on the left and its partner the mirrored trunk on the right, and nets without a partner have both. The lower half of each ring takes the upper half's track order with partners exchanged, so `inp` and `inn` (and `outp` and `outn`) run the same lengths beside the same neighbours. In the extraction that `make views` writes for this tree, read with `ticas.layout.parasitics`, `inp` carries 59.0 fF of wiring and `inn` 58.9 fF: 22.7 fF to vdd, 17.4 fF between the two, 9.6 fF to its own folding node and 7.8 fF to the tail. That is the wiring's share of the summing-node capacitance that enters β; the pair's gate capacitance comes on top. Each output carries 216 fF of wiring (76 fF of it to the cascode source beside it) and each folding node 338 fF.
+Tracks leave each ring on met2 for met3 trunks in both margins. A net of the n side (`inp`, `foldn`, `outn`, `highn`, `cmt2`) has its trunk on the left and its partner the mirrored trunk on the right, and nets without a partner have both. The lower half of each ring takes the upper half's track order with partners exchanged, so `inp` and `inn` (and `outp` and `outn`) run the same lengths beside the same neighbours. In the extraction that `make views` wrote for the first sizing (commit ae0aa85), read with `ticas.layout.parasitics`, `inp` carried 59.0 fF of wiring and `inn` 58.9 fF: 22.7 fF to vdd, 17.4 fF between the two, 9.6 fF to its own folding node and 7.8 fF to the tail. That is the wiring's share of the summing-node capacitance that enters β; the pair's gate capacitance comes on top. Each output carried 216 fF of wiring (76 fF of it to the cascode source beside it) and each folding node 338 fF.
 
 The implant enclosure of diffusion and tap (nsd.5a and psd.5a, and nsd.5b and psd.5b, 0.125 µm) is not flagged by the DRC that sign-off runs. The project's own check (`ticas check implant`, KLayout) covers it on the OTA, the DAC array and the single devices in `make test`. That rule is covered by this check alone and not by sign-off.
 
 ### Extracted netlist
 
-Magic writes each of the 1122 drawn fingers as an instance of its own, which made the settling bench about three times slower than on the schematic. `make views` therefore runs `signoff extract` on the cell and joins the fingers that share all four nets, their size and their junction areas into one instance with `m` (`ticas merge`), which leaves 73 instances and every capacitor as Magic wrote it. Fingers are joined only inside their own subcircuit (design review C-2). The joined instance also sets the kit's `mult` to the same count, because the kit scales a device's mismatch with `mult` and not with `m`: over twelve mismatch seeds the current of three joined fingers spread 1.00 times as much as that of the three fingers drawn, and 1.74 times as much with `m` alone (`tests/test_parasitics.py`). signoff signs off on that netlist (`extracted` in `signoff/ticas.toml`) after matching it with the schematic. The join is exact. At tt `ota_ac`'s deck, run in ngspice outside sign-off on both netlists, printed the same power, gain, unity-gain frequency and phase margin to seven digits (4.569108 mW, 492.2255 V/V, 488.5525 MHz, 61.7567°), and the settling bench's pair step gave the same settling time within 0.5 ps and window error within 0.0001% at tt, ss 125 °C, ff -40 °C and ff 125 °C (a signoff run of this tree without the join, stopped after the pair's runs, against one with it).
+Magic writes each drawn finger as an instance of its own (968 on the present sizing, dummies included, 1122 on the first), which made the settling bench about three times slower than on the schematic. `make views` therefore runs `signoff extract` on the cell and joins the fingers that share all four nets, their size and their junction areas into one instance with `m` (`ticas merge`), which leaves 73 instances and every capacitor as Magic wrote it. Fingers are joined only inside their own subcircuit (design review C-2). The joined instance also sets the kit's `mult` to the same count, because the kit scales a device's mismatch with `mult` and not with `m`: over twelve mismatch seeds the current of three joined fingers spread 1.00 times as much as that of the three fingers drawn, and 1.74 times as much with `m` alone (`tests/test_parasitics.py`). signoff signs off on that netlist (`extracted` in `signoff/ticas.toml`) after matching it with the schematic. The join is exact. On the first sizing (commit ae0aa85), at tt `ota_ac`'s deck, run in ngspice outside sign-off on both netlists, printed the same power, gain, unity-gain frequency and phase margin to seven digits (4.569108 mW, 492.2255 V/V, 488.5525 MHz, 61.7567°), and the settling bench's pair step gave the same settling time within 0.5 ps and window error within 0.0001% at tt, ss 125 °C, ff -40 °C and ff 125 °C (a signoff run of this tree without the join, stopped after the pair's runs, against one with it).
 
 The cell is extracted with capacitance only. In `signoff run` and `signoff extract` runs of this tree's first layout with `parasitics = "rc"`, Magic's resistance extraction gave 75,627 resistors, 61,425 of them on vdd where the n-well and the tie contacts are meshed, and ngspice had not finished `ota_ac`'s operating point at tt after six minutes. With the tie contacts thinned to one every 2 µm it still gave 31,441. A reduced copy of that netlist (resistors under 1 Ω shorted, over 1 MΩ opened), run with `ota_ac`'s deck in ngspice outside sign-off, took 3 min at tt and read 410 V/V, 451 MHz and 58.2°; that reduction is ours and crude, so those figures are not signed off and the gain's 17% drop against the capacitance-only netlist is not explained yet. For the DAC array the resistance changes no weight by as much as 0.001 fF (`doc/dac_array.md`).
 
@@ -128,9 +128,11 @@ The cell is extracted with capacitance only. In `signoff run` and `signoff extra
 
 `ota_ac` (`benches/ota_ac.sp`, written by `ticas bench ota_ac`) closes the OTA's differential DC loop through 1e12 Ω into 1 F and reads the open-loop gain at 100 Hz, with the common-mode feedback working and the inputs at 0.3 V (DR-7). The gain is the in-phase part of the differential output over the stimulus, so an OTA of the wrong sense reads negative and fails the row (design review C-4). It prints `gain_vv`, `power_mw` (all the supply current, the reference current included), the unity-gain frequency and the phase margin, with 2.28 pF on each output. The same circuit gives the OTA gain to `mc` and `loop_tone`, in the run that measures the weights of the corner and mismatch sample. A 5 mV offset source at the input moves that gain by less than 5% (a test).
 
-`settle` (`benches/settle.py`) is the charge-transfer circuit: the extracted DAC array, the switch cell's schematic, the extracted OTA, Cint of 31 units and the next stage's 400 fF as MIM capacitors, and clocks with 0.3 ns between the phases and φ1e falling 0.2 ns before φ1. The selection changes from the previous code to the new one on the edges that the selection logic gives at the same corner (design review SR-1): a first run of the logic's schematic (`ticas.pdwa.delay.sel_edges`, the function bench's clocks, sources, `sel` loads and transient settings) takes it from reset through one φ2 edge where every `sel` rises and one where every `sel` falls, and reads for each the last `sel` to cross half the supply and its 10% to 90% transition. The main run replays them: each bit that rises or falls moves on a straight ramp through that middle, 0% to 100% in the transition over 0.8, timed from the middle of the deck's own φ2 edge. The OTA's sizing still assumes t_sel = 0.5 ns. One ngspice process runs two transients: the pair and its mirror (codes 17 then 14, input negated), each with φ2 held for 30 ns. The circuit is the same as drawn until φ2 starts to fall 7.51 ns after its edge, so the held run gives both the error left when φ2 opens and the settled value. In the six-core signoff run behind the Figures, which still ran the drawn transients as well, both gave the same figures to 0.00001% of the step at every corner and sign, and a test holds every clock of the two runs equal up to that instant. The hold was 60 ns until CI time ran short. Reading a 60 ns run at 30 ns rather than at its end moved the settling time by at most 0.0040 ns and the error left when φ2 opens by at most 0.00084% of the step, at every corner and sign (`tests/cases/make_settle_hold.py` on the committed design, with the schematic cells and the same reference `sel` edges at every corner). A test holds the two reads within 0.005 ns and 0.001% of each other and fails once the deck changes, so the run must then be repeated. The transients run at reltol 1e-6, vntol 0.1 µV, chgtol 1e-16 and a 10 ps maximum step (DR-8), and `ticas.settling` measures them. The bench prints both signs and the worse of each figure. The run starts from the operating point of φ1 with the plates sampled, and φ2 rises 0.6 ns in.
+`settle` (`benches/settle.py`) is the charge-transfer circuit: the extracted DAC array, the switch cell's schematic, the extracted OTA, Cint of 31 units and the next stage's 400 fF as MIM capacitors, and clocks with 0.3 ns between the phases and φ1e falling 0.2 ns before φ1. The selection logic's latches are open in φ1 and hold `sel` through φ2, so the switch cell's `sel` inputs hold the new code's selection from before the φ2 edge, and every bottom plate moves from the input to its reference at that edge (design review DR-23). The stimulus is the loop's cycle of the largest step, code 17 from the Pseudo DWA pointer 11, so units 11 to 27 go to refp, with the input moved so that the step is the 0.147 V settling step. Its mirror negates the input and sends every unit to the other reference, which is code 14 from the pointer 28, where the step's run ends (units 28 to 30 and 0 to 10). The selection is rotated as the reference model rotates it (`selection.rotate`), and a test holds both signs' selections equal to the model's for a run inside the array, one that wraps past unit 30, one from pointer 31 and the committed step; a copy of the bench without the rotation fails it. One ngspice process runs the two transients, each with φ2 held for 30 ns. The circuit is the same as drawn until φ2 starts to fall 7.51 ns after its edge, so the held run gives both the error left when φ2 opens and the settled value; in the six-core signoff run of 6451743, which still ran the drawn transients as well, both gave the same figures to 0.00001% of the step at every corner and sign, and a test holds every clock of the two runs equal up to that instant. Reading a 60 ns run at 30 ns rather than at its end moved the settling time by at most 0.0049 ns and the error left when φ2 opens by at most 0.00057% of the step, at every corner and sign (`tests/cases/make_settle_hold.py` on the committed design, with the schematic cells). A test holds the two reads within 0.005 ns and 0.001% of each other and fails once the deck changes, so the run must then be repeated. The transients run at reltol 1e-6, vntol 0.1 µV, chgtol 1e-16 and a 10 ps maximum step (DR-8), and `ticas.settling` measures them. The bench prints both signs with their code and pointer and the worse of each figure. The run starts from the operating point of φ1 with the plates sampled, and φ2 rises 0.6 ns in.
 
-At ss and 125 °C, before the commit that brought the replayed edges, `signoff sim signoff/ticas.toml settle --corner ss_hot` on two cores beside other runs read the last `sel` crossing half the supply 0.337 ns after the φ2 edge when rising and 0.371 ns when falling, with 10% to 90% transitions of 0.080 ns and 0.082 ns, and the bench gave 6.41 ns and 0.0223% for the worse sign (the mirror, codes 17 then 14), against 6.54 ns and 0.027% with the assumed 0.5 ns in the CI run of 6451743 (φ2 then held 60 ns, which moves these figures by less than 0.004 ns and 0.001%). The first run took 19 s and the two transients 50 s. The first run takes the function bench's tolerances and 1 ns step, with a source whose corners force a time point every 20 ps over the 0.8 ns after each timed φ2 edge: without it the transitions read 20 ps long. `tests/cases/make_pdwa_delay_tight.py` records the edges at ss and -40 °C beside a run at tight settings (a 5 ps step), and a test holds the two within 20 ps; on the committed netlist they agree within 0.4 ps in both middles and both transitions. A second test drives a single 1 ns pole with the replayed edge and with the code moved at the φ2 edge, and finds the ratio of the errors left when φ2 opens within 1% of [T_new - (1 - exp(-t/τ))·T_old]·exp(t/τ)/T_new at the edge's middle; a replay 25 ps off fails it.
+Until the latches opened in φ1 the bench first ran the logic's schematic at the corner and replayed its `sel` edges, 0.23 to 0.37 ns after the φ2 edge, from the previous code's selection to the new one's, both unrotated (CI run of 6e9a13d). With the logic's real rotated selections that bench would have read 6.69 ns and 0.0315% at ss and 125 °C on the OTA of that run, against its 6.41 ns and 0.0223% (design review DR-23). `signoff sim signoff/ticas.toml settle --corner ss_hot` on the committed design before the commit took 78 s on two cores beside other runs and read 6.675 ns and 0.0384%, the mirror the worse sign.
+
+A single pole of 1 ns stepped at the φ2 edge, read through the bench's own measurement, gives the window formula exp(-7.51 ns/τ) within 2% in both signs and τ·ln(1000) for the settling time (`tests/test_settle_bench.py`).
 
 Two things in the bench are there for cost and correctness:
 
@@ -139,42 +141,32 @@ Two things in the bench are there for cost and correctness:
 
 ## Figures
 
-These come from `.ci/run` on a clean clone of commit 6451743, pinned to two cores with an empty HOME (a `signoff run` on six cores of the same tree before its commit gave the same values), with the OTA on its extracted netlist, the DAC array extracted and the switches on their schematic. `ota_gain` and `ota_power` are now judged on the extracted OTA. The settling rows stay open until the switch cell is drawn, and their `/schematic` items hold the extracted OTA and array with the switches' schematic. The schematic's figures beside them are those of the CI run of commit 148af9e.
+These come from `.ci/run` on a clean clone of commit c857be9, pinned to two cores with an empty HOME, with the OTA on its extracted netlist, the DAC array extracted and the switches on their schematic. Its `signoff run` ended in SIGNOFF FAIL only because the `halved_input_pair` fault was caught while its pending row still said it was not (the row is gone since); every spec item read as below. `ota_gain` and `ota_power` are judged on the extracted OTA. The settling rows stay open until the switch cell is drawn, and their `/schematic` items hold the extracted OTA and array with the switches' schematic. The faulty copy is the `halved_input_pair` fault's, drawn and extracted, in the same run.
 
-| Corner | `ota_gain` (V/V) | Unity gain (MHz) | Phase margin | `settling` (ns) | `settling_window` (%) | `ota_power` (mW) |
-|---|---|---|---|---|---|---|
-| tt, 27 °C | 492 (488) | 489 (566) | 61.8° (69.7°) | 4.95 (5.09) | 0.0021 (0.0050) | 4.57 (4.57) |
-| ss, 125 °C | 323 (323) | 411 (482) | 62.7° (71.3°) | 6.54 (6.63) | 0.027 (0.035) | 4.81 (4.82) |
-| ss, -40 °C | 477 (478) | 556 (647) | 60.9° (68.5°) | 4.95 (5.03) | 0.0078 (0.0020) | 4.50 (4.51) |
-| ff, -40 °C | 590 (585) | 563 (649) | 60.7° (67.4°) | 3.76 (4.00) | 0.0013 (0.0013) | 4.38 (4.37) |
-| ff, 125 °C | 392 (388) | 415 (479) | 63.5° (71.3°) | 5.24 (5.32) | 0.0021 (0.0078) | 4.72 (4.71) |
+| Corner | `ota_gain` (V/V) | Unity gain (MHz) | Phase margin | `ota_power` (mW) | `settling` (ns) | `settling_window` (%) | Half pair: `settling` (ns) | Half pair: `settling_window` (%) |
+|---|---|---|---|---|---|---|---|---|
+| tt, 27 °C | 481 | 443 | 65.8° | 4.18 | 4.99 | 0.0019 | 5.98 | 0.013 |
+| ss, 125 °C | 315 | 375 | 66.5° | 4.39 | 6.68 | 0.038 | 7.89 | 0.145 |
+| ss, -40 °C | 456 | 502 | 65.2° | 4.11 | 4.97 | 0.0074 | 6.00 | 0.0022 |
+| ff, -40 °C | 578 | 513 | 64.8° | 4.01 | 3.83 | 0.0020 | 4.67 | 0.00086 |
+| ff, 125 °C | 388 | 379 | 67.2° | 4.31 | 5.22 | 0.00050 | 6.10 | 0.015 |
 
-Schematic figures in parentheses. Limits: `ota_gain` at least 150 V/V, `settling` at most 7.8 ns, `settling_window` at most 0.1%, `ota_power` at most 1.5 mW (stretch, missed at every corner). The settling figures are the worse of the pair (codes 14 then 17) and its mirror. The unity-gain frequency and phase margin are those of `ota_ac` with 2.28 pF on each output.
+Limits: `ota_gain` at least 150 V/V, `settling` at most 7.8 ns, `settling_window` at most 0.1%, `ota_power` at most 1.5 mW (stretch, missed at every corner). The settling figures are the worse of the step (code 17 from pointer 11) and its mirror (code 14 from pointer 28); at ss and 125 °C the mirror is the worse, 6.675 ns and 0.0384% against 6.649 ns and 0.0363%. The unity-gain frequency and phase margin are those of `ota_ac` with 2.28 pF on each output. The schematic's figures were not run for this sizing.
 
-Since the settling bench replays the selection logic's `sel` edges and holds φ2 30 ns, the settling rows read as below in `.ci/run` on a clean clone of commit 6e9a13d (two cores, empty HOME, SIGNOFF OPEN), with the extracted OTA and array, the switch cell's schematic and the logic's schematic. The edges are the last `sel` to cross half the supply, after the φ2 edge. The faulty copy is the `halved_input_pair` fault's, in the same run.
+On the first sizing (4.82 mW, commit ae0aa85), with the selection latch open in φ2 and the logic's edges replayed from the previous code's unrotated selection, the CI run of 6e9a13d read 6.41 ns and 0.022% at ss and 125 °C, and the faulty copy 7.35 ns and 0.083%, so the fault was not caught then. The present sizing spends 9% less power, leaves 0.038% against the 0.0909% target at the worst corner, and its faulty copy misses both settling bounds there.
 
-| Corner | `sel` rising / falling (ns) | `settling` (ns) | `settling_window` (%) | Half pair: `settling` (ns) | Half pair: `settling_window` (%) |
-|---|---|---|---|---|---|
-| tt, 27 °C | 0.281 / 0.308 | 4.76 | 0.0011 | 5.56 | 0.0055 |
-| ss, 125 °C | 0.337 / 0.371 | 6.41 | 0.022 | 7.35 | 0.083 |
-| ss, -40 °C | 0.332 / 0.361 | 4.79 | 0.0070 | 5.64 | 0.0051 |
-| ff, -40 °C | 0.230 / 0.254 | 3.53 | 0.0015 | 4.28 | 0.00095 |
-| ff, 125 °C | 0.247 / 0.275 | 5.02 | 0.0016 | 5.71 | 0.0063 |
+With the extracted OTA in the loop benches, `tone_margin` reads 11.80 dB (tt) to 13.87 dB (ss -40 °C) and `sndr_yield` 1 (40 of 40 samples, peak SNDR 86.3 dB to 86.8 dB, OTA gain 398 V/V to 582 V/V over the samples at tt), and `unit_mismatch` is unchanged at 0.053% to 0.089% (same run).
 
-The pair is still the loop's worst under the assumed t_sel of 0.5 ns and τ of 1.07 ns (codes 14 then 17 and the mirror); the loop's search for it with the measured edges and the OTA's τ is not done yet. The faulty copy meets every row at every corner, so the fault stays open; the design is not made weaker to catch it.
+On the first sizing the extracted OTA kept its gain and power within 1% of the schematic's, but its unity-gain frequency was 13% to 15% lower and its phase margin 7° to 9° lower at every corner (CI run of 6451743). Both come from capacitance that the schematic does not carry. At tt, `ota_ac`'s deck run in ngspice outside sign-off on that extracted netlist with its wiring capacitors removed read 547 MHz and 67.2°, and with its source and drain junctions removed 507 MHz and 63.5°. So the wiring took about 10% of the unity-gain frequency and the junctions about 3%; the kit's device wrappers default `ad`, `as`, `pd` and `ps` to 0 and the schematic writer gives none (design review O-6).
 
-The extracted OTA keeps its gain and power within 1% of the schematic's, but its unity-gain frequency is 13% to 15% lower and its phase margin 7° to 9° lower at every corner. Both come from capacitance that the schematic does not carry. At tt, `ota_ac`'s deck run in ngspice outside sign-off on the extracted netlist with its wiring capacitors removed reads 547 MHz and 67.2°, and with its source and drain junctions removed 507 MHz and 63.5°. So the wiring (216 fF on each output, 338 fF on each folding node) takes about 10% of the unity-gain frequency and the junctions about 3%; the kit's device wrappers default `ad`, `as`, `pd` and `ps` to 0 and the schematic writer gives none (design review O-6). The settling bench moves much less, because there the output also carries the integration and next-stage capacitors and the summing-node switches: the extracted OTA settles 0.08 to 0.24 ns sooner than the schematic, and the error left when φ2 opens is smaller at three corners, equal at ff and -40 °C and larger at ss and -40 °C (0.0078% against 0.0020%), all well inside the bounds.
-
-With the extracted OTA in the loop benches, `tone_margin` reads 12.24 dB (ff 125 °C) to 13.60 dB (ss -40 °C) and `sndr_yield` 1 (40 of 40 samples, peak SNDR 86.1 dB to 87.0 dB, OTA gain 399 V/V to 641 V/V over the samples at tt), and `unit_mismatch` is unchanged at 0.053% to 0.089%.
-
-The lumped deck of the search read the settling time at ss and 125 °C as 6.34 ns (7.04 ns with its allowance), where the bench read 6.63 ns on the schematic and reads 6.54 ns on the extracted OTA. The allowance was measured on a design whose common-mode feedback was later found to ring (design review O-5), so it is now larger than the gap it stands for, and the design carries that much more current than it needs.
+The search's lumped deck times its figures from a φ2 edge 0.7 ns earlier than the real one (`MODEL_ALLOWANCE_NS`), and predicts 7.07 ns at ss and 125 °C where the bench reads 6.68 ns; the allowance was measured on a design whose common-mode feedback was later found to ring (design review O-5), so it is larger than the gap it stands for, and the design carries more current than it needs. The OTA power issue takes this up.
 
 ## Halved input pair
 
-`tests/faults/halved_input_pair.patch` halves the pair's width and fingers in `design/ota.toml` at the same bias, and `make views` writes the faulty schematic, draws the faulty layout and extracts it. The faulty copy's extracted netlist holds the pair as 44 fingers of 5.005 µm a side (220.2 µm against 440.4 µm). The sizing report gives the faulty pair's figures at every corner from the search's decks; the row it moves most is `settling_window` (1.40 times its bound at ss and 125 °C with the allowance, against 1.00 for `settling` and 0.53 for `ota_gain`), so the fault entry names `spec:settling_window/schematic`.
+`tests/faults/halved_input_pair.patch` halves the pair's width and fingers in `design/ota.toml` at the same bias (160.55 µm in 32 fingers against 321.1 µm in 65), and `make views` writes the faulty schematic, draws the faulty layout and extracts it. The faulty copy's extracted netlist holds the pair as 32 fingers of 5.015 µm a side (160.5 µm against the committed 321.0 µm, in the CI run of c857be9). The sizing report gives the faulty pair's figures at every corner from the search's decks; the row it moves most is `settling_window` (1.86 times its bound at ss and 125 °C with the allowance, against 1.04 for `settling` and 0.55 for `ota_gain`), so the fault entry names `spec:settling_window/schematic`.
 
-In the CI run of the Figures the faulty copy was not caught: at ss and 125 °C it settled in 7.48 ns and left 0.097% when φ2 opened, both under their bounds (on the schematic, in the CI run of 148af9e, 7.42 ns and 0.091%), and the other corners are further inside. The design is not made weaker to catch it, so the fault stays listed as open with these figures until the own check that the plan names for it (the OTA's in-band input noise against the kT/C excess factor) exists.
+In the CI run of the Figures the faulty copy was caught: at ss and 125 °C it settled in 7.89 ns and left 0.145% when φ2 opened, past both bounds. The first sizing's faulty copy had passed (7.35 ns and 0.083% in the CI run of 6e9a13d), and no noise check was needed to catch it (design review DR-22).
 
 ## Time
 
-The CI run of 6451743 took 3048 s on two cores: pytest 622 s (355 passed and one expected failure), views 15 s, and signoff 2399 s, of which the spec check took 1345 s and the fault 1052 s. There `settle` took 327 s to 402 s a corner for four transients of the extracted OTA's 73 instances, the switch cell's 810 transistors and 100 MIM units at a 10 ps step. That passed 50 minutes, so the bench now runs only its two held transients (see Benches). Measured with `signoff sim` at one corner each on two otherwise idle cores, the bench then took 255 s at tt and 271 s at ss and 125 °C, where the six-core run with all four transients had taken 321 s at tt. Without the join of the fingers the same transients ran about three times longer. drc, lvs and extraction of the OTA take 27 s, 11 s and 10 s for both cells, and `make views` adds the OTA's own extraction, about 9 s. The new tests (the drawn devices through drc and lvs in signoff, the OTA's symmetry and the implant check) take about 30 s.
+The CI run of c857be9 took 2893 s on two cores: install 8 s, pytest 418 s (741 passed and one expected failure), views 12 s, and signoff 2455 s, of which the spec check took 2132 s and the faults 322 s. There `settle` ran its two held transients of the extracted OTA's 73 instances, the switch cell's 810 transistors and 100 MIM units at a 10 ps step, with no run of the logic; `signoff sim signoff/ticas.toml settle --corner ss_hot` on the committed design before the commit took 78 s beside other runs. Without the join of the fingers the same transients ran about three times longer (first sizing). The earlier history of the bench's time is in the CI runs of 6451743 (3048 s, with four transients a corner) and 6e9a13d.
