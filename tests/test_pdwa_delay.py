@@ -365,14 +365,6 @@ def test_encoder_takes_the_worse_stimulus_in_both_orders(encoder):
     assert found.total_ns == pytest.approx(2.1 + 2.6, abs=PS)
 
 
-def test_encoder_bit_that_does_not_toggle_at_an_encoder_edge_fails():
-    trace = built_trace()
-    net = delay.ENCODER[2]
-    trace.values[net][trace.time_ns >= function.cycle_start(4)] = VDD
-    with pytest.raises(delay.DelayError, match=rf"^{re.escape(net)}: "):
-        delay.measure(trace, VDD)
-
-
 def test_sel_that_settles_after_phi1_falls_reads_a_negative_margin():
     built = {name: dict(values) for name, values in BUILT.items()}
     built["rising"]["sel_ns"] = 6.5
@@ -382,11 +374,15 @@ def test_sel_that_settles_after_phi1_falls_reads_a_negative_margin():
                                                 - (function.VALID_NS - function.THERM_EDGE_NS / 2) - 6.5, abs=PS)
 
 
-def test_output_that_does_not_toggle_fails():
+# a net held high from a cycle on: the shifter output should rise there, the code bit fall
+@pytest.mark.parametrize("net, cycle, message", [
+    (delay.SHIFTER[7], 2, "did not leave the band after .* on a rising edge"),
+    (delay.ENCODER[2], 4, "not within 10% of the rail by .* on a falling edge"),
+], ids=["shifter-whole-edge", "encoder-edge"])
+def test_output_that_does_not_toggle_fails(net, cycle, message):
     trace = built_trace()
-    net = delay.SHIFTER[7]
-    trace.values[net][trace.time_ns >= function.cycle_start(2)] = VDD
-    with pytest.raises(delay.DelayError, match=rf"^{net}: did not leave the band after .* on a rising edge$"):
+    trace.values[net][trace.time_ns >= function.cycle_start(cycle)] = VDD
+    with pytest.raises(delay.DelayError, match=rf"^{re.escape(net)}: {message}$"):
         delay.measure(trace, VDD)
 
 
