@@ -1,6 +1,7 @@
 """Delay measurement of the selection logic, its bench command, and an inverter against a hand estimate."""
 
 import copy
+import functools
 import hashlib
 import json
 import math
@@ -159,22 +160,36 @@ def test_worst_refuses_a_missing_value(value):
 # the encoder's deepest paths
 
 GATES = {"inv": lambda a: 1 - a, "nand2": lambda a, b: 1 - (a & b), "nor2": lambda a, b: 1 - (a | b)}
+ENCODER_GATES = description.encoder()
+
+
+def output(gate, levels):
+    return GATES[description.VARIANTS[gate.variant]](*[levels[net] for net in gate.inputs])
+
+
+@functools.cache
+def steady(code):
+    """Every encoder net's level with the thermometer code held at code."""
+    levels = {description.therm(index): int(index < code) for index in range(UNITS)}
+    changed = True
+    while changed:
+        changed = False
+        for gate in ENCODER_GATES:
+            level = output(gate, levels)
+            changed |= levels.get(gate.outputs[0]) != level
+            levels[gate.outputs[0]] = level
+    return levels
 
 
 def unit_delay(before, after):
     """Last change of each code bit, in gate delays, when the thermometer code goes from
     before to after with every gate taking one step."""
-    gates = description.encoder()
-    levels = {description.therm(index): int(index < before) for index in range(UNITS)}
-    for _ in range(len(gates)):
-        for gate in gates:
-            levels[gate.outputs[0]] = GATES[description.VARIANTS[gate.variant]](*[levels[net] for net in gate.inputs])
-    levels.update({description.therm(index): int(index < after) for index in range(UNITS)})
+    levels = {**steady(before), **{description.therm(index): int(index < after) for index in range(UNITS)}}
     last = {}
-    for step in range(1, len(gates)):
+    for step in range(1, len(ENCODER_GATES)):
         changed = {}
-        for gate in gates:
-            level = GATES[description.VARIANTS[gate.variant]](*[levels[net] for net in gate.inputs])
+        for gate in ENCODER_GATES:
+            level = output(gate, levels)
             if level != levels[gate.outputs[0]]:
                 changed[gate.outputs[0]] = level
         if not changed:

@@ -16,6 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
+from benches.pdwa_delay import FIGURES  # noqa: E402
 from ticas import ngspice, tomlfile  # noqa: E402
 from ticas.pdwa import delay, sizing  # noqa: E402
 
@@ -24,7 +25,6 @@ SIZES = ROOT / "design" / "pdwa_logic.toml"
 OUT = ROOT / "tests" / "cases" / "pdwa_delay_tight.json"
 PROCESS, TEMP = "ss", -40
 VDD = 1.62
-FIGURES = ("encoder_ns", "shifter_ns", "sel_ns", "sel_settle_ns", "sel_margin_ns", "total_ns")
 
 
 def run(folder, options, step_ps, max_step_ns):

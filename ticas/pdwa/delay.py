@@ -185,10 +185,7 @@ def pointer_at(trace, nets, at_ns, vdd):
 
 
 def latest(trace, nets, start_ns, end_ns, vdd, rising):
-    """When the last of nets enters its band; rising is one direction for all, or one per net."""
-    directions = rising if isinstance(rising, (list, tuple)) else [rising] * len(nets)
-    return max(settled(trace.time_ns, trace.values[net], start_ns, end_ns, vdd, direction, net)
-               for net, direction in zip(nets, directions))
+    return max(settled(trace.time_ns, trace.values[net], start_ns, end_ns, vdd, rising, net) for net in nets)
 
 
 def code_bits(code):
@@ -202,9 +199,8 @@ def measure_encoder(trace, cycle, vdd, nets):
     therm = edge_time(trace, toggled(cycle), start, phi2_at, vdd)
     before, after = code_bits(CODES[cycle - 1]), code_bits(CODES[cycle])
     moved = [bit for bit in range(description.POINTER_BITS) if before[bit] != after[bit]]
-    encoder = latest(trace, [nets["encoder"][bit] for bit in moved], therm, phi2_at, vdd,
-                     [bool(after[bit]) for bit in moved]) - therm
-    return therm, encoder
+    last = max(latest(trace, [nets["encoder"][bit]], therm, phi2_at, vdd, bool(after[bit])) for bit in moved)
+    return therm, last - therm
 
 
 def measure_edge(trace, cycle, name, vdd, nets=NETS):

@@ -30,7 +30,7 @@ One description (`ticas/pdwa/description.py`) lists the block as instances of se
 
 The registers are pairs of latches, the first open in φ2 and the second in φ1, so the pointer and the counter move at the φ1 edge. During φ1 the shifter settles with the new pointer and then with the code, 1.5 ns after the edge, and the selection latches, open in φ1, pass it to `sel`. They close as φ1 falls and hold `sel` through φ2, so the selection is in place before the φ2 edge, when the switch cell's φ2 gating closes the reference switches; the changes of `sel` during φ1 reach no capacitor. Neither the pointer nor the flash's code moves in φ2, so one latch a column is enough. The adder has φ1 and φ2 to form the next pointer, which the registers take at the end of φ2. The first drawing of this block had the selection latch open in φ2, which put the logic's delay and the previous code into the OTA's settling (design review DR-23).
 
-The encoder is the plan's transition detector with its terms grouped. The code is padded with a 1 below bit 0 and a 0 above bit 30 (design review DR-11). Bit k of y is set when the transition lies in one of the runs of 2^k positions that start at 2^k, 3·2^k and so on, and a run from a to b holds it exactly when `therm[a-1]` is high and `therm[b]` low. The last run of each bit ends on the padding, so its term is `therm[a-1]` alone, and y = 31 encodes as 31 and y = 0 as 0. That is 31 terms and 26 gates in NAND and NOR trees instead of 31 transition detectors and 75 gates, 246 devices instead of 494. A test walks every code from 0 to 31 through the description's gates.
+The encoder is the plan's transition detector with its terms grouped. The code is padded with a 1 below bit 0 and a 0 above bit 30 (design review DR-11). Bit k of y is set when the transition lies in one of the runs of 2^k positions that start at 2^k, 3·2^k and so on, and a run from a to b holds it exactly when `therm[a-1]` is high and `therm[b]` low. The last run of each bit ends on the padding, so its term is `therm[a-1]` alone, and y = 31 encodes as 31 and y = 0 as 0. That is 31 terms and 26 gates in NAND and NOR trees instead of 31 transition detectors and 75 gates, 246 devices instead of 494. `tests/test_pdwa_delay.py` walks every change between two codes from 0 to 31 through the description's encoder gates and checks the code that each gives.
 
 ## Sizes
 
