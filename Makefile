@@ -39,8 +39,12 @@ views:
 	signoff extract -D ota_netlist= --out build/signoff/extract --to build/extracted/magic $(CONFIG) ota
 	$(TICAS) merge build/extracted/magic/ota.spice --out build/extracted/ota_merged.spice
 
+# one test worker per core that the run may use (taskset included), each test file on one
+# worker so that its module fixtures run once
+CORES = $(shell $(PYTHON) -c 'import os; print(len(os.sched_getaffinity(0)))')
+
 test:
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n $(CORES) --dist loadfile
 
 # speed of the vectorized loop against plain Python; prints, checks nothing
 benchmark:

@@ -1,5 +1,7 @@
+import os
 import re
 import shutil
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -27,8 +29,26 @@ def tt(cache):
 
 def test_missing_cache_is_built(tt, cache):
     assert (cache / "tt.npz").is_file()
-    assert (cache / "runs" / "tt" / "gmid.sp").is_file()
+    assert (cache / "runs" / f"tt.{os.getpid()}" / "gmid.sp").is_file()
     again = gmid.table("tt", cache=cache, limits=LIMITS)
+    assert again.lookup("nfet_01v8", 0.15, 12, 0.4) == tt.lookup("nfet_01v8", 0.15, 12, 0.4)
+
+
+def build_tt(cache):
+    gmid.table("tt", cache=cache, limits=LIMITS)
+    return os.getpid()
+
+
+def test_one_cache_built_by_two_processes_at_once(tt, tmp_path):
+    # two test workers may build the same corner at once: each runs ngspice in its own
+    # folder and renames a whole file into place, so one whole cache is left
+    with ProcessPoolExecutor(2) as pool:
+        builders = [pool.submit(build_tt, tmp_path) for _ in range(2)]
+        pids = {builder.result() for builder in builders}
+    assert len(pids) == 2
+    assert sorted(path.name for path in (tmp_path / "runs").iterdir()) == sorted(f"tt.{pid}" for pid in pids)
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["runs", "tt.npz"]
+    again = gmid.table("tt", cache=tmp_path, limits=LIMITS)
     assert again.lookup("nfet_01v8", 0.15, 12, 0.4) == tt.lookup("nfet_01v8", 0.15, 12, 0.4)
 
 

@@ -337,7 +337,9 @@ def _collect(corner, folder, inner, lengths):
 def build(corner, path):
     path = Path(path)
     inner, lengths = _kit_devices()
-    folder = path.parent / "runs" / corner.name
+    # a run folder of this process's own, so two test workers that build the same corner
+    # at once do not share ngspice's files
+    folder = path.parent / "runs" / f"{corner.name}.{os.getpid()}"
     try:
         ngspice.run(deck(corner, inner, lengths), folder, "gmid.sp")
     except ngspice.SimulationError as error:
