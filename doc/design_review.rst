@@ -305,9 +305,10 @@ to a later block, the last column says so.
      - high
      - The settling bench set its old and new selections unrotated, so for
        its pair (codes 14 then 17) 3 bits moved, where the logic moves 14
-       down and 17 up at the φ2 latch, 24 to 34 ps apart. With the rotated
-       selections the extracted OTA and array of ae0aa85 read 0.0315% and
-       6.69 ns at ss and 125 °C against the bench's 0.0223% and 6.41 ns.
+       down and 17 up at the φ2 latch, 24 to 34 ps apart. The review's run
+       with the rotated selections on the extracted OTA and array of ae0aa85
+       read 0.0315% and 6.69 ns at ss and 125 °C against the bench's 0.0223%
+       and 6.41 ns (the review's figures; that run was not repeated here).
      - The selection latches open in φ1 and hold through φ2
        (``ticas/pdwa/description.py``), the search bounds the time from the
        code's arrival to the last ``sel`` at 90% of what φ1 leaves after the

@@ -130,7 +130,7 @@ The cell is extracted with capacitance only. In `signoff run` and `signoff extra
 
 `settle` (`benches/settle.py`) is the charge-transfer circuit: the extracted DAC array, the switch cell's schematic, the extracted OTA, Cint of 31 units and the next stage's 400 fF as MIM capacitors, and clocks with 0.3 ns between the phases and φ1e falling 0.2 ns before φ1. The selection logic's latches are open in φ1 and hold `sel` through φ2, so the switch cell's `sel` inputs hold the new code's selection from before the φ2 edge, and every bottom plate moves from the input to its reference at that edge (design review DR-23). The stimulus is the loop's cycle of the largest step, code 17 from the Pseudo DWA pointer 11, so units 11 to 27 go to refp, with the input moved so that the step is the 0.147 V settling step. Its mirror negates the input and sends every unit to the other reference, which is code 14 from the pointer 28, where the step's run ends (units 28 to 30 and 0 to 10). The selection is rotated as the reference model rotates it (`selection.rotate`), and a test holds both signs' selections equal to the model's for a run inside the array, one that wraps past unit 30, one from pointer 31 and the committed step; a copy of the bench without the rotation fails it. One ngspice process runs the two transients, each with φ2 held for 30 ns. The circuit is the same as drawn until φ2 starts to fall 7.51 ns after its edge, so the held run gives both the error left when φ2 opens and the settled value; in the six-core signoff run of 6451743, which still ran the drawn transients as well, both gave the same figures to 0.00001% of the step at every corner and sign, and a test holds every clock of the two runs equal up to that instant. Reading a 60 ns run at 30 ns rather than at its end moved the settling time by at most 0.0049 ns and the error left when φ2 opens by at most 0.00057% of the step, at every corner and sign (`tests/cases/make_settle_hold.py` on the committed design, with the schematic cells). A test holds the two reads within 0.005 ns and 0.001% of each other and fails once the deck changes, so the run must then be repeated. The transients run at reltol 1e-6, vntol 0.1 µV, chgtol 1e-16 and a 10 ps maximum step (DR-8), and `ticas.settling` measures them. The bench prints both signs with their code and pointer and the worse of each figure. The run starts from the operating point of φ1 with the plates sampled, and φ2 rises 0.6 ns in.
 
-Until the latches opened in φ1 the bench first ran the logic's schematic at the corner and replayed its `sel` edges, 0.23 to 0.37 ns after the φ2 edge, from the previous code's selection to the new one's, both unrotated (CI run of 6e9a13d). With the logic's real rotated selections that bench would have read 6.69 ns and 0.0315% at ss and 125 °C on the OTA of that run, against its 6.41 ns and 0.0223% (design review DR-23). `signoff sim signoff/ticas.toml settle --corner ss_hot` on the committed design before the commit took 78 s on two cores beside other runs and read 6.675 ns and 0.0384%, the mirror the worse sign.
+Until the latches opened in φ1 the bench first ran the logic's schematic at the corner and replayed its `sel` edges, 0.23 to 0.37 ns after the φ2 edge, from the previous code's selection to the new one's, both unrotated (CI run of 6e9a13d). The fourth round of the design review (its DR-23) reports that the same bench with the logic's real rotated selections reads 6.69 ns and 0.0315% at ss and 125 °C on that OTA, against the 6.41 ns and 0.0223% of the CI run; that run of the review's was not repeated here. `signoff sim signoff/ticas.toml settle --corner ss_hot` on the committed design before the commit took 78 s on two cores beside other runs and read 6.675 ns and 0.0384%, the mirror the worse sign.
 
 A single pole of 1 ns stepped at the φ2 edge, read through the bench's own measurement, gives the window formula exp(-7.51 ns/τ) within 2% in both signs and τ·ln(1000) for the settling time (`tests/test_settle_bench.py`).
 

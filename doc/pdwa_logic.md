@@ -56,7 +56,7 @@ The search scales six groups of widths, each by one factor from 0.25 to 4: the s
 - shifter delay at most 6.015 ns, the φ1 of the bench (7.515 ns) less the flash's 1.5 ns;
 - from the code's arrival to the last `sel` inside 10% of its rail at most 5.41 ns, 90% of those 6.015 ns, because the selection latches close as φ1 falls (design review DR-23).
 
-The third bound replaced a bound of 0.5 ns on t_sel, the delay from the φ2 edge to `sel` while the latches were open in φ2, which the OTA's settling had assumed. In this clocking the adder, the inversion mux and the register setup have φ1 and φ2 to form the next pointer (see Structure), so they are no bound of the search; the function bench at 64 MHz checks them. The method is SciPy's differential evolution in the logarithm of the factors, seed 1, 18 points a generation and 5 generations after the first, without polishing: 108 trials. A point that misses a bound costs 10,000 times one plus the sum of its relative misses, above every area that the scales reach (1369 µm² with every factor at 4, which a test computes). The committed search ran with 1000 in that place, which one of its trials passed in area (1007 µm²); none of its 108 trials missed a bound, so no cost in its trace depends on the figure. The search keeps one ngspice process per slow corner for all its trials and changes the widths with `alterparam`; the committed run of the whole command took 8.0 minutes beside other runs, on two cores.
+The third bound replaced a bound of 0.5 ns on t_sel, the delay from the φ2 edge to `sel` while the latches were open in φ2, which the OTA's settling had assumed. In this clocking the adder, the inversion mux and the register setup have φ1 and φ2 to form the next pointer (see Structure), so they are no bound of the search; the function bench at 64 MHz checks them. The method is SciPy's differential evolution in the logarithm of the factors, seed 1, 18 points a generation and 5 generations after the first, without polishing: 108 trials. A point that misses a bound costs 10,000 times one plus the sum of its relative misses, above every area that the scales reach (1369 µm² with every factor at 4, which a test computes). The committed search ran with 1000 in that place, which one of its trials passed in area (1007 µm²); none of its 108 trials missed a bound, so no cost in its trace depends on the figure. The search keeps one ngspice process per slow corner for all its trials and changes the widths with `alterparam`; the committed run of the whole command took 8.0 minutes with its two corners at once, on six cores beside other runs (`taskset -c 2-7`).
 
 The search does not simulate the whole block but a slice of it (`ticas/pdwa/search.py`): the whole encoder, one column of the shifter, that column's latch, `sel_pre` and `sel_driver` with the 19.59 fF load, and the two φ1 clock drivers. With the pointer at 31 and every thermometer bit toggling, every column of the shifter carries the same waveform, so a column whose muxes take the previous node on both legs sees the junctions of the whole array. What the slice leaves out is put back as capacitors from the per-µm figures above: the adder and the inversion mux on the code bits, and the other 30 latches and 12 flip-flops on `ck1` and `ck1b` (105.0 fF on `ck1`, which a test recounts from the gate widths). It runs the delay bench's stimulus and measurement (below) with a 50 ps step over the same windows.
 
@@ -161,7 +161,7 @@ The measurement has a second method in `tests/test_pdwa_delay.py`: the project's
 
 ## Open
 
-- CI time: the run of c857be9 took 2893 s on two cores (pytest 418 s, signoff 2455 s); see Function and Delay for each bench's time. The tests still run on one core (the repair issue of fixtures and CI time).
+- CI time: the run of c857be9 took 2893 s on two cores (pytest 418 s with one worker, signoff 2455 s), and the run of eea9033 3157 s (pytest 344 s, signoff 2794 s), past the plan's 50 minutes; the tests now run one worker a core. See Function and Delay for each bench's time.
 - The function bench's transient settings are held to a tight run at tt only, and the delay bench's at ss and -40 °C only. The fixtures hold the netlist's hash, but not the generator's settings or the decks that made them (the same repair issue).
 - Layout, extraction and the rows on the extracted cell: the layout generator's issue. Wiring loads are not counted in the sizes or in the slice.
 - The slice's loads and the sizes take the kit's per-µm figures from 5 µm wide devices, and the schematic gives the devices no drain or source area, so both read the minimum-width devices fast (see the inverter in Delay).
