@@ -4,7 +4,7 @@ PYTHON ?= python3
 TICAS = $(PYTHON) -m ticas
 CONFIG = signoff/ticas.toml
 
-.PHONY: all install size cells views test benchmark study signoff clean
+.PHONY: all install size cells views noise test benchmark study signoff clean
 
 all: install signoff
 
@@ -38,6 +38,11 @@ views:
 	$(TICAS) bench ota_ac --out build/benches/ota_ac.sp
 	signoff extract -D ota_netlist= --out build/signoff/extract --to build/extracted/magic $(CONFIG) ota
 	$(TICAS) merge build/extracted/magic/ota.spice --out build/extracted/ota_merged.spice
+
+# the first integrator's noise on the extracted OTA; the unit and the next stage read it, so
+# rerun make size when it moves either
+noise: views
+	$(TICAS) noise
 
 # one test worker per core that the run may use (taskset included), each test file on one
 # worker so that its module fixtures run once

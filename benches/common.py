@@ -6,8 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-from ticas import loop, loopbench, modulator, ngspice, tomlfile, weights
-from ticas.ota import decks
+from ticas import gmid, loop, loopbench, modulator, ngspice, tomlfile, weights
+from ticas.ota import decks, noise
+from ticas.ota import requirements as needs
 from ticas.pdwa import sizing as logic_sizing
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,6 +16,7 @@ UNITCAP = ROOT / "design" / "unitcap.toml"
 MODULATOR = ROOT / "design" / "modulator.toml"
 LOOP = ROOT / "design" / "loop.toml"
 OTA = ROOT / "design" / "ota.toml"
+LIMITS = ROOT / "signoff" / "ticas.limits.toml"
 
 GAIN = re.compile(r"^\s*gain_vv\s*=\s*(\S+)", re.MULTILINE)
 
@@ -27,7 +29,8 @@ class BenchError(Exception):
 
 
 ERRORS = (BenchError, weights.WeightError, ngspice.SimulationError, tomlfile.DesignFileError,
-          loopbench.LoopBenchError, modulator.ModelError)
+          loopbench.LoopBenchError, modulator.ModelError, noise.NoiseError, needs.RequirementError,
+          gmid.GmidError)
 
 
 def settings(environment):
@@ -49,10 +52,6 @@ def _number(environment, name):
     if not math.isfinite(value):
         raise BenchError(f"{name} is not finite: {text!r}")
     return value
-
-
-def temperature(environment):
-    return _number(environment, "SIGNOFF_TEMP")
 
 
 def supply(environment):
@@ -115,29 +114,43 @@ def parse_gain(log):
     return gain
 
 
-def measure_weights(header, netlist, folder):
-    """The array's weights and the OTA's gain, in one ngspice run of the corner and sample."""
+def corner(environment):
+    """The limits file's corner that signoff runs, by its name."""
+    name = environment.get("SIGNOFF_CORNER", "").strip()
+    found = {entry.name: entry for entry in gmid.corners(LIMITS)}
+    if name not in found:
+        raise BenchError(f"SIGNOFF_CORNER {name!r} is none of the corners {', '.join(found)}")
+    return found[name]
+
+
+def noise_network(environment):
+    """The first integrator's noise network at the corner, with the design's switches."""
+    requirements = needs.read(MODULATOR, UNITCAP, LOOP, LIMITS)
+    return noise.network(requirements, tomlfile.read(OTA), gmid.table(corner(environment), limits=LIMITS))
+
+
+def measure_weights(header, netlist, folder, environment):
+    """The array's weights, the OTA's gain and the integrator's noise, in one ngspice run of the corner and sample."""
     units = units_per_side()
     circuit, control = gain_lines()
+    network = noise_network(environment)
+    circuit += noise.circuit(network) + noise.ota_lines()
+    control += noise.control()
     log = ngspice.run(weights.deck(header, netlist, units, circuit, control), folder, "weights.sp")
-    return weights.parse(log, units), parse_gain(log)
+    return weights.parse(log, units), parse_gain(log), noise.figures(log, network.referral)
 
 
 def loop_coefficients():
     return loop.coefficients(tomlfile.read(LOOP))
 
 
-def noise_sigma(measured, temperature_c):
-    """kT/C noise of one sample from the extracted Cs of the two sides, at the corner's temperature."""
+def noise_sigma(figures):
+    """Per-sample sigma of white input noise, in full-scale units, with the measured in-band power."""
     parameters = tomlfile.read(MODULATOR)
-    sides = [np.asarray(side, dtype=float) for side in (measured.p, measured.n)]
-    if sides[0].size == 0 or sides[0].shape != sides[1].shape:
-        raise BenchError(f"the two sides hold {sides[0].size} and {sides[1].size} weights")
-    if not all(np.all(np.isfinite(side)) and np.all(side > 0) for side in sides):
-        raise BenchError("a side holds a weight that is not a finite positive number")
-    cs_f = (sides[0].sum() + sides[1].sum()) / 2 * 1e-15
-    return modulator.thermal_sigma(cs_f, temperature_c, parameters.get("excess_noise_factor"),
-                                   parameters.get("full_scale_v"))
+    value = figures.get("noise_uv") if isinstance(figures, dict) else None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise BenchError(f"the measured in-band noise is missing or not a positive number: {value!r}")
+    return noise.sigma_fs(value, parameters.get("full_scale_v"), parameters.get("oversampling_ratio"))
 
 
 def element_weights(measured):

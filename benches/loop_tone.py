@@ -17,17 +17,18 @@ SWEEP = np.concatenate([np.arange(-60.0, -3.9, 2.0), np.arange(-3.75, 0.001, 0.2
 
 def measure(environment):
     header, netlist, folder = common.settings(environment)
-    temperature = common.temperature(environment)
-    measured, gain = common.measure_weights(header, netlist, folder)
+    measured, gain, noise = common.measure_weights(header, netlist, folder, environment)
 
     # eight fixed draws of 0.5% on top of the extracted weights
     draws = loopbench.mismatch_draws(common.element_weights(measured), loopbench.TONE_MISMATCH,
                                      loopbench.TONE_SEEDS)
     found = loopbench.tone_margin(common.loop_coefficients(), draws, SWEEP, gain=gain,
-                                  noise_sigma=common.noise_sigma(measured, temperature))
+                                  noise_sigma=common.noise_sigma(noise))
     figures = {name: found[name] for name in ("margin_db", "dwa_tone_dbfs", "dwa_tone_at_dbfs",
                                               "pdwa_tone_dbfs", "pdwa_tone_at_dbfs", "top_dbfs")}
     figures["ota_gain_vv"] = gain
+    figures["noise_uv"] = noise["noise_uv"]
+    figures["excess"] = noise["excess"]
     return figures, found
 
 

@@ -20,12 +20,11 @@ SWEEP = np.arange(-6.0, 0.001, 0.25)
 
 def measure(environment, floor_db):
     header, netlist, folder = common.settings(environment)
-    temperature = common.temperature(environment)
-    measured, gain = common.measure_weights(header, netlist, folder)
+    measured, gain, noise = common.measure_weights(header, netlist, folder, environment)
     spread = weights.mismatch(measured.p, measured.n, common.units_per_side())
 
     sndrs = loopbench.sndr_sweep(common.loop_coefficients(), common.element_weights(measured), SWEEP,
-                                 gain=gain, noise_sigma=common.noise_sigma(measured, temperature),
+                                 gain=gain, noise_sigma=common.noise_sigma(noise),
                                  seed=common.seed(environment))
     peak_db, peak_dbfs = spectrum.peak(SWEEP, sndrs)
 
@@ -35,7 +34,9 @@ def measure(environment, floor_db):
                "peak_sndr_db": peak_db,
                "peak_dbfs": peak_dbfs,
                "peak_ok": loopbench.peak_ok(peak_db, floor_db),
-               "ota_gain_vv": gain}
+               "ota_gain_vv": gain,
+               "noise_uv": noise["noise_uv"],
+               "excess": noise["excess"]}
     for name, value in figures.items():
         if not math.isfinite(value):
             raise common.BenchError(f"{name} is not finite: {value!r}")

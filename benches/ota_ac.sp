@@ -1,5 +1,5 @@
 * OTA open-loop gain and power, written by ticas bench ota_ac from design/ota.toml
-.param vicm=0.3 ibias_a=2e-05 load=2.283e-12
+.param vicm=0.3 ibias_a=2e-05 load=2.364e-12
 Vdd supply 0 {vdd}
 * Xota: DC loop closed through 1e+12 ohm, AC loop open
 Vcm vcm 0 0.81

@@ -90,8 +90,8 @@ def deck(header, netlist, design, requirements_, signs=SIGNS, runs=RUNS, options
               f"Xota sump sumn outp outn vcm ibias {decks.SUPPLY} 0 ota",
               f"XCintp sump outn {decks.UNIT} w={width:g} l={length:g} m={cint}",
               f"XCintn sumn outp {decks.UNIT} w={width:g} l={length:g} m={cint}",
-              f"XCnextp outp 0 {decks.UNIT} w={width:g} l={length:g} m={requirements_.next_units}",
-              f"XCnextn outn 0 {decks.UNIT} w={width:g} l={length:g} m={requirements_.next_units}",
+              f"XCnextp outp 0 {decks.UNIT} w={width:g} l={length:g} m={requirements_.next_units:.6g}",
+              f"XCnextn outn 0 {decks.UNIT} w={width:g} l={length:g} m={requirements_.next_units:.6g}",
               ".ic v(sump)={vicm} v(sumn)={vicm} v(outp)=0.81 v(outn)=0.81",
               settling.OPTIONS,
               f".options {options}"]

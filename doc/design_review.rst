@@ -13,7 +13,8 @@ of its cases was simulated. The blocks they concern are not built yet, so each
 fix is written as the rule that the later block must follow, and each case
 stands in the reason of its row on the project's pending list until that
 block is built. Their arithmetic was recomputed and holds. The changed plan
-was then read once more, which gave DR-13 to DR-17. A fourth reading, of the
+was then read once more, which gave DR-13 to DR-17. A third round, after the
+OTA was drawn and signed off, gave DR-18 to DR-22. A fourth reading, of the
 selection logic's two departures from the plan (registers that move at the φ1
 edge and an encoder of grouped runs), gave DR-23 and DR-24; the first was
 confirmed by simulation on the project's benches.
@@ -301,6 +302,67 @@ to a later block, the last column says so.
        better than at fB/3, and a 110 dB floor was out of ngspice's reach.
      - One input cycle in 96 samples, and a floor of at least 100 dB.
      - Not built yet. It comes with the sampling bench.
+   * - DR-18
+     - high
+     - The noise figure of the plan left out the kT/C of φ1 and referred the
+       φ2 noise by Cint/Cs from the output voltage, which counts the summing
+       node's noise that leaves with Cs when φ2 opens. With a noiseless
+       amplifier the first reads an excess factor of 0.5, and the second
+       overstates the OTA's share about 3.3 times at a1 = 1.
+     - The φ2 figure is the noise of the charge that Cint keeps, the voltage
+       across both Cint referred by Cint/Cs, which by charge conservation is
+       (Cs + Cin)/Cs times the summing node's noise. The φ1 kT/C of Cs
+       through the input and top-plate switches is added.
+     - ``tests/test_noise.py``: the deck with a noiseless amplifier and
+       resistive switches reads 0.9999, its φ1 part is kT/Cs by hand within
+       1%, and the OTA's thermal share at tt agrees with a single-pole hand
+       estimate within 30%. ``ticas noise`` writes the figures of the
+       extracted OTA to ``design/noise.toml``, and ``mc`` and ``loop_tone``
+       measure them in their own ngspice run (figures in the OTA's
+       datasheet).
+   * - DR-19
+     - high
+     - With t/τ near 7.1 a resistance that raises τ by 5% multiplies the
+       window error by 1.4, and signoff's capacitance-only extraction sees
+       no resistance. The 17% gain drop of the first rc reduction (O-7) is
+       not explained.
+     - The sizing's deck includes every resistance that moves τ by more than
+       0.5% or the gain by more than 2%, and the 17% is explained before a
+       new design is committed.
+     - Open, with the OTA power issue. The OTA committed with the noise
+       measurement was sized again by the same search and deck for the new
+       next-stage load, as its issue asked, before the 17% was explained;
+       no rc figures of it were taken.
+   * - DR-20
+     - high
+     - The CI budget did not close with the sampling bench, the extracted
+       switch cell and the function bench's measured time: about 69 minutes
+       against 60.
+     - The pytest check of the OTA's search re-evaluates the committed point
+       and replays the first trials of its trace, the settling bench holds
+       φ2 30 ns, the switch cell's fingers are joined, and the sampling
+       bench simulates single cycles.
+     - The first two are in: ``tests/test_ota_size.py`` and
+       ``tests/cases/make_settle_hold.py`` with its test (figures in the
+       OTA's datasheet). The switch cell and the sampling bench come with
+       their own issue.
+   * - DR-21
+     - medium
+     - A bias that tracks the corner gives no current back at ss and 125 °C,
+       which sets the stretch row, and a constant-gm reference loses gm
+       there with the high-resistance corner.
+     - The lever is dropped for the stretch row.
+     - No such bias is drawn.
+   * - DR-22
+     - medium
+     - The in-band noise was named as the check that catches the halved
+       input pair, but the sampled thermal noise of a single-pole OTA hardly
+       depends on gm.
+     - ``settling_window`` catches the fault at a design that keeps its 10%
+       margin.
+     - The ``halved_input_pair`` entry of ``signoff/ticas.toml`` names
+       ``spec:settling_window``, caught in CI (figures in the OTA's
+       datasheet).
    * - DR-23
      - high
      - The settling bench set its old and new selections unrotated, so for

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from ticas import cli, loop, loopbench, modulator, ntf, selection, spectrum, tomlfile
+from ticas.ota import noise
 
 ROOT = Path(__file__).resolve().parents[1]
 WARMUP = loopbench.WARMUP
@@ -34,12 +35,15 @@ def ideal_run(coefficients, amplitudes_dbfs, cycles=POINTS + WARMUP, **options):
 
 # design file
 
-def test_committed_loop_is_what_size_writes(tmp_path):
+def test_committed_loop_is_what_size_writes(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
     out = tmp_path / "loop.toml"
-    assert cli.main(["size", "loop", "--modulator", str(ROOT / "design/modulator.toml"), "--out", str(out)]) == 0
+    sources = [f"design/{name}" for name in ("modulator.toml", "unitcap.toml", "noise.toml")]
+    assert cli.main(["size", "loop", "--modulator", sources[0], "--unitcap", sources[1], "--noise", sources[2],
+                     "--out", str(out)]) == 0
     assert tomlfile.read(out) == tomlfile.read(ROOT / "design/loop.toml")
     assert out.read_text().splitlines()[0] == \
-        "# Loop filter, written by ticas size loop from " + str(ROOT / "design/modulator.toml")
+        f"# Loop filter, written by ticas size loop from {sources[0]}, {sources[1]} and {sources[2]}"
 
 
 def test_loop_file_names_its_generator(designed):
@@ -240,3 +244,73 @@ def test_largest_swings_either_order_and_sign(states, swings):
 def test_largest_swings_of_garbled_states_refused(states):
     with pytest.raises(ntf.LoopDesignError, match="states"):
         loop.largest_swings(np.array(states))
+
+
+# next stage
+
+def test_shaped_share_against_a_numeric_integral():
+    omega = np.linspace(0, np.pi / 16, 200001)
+    numeric = np.trapezoid(np.abs(1 - np.exp(-1j * omega)) ** 2, omega) / np.pi
+    assert loop.shaped_share(16) == pytest.approx(numeric, rel=1e-6)
+
+
+def test_next_stage_against_hand(designed):
+    # in-band share of the shaped noise 2 (pi/16 - sin(pi/16)) / pi = 8.0164e-4, so
+    # Cs2 = 3100 fF * 16 * 8.0164e-4 / (0.1 * 2.0) = 198.8 fF, two 100 fF units
+    found = loop.next_stage(designed, 100.0, 31, 2.0, 150.0, 16)
+    assert found["second_integrator_needed_ff"] == pytest.approx(198.8, rel=1e-3)
+    assert found["second_integrator_units"] == 2
+    f = designed["coefficients"]
+    branch = 450.0 * f["f1"] / (f["f0"] + f["f1"] + f["f2"] + f["f3"])
+    assert found["load_ff"] == pytest.approx(200.0 + branch, rel=1e-9)
+
+
+def test_next_stage_just_past_a_unit_takes_another(designed):
+    # the factor at which Cs2 needs exactly one unit
+    exact = loop.next_stage(designed, 100.0, 31, 2.0, 150.0, 16)["second_integrator_needed_ff"] / 100.0
+    assert loop.next_stage(designed, 100.0, 31, 2.0 * exact, 150.0, 16)["second_integrator_units"] == 1
+    assert loop.next_stage(designed, 100.0, 31, 2.0 * exact * 0.999, 150.0, 16)["second_integrator_units"] == 2
+
+
+@pytest.mark.parametrize("value", [0.0, -1.0, math.nan, "2.0", None])
+def test_next_stage_refuses_a_garbled_factor(designed, value):
+    with pytest.raises(tomlfile.DesignFileError):
+        loop.next_stage(designed, 100.0, 31, value, 150.0, 16)
+
+
+@pytest.mark.parametrize("order", [("cold", "hot"), ("hot", "cold")])
+def test_the_least_measured_factor_sizes_the_next_stage(tmp_path, order):
+    values = {"cold": 2.0, "hot": 4.0}
+    noise = tmp_path / "noise.toml"
+    noise.write_text("".join(f"[corner.{name}]\nexcess = {values[name]}\n" for name in order))
+    out = tmp_path / "loop.toml"
+    assert cli.main(["size", "loop", "--noise", str(noise), "--out", str(out)]) == 0
+    stage = tomlfile.read(out)["next_stage"]
+    assert stage["excess_noise_factor"] == 2.0
+    assert stage["excess_source"].endswith("corner cold")
+
+
+# the loop's noise
+
+def test_white_noise_alone_gives_its_snr(coefficients):
+    # 300 uV in band is about 22 dB over the loop's quantization noise at -6 dBFS
+    amplitude, noise_uv = 10 ** (-6 / 20), 300.0
+    sigma = noise.sigma_fs(noise_uv, 1.0)
+    result = ideal_run(coefficients, [-6.0] * 4, noise_sigma=sigma, seed=5)
+    sndrs = spectrum.sndr_db(modulator.output(result.codes[WARMUP:].T))
+    expected = 10 * math.log10(amplitude ** 2 / 2 / (noise_uv * 1e-6) ** 2)
+    assert np.mean(sndrs) == pytest.approx(expected, abs=0.5)
+
+
+def test_a_loop_does_not_depend_on_its_batch(coefficients):
+    sigma = noise.sigma_fs(300.0, 1.0)
+    alone = ideal_run(coefficients, [-6.0], cycles=3000, noise_sigma=sigma, seed=[(7, 3)]).codes[:, 0]
+    batch = ideal_run(coefficients, [-1.0, -6.0, -20.0], cycles=3000, noise_sigma=sigma,
+                      seed=[(7, 1), (7, 3), (7, 2)]).codes[:, 1]
+    assert np.array_equal(alone, batch)
+
+
+@pytest.mark.parametrize("seed", [[1, 2], "12", 1.5, None])
+def test_noise_keys_of_the_wrong_count_or_kind_are_refused(coefficients, seed):
+    with pytest.raises(modulator.ModelError, match="seed"):
+        ideal_run(coefficients, [-6.0, -3.0, -1.0], cycles=100, noise_sigma=1e-4, seed=seed)

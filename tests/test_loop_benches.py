@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from benches import common
-from ticas import loop, loopbench, modulator, ngspice, selection, spectrum, tomlfile, weights
+from ticas import loop, loopbench, modulator, ngspice, selection, spectrum, tomlfile
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -66,18 +66,16 @@ def test_tone_at_one_point_against_plain_loop(coefficients, draws):
     fast, _ = loopbench.tone_sweep(coefficients, draws, [amplitude], schemes, gain=150, noise_sigma=NOISE,
                                    seed=seed, points=points)
 
-    # The batch holds the DWA draws and then the Pseudo DWA draws, and its
-    # noise is one (cycles, loops) array from the seed, so loop j takes column j.
+    # Each draw at the sweep's first amplitude takes the stream (seed, 0, draw) under both schemes.
     cycles = points + loopbench.WARMUP
-    noise = NOISE * np.random.default_rng(seed).standard_normal((cycles, len(schemes) * len(draws)))
     step = 2 * math.pi * (points // 2048) / points
     inputs = [10 ** (amplitude / 20) * math.sin(step * cycle) for cycle in range(cycles)]
 
     plain = {}
-    for index, (name, interval) in enumerate(schemes.items()):
+    for name, interval in schemes.items():
         rows = []
         for row, draw in enumerate(draws):
-            column = noise[:, index * len(draws) + row]
+            column = NOISE * np.random.default_rng((seed, 0, row)).standard_normal(cycles)
             codes = plain_loop.run(coefficients, inputs, draw.tolist(), interval=interval, gain=150,
                                    noise=column.tolist())
             rows.append(codes[loopbench.WARMUP:])
@@ -149,34 +147,27 @@ def modulator_file(tmp_path, monkeypatch, text):
     monkeypatch.setattr(common, "MODULATOR", design)
 
 
-def side_weights(p, n):
-    return weights.Weights(p=list(p), n=list(n), cross_p=[0.1] * len(p), cross_n=[0.1] * len(n))
-
-
 def test_noise_sigma_against_hand(tmp_path, monkeypatch):
-    modulator_file(tmp_path, monkeypatch, "full_scale_v = 0.8\nexcess_noise_factor = 2.0\n")
-    # sides of 3100 fF and 3410 fF, so one side alone is 5 % off their mean
-    measured = side_weights(np.linspace(90.0, 110.0, 31), np.linspace(100.0, 120.0, 31))
-    sigma = common.noise_sigma(measured, 40.0)
+    modulator_file(tmp_path, monkeypatch, "full_scale_v = 0.8\noversampling_ratio = 16\n")
+    sigma = common.noise_sigma({"noise_uv": 30.0, "excess": 2.0})
 
-    # in-band 4kT/(Cs OSR) with the excess factor, over the full scale squared
-    cs, kelvin, osr = 3255e-15, 313.15, 16
-    hand = 2.0 * 4 * 1.380649e-23 * kelvin / (cs * osr) / 0.8 ** 2
-    assert sigma ** 2 / osr == pytest.approx(hand, rel=0.01)
+    # white noise of sigma a sample puts sigma^2/OSR in band, here in full-scale units of 0.8 V
+    assert (sigma * 0.8) ** 2 / 16 == pytest.approx((30e-6) ** 2, rel=1e-9)
 
 
-@pytest.mark.parametrize("text, p, n, message", [
-    ("full_scale_v = 0.8\n", [100.0] * 31, [100.0] * 31, "excess noise factor"),
-    ('full_scale_v = "0.8"\nexcess_noise_factor = 2.0\n', [100.0] * 31, [100.0] * 31, "full scale"),
-    ("full_scale_v = 0.8\nexcess_noise_factor = 2.0\n", [], [100.0] * 31, "side"),
-    ("full_scale_v = 0.8\nexcess_noise_factor = 2.0\n", [100.0] * 30, [100.0] * 31, "side"),
-    ("full_scale_v = 0.8\nexcess_noise_factor = 2.0\n", [100.0] * 30 + [math.nan], [100.0] * 31, "side"),
-    ("full_scale_v = 0.8\nexcess_noise_factor = 2.0\n", [300.0] + [-1.0] * 30, [100.0] * 31, "side"),
-], ids=["no-excess", "text-full-scale", "empty-side", "short-side", "nan-weight", "negative-weight"])
-def test_noise_sigma_refuses_a_garbled_input(tmp_path, monkeypatch, text, p, n, message):
+@pytest.mark.parametrize("text, figures, message", [
+    ("full_scale_v = 0.8\noversampling_ratio = 16\n", {"excess": 2.0}, "in-band noise"),
+    ("full_scale_v = 0.8\noversampling_ratio = 16\n", {"noise_uv": math.nan}, "in-band noise"),
+    ("full_scale_v = 0.8\noversampling_ratio = 16\n", {"noise_uv": -3.0}, "in-band noise"),
+    ("full_scale_v = 0.8\noversampling_ratio = 16\n", {"noise_uv": "30"}, "in-band noise"),
+    ("full_scale_v = 0.8\noversampling_ratio = 16\n", None, "in-band noise"),
+    ('full_scale_v = "0.8"\noversampling_ratio = 16\n', {"noise_uv": 30.0}, "full_scale_v"),
+    ("full_scale_v = 0.8\n", {"noise_uv": 30.0}, "oversampling"),
+], ids=["missing", "nan", "negative", "text", "no-figures", "text-full-scale", "no-osr"])
+def test_noise_sigma_refuses_a_garbled_input(tmp_path, monkeypatch, text, figures, message):
     modulator_file(tmp_path, monkeypatch, text)
     with pytest.raises(common.ERRORS, match=message):
-        common.noise_sigma(side_weights(p, n), 27.0)
+        common.noise_sigma(figures)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -198,12 +189,6 @@ def test_gain_circuit_missing_design_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(common, "OTA", tmp_path / "ota.toml")
     with pytest.raises(tomlfile.DesignFileError, match="missing"):
         common.gain_lines()
-
-
-@pytest.mark.parametrize("value", ["", "hot", "nan"])
-def test_garbled_temperature_refused(value):
-    with pytest.raises(common.BenchError, match="SIGNOFF_TEMP"):
-        common.temperature({"SIGNOFF_TEMP": value})
 
 
 def test_garbled_seed_refused():

@@ -15,16 +15,61 @@ def modulator(**changes):
     return values
 
 
-def test_committed_sizes_are_what_size_writes(tmp_path):
+def size(tmp_path, noise):
     out = tmp_path / "unitcap.toml"
-    assert cli.main(["size", "unitcap", "--modulator", str(ROOT / "design/modulator.toml"), "--out", str(out)]) == 0
+    status = cli.main(["size", "unitcap", "--modulator", str(ROOT / "design/modulator.toml"),
+                       "--noise", str(noise), "--out", str(out)])
+    return status, out
+
+
+def test_committed_sizes_are_what_size_writes(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    status, out = size(tmp_path, "design/noise.toml")
+    assert status == 0
     assert tomlfile.read(out) == tomlfile.read(ROOT / "design/unitcap.toml")
+
+
+def noise_file(tmp_path, **excess):
+    path = tmp_path / "noise.toml"
+    path.write_text("".join(f"[corner.{name}]\nexcess = {value}\n" for name, value in excess.items()))
+    return path
+
+
+@pytest.mark.parametrize("order", [("cold", "hot"), ("hot", "cold")])
+def test_the_largest_measured_factor_sizes_the_unit(tmp_path, order):
+    values = {"cold": 2.0, "hot": 3.0}
+    status, out = size(tmp_path, noise_file(tmp_path, **{name: values[name] for name in order}))
+    assert status == 0
+    written = tomlfile.read(out)
+    assert written["excess_noise_factor"] == 3.0
+    assert written["excess_source"].endswith("corner hot")
+    assert written["cs_needed_ff"] == pytest.approx(2 * unitcap.size(modulator())["cs_needed_ff"], rel=1e-5)
+
+
+def test_without_a_measured_factor_the_assumed_one_is_said_and_used(tmp_path, capsys):
+    status, out = size(tmp_path, tmp_path / "absent.toml")
+    assert status == 0
+    assert "no excess noise factor is measured" in capsys.readouterr().out
+    assert tomlfile.read(out)["excess_noise_factor"] == 1.5
+    assert tomlfile.read(out)["excess_source"] == "assumed in the modulator parameters"
+
+
+@pytest.mark.parametrize("text", ["[corner.tt]\nexcess = 0.99\n", "[corner.tt]\nexcess = \"2\"\n",
+                                  "[corner.tt]\nnoise_uv = 30.0\n", "generator = \"ticas noise\"\n",
+                                  "[corner.tt\nexcess = 2.0\n"],
+                         ids=["under-one", "text", "no-excess", "no-corner", "garbled"])
+def test_a_garbled_measured_factor_writes_nothing(tmp_path, text):
+    path = tmp_path / "noise.toml"
+    path.write_text(text)
+    status, out = size(tmp_path, path)
+    assert status == 1
+    assert not out.exists()
 
 
 def test_sampling_capacitance_against_hand_value():
     # 88 dB at -2 dBFS of 1.0 V peak: Psig = 0.794^2/2 = 0.3155 V2, noise 5.00e-10 V2,
     # Cs = 1.5 * 4 * 1.381e-23 * 300.15 / (16 * 5.00e-10) = 3.108 pF
-    result = unitcap.size(modulator())
+    result = unitcap.size(modulator(thermal_snr_db=88.0))
     assert result["cs_needed_ff"] == pytest.approx(3108, rel=0.005)
     assert result["width_um"] == 7.0
     assert result["unit_ff"] == pytest.approx(2.0 * 7.15 ** 2, rel=1e-4)
@@ -45,7 +90,9 @@ def test_target_just_past_the_unit_grows_it():
 
 def test_snr_prediction_follows_the_capacitance():
     result = unitcap.size(modulator())
-    assert result["thermal_snr_db"] == pytest.approx(88 + 10 * math.log10(result["cs_ff"] / result["cs_needed_ff"]), abs=0.01)
+    target = modulator()["thermal_snr_db"]
+    assert result["thermal_snr_db"] == pytest.approx(target + 10 * math.log10(result["cs_ff"] / result["cs_needed_ff"]),
+                                                     abs=0.01)
 
 
 def test_unknown_kit_writes_nothing(tmp_path, capsys):

@@ -205,7 +205,11 @@ def test_bench_on_schematic(tmp_path, header, bench_netlist):
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
     assert set(found) == {"sigma_pct", "mean_p_ff", "mean_n_ff", "peak_sndr_db", "peak_dbfs", "peak_ok",
-                          "ota_gain_vv"}
+                          "ota_gain_vv", "noise_uv", "excess"}
+
+    # the schematic OTA of a mismatch sample, against the extracted one at tt without mismatch
+    measured = tomlfile.read(ROOT / "design" / "noise.toml")["corner"]["tt"]
+    assert found["excess"] == pytest.approx(measured["excess"], rel=0.15)
 
     unit_ff = tomlfile.read(ROOT / "design" / "unitcap.toml")["unit_ff"]
     assert 0 < found["sigma_pct"] < 0.5

@@ -8,6 +8,7 @@ from . import dac_array, gmid, kit, modulator, ngspice, ntf, settling, spectrum,
 from .layout import mos, parasitics
 from .ota import design as ota_design
 from .ota import layout as ota_layout
+from .ota import noise as ota_noise
 from .ota import requirements as ota_requirements
 from .ota import search as ota_search
 from .ota import sizing as ota_sizing
@@ -27,27 +28,72 @@ LOOP = "design/loop.toml"
 OTA = "design/ota.toml"
 LIMITS = "signoff/ticas.limits.toml"
 PDWA_LOGIC = "design/pdwa_logic.toml"
+NOISE = "design/noise.toml"
+
+
+def _measured_excess(arguments, modulator, pick):
+    """(factor, source) picked from the measured excess factors, or None when none is measured."""
+    excess = ota_noise.measured_excess(arguments.noise)
+    if excess is None:
+        print(f"{arguments.noise} is missing, so no excess noise factor is measured; the assumed "
+              f"{modulator.get('excess_noise_factor')!r} of {arguments.modulator} is used")
+        return None
+    factor, corner = pick(excess)
+    return factor, f"{arguments.noise}, corner {corner}"
 
 
 def size_unitcap(arguments):
     modulator = tomlfile.read(arguments.modulator)
-    result = unitcap.size(modulator)
-    tomlfile.write(arguments.out, result,
-                   f"Unit capacitor, written by ticas size unitcap from {arguments.modulator}")
+    measured = _measured_excess(arguments, modulator, ota_noise.largest)
+    result = unitcap.size(modulator, measured=measured)
+    sources = arguments.modulator if measured is None else f"{arguments.modulator} and {arguments.noise}"
+    tomlfile.write(arguments.out, result, f"Unit capacitor, written by ticas size unitcap from {sources}")
     print(f"{arguments.out}: {result['width_um']:g} x {result['length_um']:g} um, "
           f"{result['unit_ff']:.1f} fF, Cs {result['cs_ff']:.0f} fF, "
-          f"kT/C SNR {result['thermal_snr_db']:.1f} dB, sigma {result['random_sigma_pct']:.3f}%")
+          f"kT/C SNR {result['thermal_snr_db']:.1f} dB with excess factor {result['excess_noise_factor']:.3g} "
+          f"({result['excess_source']}), sigma {result['random_sigma_pct']:.3f}%")
 
 
 def size_loop(arguments):
     from . import loop
-    result = loop.design(tomlfile.read(arguments.modulator))
+    parameters = tomlfile.read(arguments.modulator)
+    result = loop.design(parameters)
+
+    # the next stage is held to its share of the smallest noise that the first integrator keeps
+    excess, source = (_measured_excess(arguments, parameters, ota_noise.least)
+                      or (parameters.get("excess_noise_factor"), "assumed in the modulator parameters"))
+    unit = tomlfile.read(arguments.unitcap)
+    stage = loop.next_stage(result, unit.get("unit_ff"), unit.get("units_per_side"), excess,
+                            parameters.get("flash_input_ff"), parameters.get("oversampling_ratio"))
+    result["next_stage"] = {**stage, "excess_noise_factor": excess, "excess_source": source,
+                            "flash_input_ff": parameters.get("flash_input_ff")}
+    noise = "" if source.startswith("assumed") else f" and {arguments.noise}"
     tomlfile.write(arguments.out, result,
-                   f"Loop filter, written by ticas size loop from {arguments.modulator}")
+                   f"Loop filter, written by ticas size loop from {arguments.modulator}, {arguments.unitcap}{noise}")
     swing = result["swing"]
     print(f"{arguments.out}: peak {result['peak']['ideal_sndr_db']:.1f} dB at "
           f"{result['peak']['input_dbfs']:g} dBFS, swings {swing['x1_v']:.3f} / {swing['x2_v']:.3f} / "
           f"{swing['x3_v']:.3f} V, settling step {swing['settling_step_v']:.3f} V")
+
+
+def measure_noise(arguments):
+    netlist = Path(arguments.netlist)
+    if not netlist.is_file():
+        raise ota_noise.NoiseError(f"{netlist} is missing; make views extracts the OTA")
+    needs = ota_requirements.read(arguments.modulator, arguments.unitcap, arguments.loop, arguments.limits)
+    design = tomlfile.read(arguments.design)
+    found = {}
+    for corner in gmid.corners(arguments.limits):
+        network = ota_noise.network(needs, design, gmid.table(corner, limits=arguments.limits))
+        header = ngspice.model_header(corner.process, temp=corner.temp_c, res=corner.res, cap=corner.cap)
+        deck = ota_noise.deck(network, design, header, netlist.resolve(), corner.vdd)
+        log = ngspice.run(deck, Path(arguments.work) / corner.name, "noise.sp")
+        found[corner.name] = ota_noise.figures(log, network.referral)
+        figures = found[corner.name]
+        print(f"{corner.name}: {figures['noise_uv']:.2f} uV in band, excess factor {figures['excess']:.3f}")
+    tomlfile.write(arguments.out, ota_noise.report(found, arguments.design, arguments.netlist),
+                   f"First-integrator noise, written by ticas noise from {arguments.design} and the OTA "
+                   f"of {arguments.netlist}\n(in-band powers in uV^2, input-referred and differential)")
 
 
 def size_ota(arguments):
@@ -221,10 +267,13 @@ def main(argv=None):
     size = commands.add_parser("size").add_subparsers(dest="block", required=True)
     command = size.add_parser("unitcap")
     command.add_argument("--modulator", default=MODULATOR)
+    command.add_argument("--noise", default=NOISE, help="measured noise; the largest excess factor is taken")
     command.add_argument("--out", default=UNITCAP)
     command.set_defaults(run=size_unitcap)
     command = size.add_parser("loop")
     command.add_argument("--modulator", default=MODULATOR)
+    command.add_argument("--unitcap", default=UNITCAP)
+    command.add_argument("--noise", default=NOISE, help="measured noise; the smallest excess factor is taken")
     command.add_argument("--out", default=LOOP)
     command.set_defaults(run=size_loop)
     command = size.add_parser("ota")
@@ -250,6 +299,17 @@ def main(argv=None):
     command.add_argument("--trace", help="folder of the search trace, the --out file's folder if not given")
     command.add_argument("--verbose", action="store_true", help="print every trial")
     command.set_defaults(run=size_logic)
+
+    command = commands.add_parser("noise", help="the first integrator's sampled noise on the extracted OTA")
+    command.add_argument("--design", default=OTA)
+    command.add_argument("--netlist", default="build/extracted/ota_merged.spice")
+    command.add_argument("--modulator", default=MODULATOR)
+    command.add_argument("--unitcap", default=UNITCAP)
+    command.add_argument("--loop", default=LOOP)
+    command.add_argument("--limits", default=LIMITS)
+    command.add_argument("--work", default="build/noise", help="folder of the ngspice runs")
+    command.add_argument("--out", default=NOISE)
+    command.set_defaults(run=measure_noise)
 
     netlist = commands.add_parser("netlist").add_subparsers(dest="block", required=True)
     command = netlist.add_parser("dac_array")
@@ -323,7 +383,7 @@ def main(argv=None):
         status = arguments.run(arguments)
     except (kit.KitError, tomlfile.DesignFileError, ntf.LoopDesignError, modulator.ModelError,
             spectrum.MeasurementError, gmid.GmidError, ngspice.SimulationError, settling.SettlingError,
-            ota_requirements.RequirementError, ota_design.DesignError, ota_search.SearchError,
+            ota_requirements.RequirementError, ota_noise.NoiseError, ota_design.DesignError, ota_search.SearchError,
             ota_sizing.SizingError, ota_topology.TopologyError, switch_sizing.SwitchError,
             mos.LayoutError, ota_layout.LayoutError, parasitics.ParasiticsError, pdwa_netlist.NetlistError,
             pdwa_description.DescriptionError, pdwa_cells.CellError, pdwa_sizing.SizingError,

@@ -14,6 +14,14 @@ REQUIRED = ("oversampling_ratio", "levels", "full_scale_v", "out_of_band_gain",
 SWEEP_LOW = -12.0
 SWEEP_STEP = 0.25
 
+# The second integrator's kT/C, referred to the input, is held to a tenth of the
+# first integrator's own noise.
+NEXT_STAGE_SHARE = 0.1
+
+# The passive adder ahead of the flash keeps three quarters of its charge against the
+# comparators' input capacitance.
+ADDER_GAIN = 0.75
+
 
 def _number(parameters, key):
     value = parameters.get(key)
@@ -151,6 +159,41 @@ def design(parameters):
             "step_v": largest["step"],
         },
     }
+
+
+def shaped_share(osr):
+    """In-band share of white noise at x1 once referred to the input through (1 - 1/z)/a1, for a1 = 1."""
+    if isinstance(osr, bool) or not isinstance(osr, (int, float)) or not osr > 1:
+        raise DesignFileError(f"oversampling ratio must be a number above 1, got {osr!r}")
+    edge = math.pi / osr
+    return 2 * (edge - math.sin(edge)) / math.pi
+
+
+def next_stage(loop, unit_ff, units, excess, flash_input_ff, osr):
+    """Load on x1 in phi2: the second integrator's sampling capacitor and the feed-forward branch.
+
+    The first integrator keeps excess 4kT/(Cs OSR) in band. The second samples
+    x1 with 4kT/Cs2 a sample, which the first integrator's gain a1/(1 - 1/z)
+    divides down on its way to the input. Cs2 is drawn from the first
+    integrator's unit, so it is a whole number of units.
+    """
+    values = coefficients(loop)
+    for name, value in (("unit capacitance", unit_ff), ("excess noise factor", excess),
+                        ("flash input", flash_input_ff)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise DesignFileError(f"{name} must be a positive number, got {value!r}")
+    if isinstance(units, bool) or not isinstance(units, int) or units < 1:
+        raise DesignFileError(f"units per side must be a positive integer, got {units!r}")
+    a1 = values.a[0]
+    needed = units * unit_ff * osr * shaped_share(osr) / (NEXT_STAGE_SHARE * excess * a1 ** 2)
+    second_units = math.ceil(needed / unit_ff - 1e-9)
+
+    # the adder's branches follow the feed-forward coefficients
+    adder = flash_input_ff * ADDER_GAIN / (1 - ADDER_GAIN)
+    feed_forward = adder * values.f[0] / (values.f0 + sum(values.f))
+    return {"second_integrator_needed_ff": needed, "second_integrator_units": second_units,
+            "second_integrator_ff": second_units * unit_ff, "feed_forward_ff": feed_forward,
+            "load_ff": second_units * unit_ff + feed_forward}
 
 
 def coefficients(loop):

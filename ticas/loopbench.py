@@ -74,6 +74,9 @@ def tone_sweep(coefficients, draws, amplitudes_dbfs, schemes, gain=None, noise_s
 
     # one batch: scheme, then amplitude, then draw
     rows = [(name, amplitude) for name in names for amplitude in amplitudes for _ in range(count)]
+
+    # a draw at an amplitude sees the same noise under every scheme
+    keys = [(seed, index, draw) for _ in names for index in range(amplitudes.size) for draw in range(count)]
     intervals = np.array([0 if schemes[name] is None else schemes[name] for name, _ in rows])
     weights = np.tile(draws, (len(names) * amplitudes.size, 1))
     for index, (name, _) in enumerate(rows):
@@ -82,7 +85,7 @@ def tone_sweep(coefficients, draws, amplitudes_dbfs, schemes, gain=None, noise_s
     inputs = sine_inputs([amplitude for _, amplitude in rows], points)
 
     result = modulator.simulate(coefficients, inputs, selection.Rotation(weights, intervals), gain=gain,
-                                noise_sigma=noise_sigma, seed=seed)
+                                noise_sigma=noise_sigma, seed=keys)
     codes = result.codes[WARMUP:]
 
     tones = {name: np.empty(amplitudes.size) for name in names}

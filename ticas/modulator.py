@@ -64,12 +64,23 @@ def sine(amplitudes, cycles, bin_index, length):
     return amplitudes[:, None] * np.sin(phase)[None, :]
 
 
+def noise_keys(seed, loops):
+    """One seed of its own for each loop: (seed, loop) from a whole number, or the given sequence."""
+    if isinstance(seed, (int, np.integer)) and not isinstance(seed, bool):
+        return [(int(seed), loop) for loop in range(loops)]
+    if isinstance(seed, (str, bytes)) or not hasattr(seed, "__len__") or len(seed) != loops:
+        raise ModelError(f"seed must be a whole number or one key for each of the {loops} loops, got {seed!r}")
+    return list(seed)
+
+
 def simulate(coefficients, inputs, selector, gain=None, noise_sigma=0.0, seed=1, keep_states=False):
     """Run the loop on inputs of shape (loops, cycles) in full-scale units.
 
     The first integrator integrates a1 (u + noise - v), the DAC output v of
     the selector. gain None is an ideal OTA. The thermal noise of the
-    sampling capacitors enters with the input of the first integrator only.
+    sampling capacitors enters with the input of the first integrator only,
+    each loop's from its own stream (see noise_keys), so that a loop's result
+    does not depend on the loops it is run with.
     """
     inputs = np.asarray(inputs, dtype=float)
     if inputs.ndim != 2:
@@ -106,9 +117,10 @@ def simulate(coefficients, inputs, selector, gain=None, noise_sigma=0.0, seed=1,
     weights = np.array(list(coefficients.f) + [0.0]) * half_range
     offset = np.ascontiguousarray(inputs.T * (coefficients.f0 * half_range) + (half_range + 0.5))
     sampled = np.ascontiguousarray(inputs.T)
+    keys = noise_keys(seed, loops)
     if noise_sigma > 0:
-        random = np.random.default_rng(seed)
-        sampled += noise_sigma * random.standard_normal(sampled.shape)
+        for column, key in enumerate(keys):
+            sampled[:, column] += noise_sigma * np.random.default_rng(key).standard_normal(cycles)
 
     old = np.zeros((loops, 4))
     new = np.zeros((loops, 4))

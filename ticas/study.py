@@ -309,16 +309,16 @@ def tone_sweep(coefficients, names, amplitudes, weights, noise_sigma=0.0, jobs=1
 # study
 
 def noise_sigma(unitcap, parameters):
-    """kT/C noise of one sample of the sized Cs, with the modulator's excess factor."""
+    """kT/C noise of one sample of the sized Cs, with the excess factor that the unit was sized with."""
     cs_ff = unitcap.get("cs_ff")
+    excess = unitcap.get("excess_noise_factor")
     for name, value in (("cs_ff", cs_ff), ("noise_temperature_c", parameters.get("noise_temperature_c")),
-                        ("excess_noise_factor", parameters.get("excess_noise_factor")),
-                        ("full_scale_v", parameters.get("full_scale_v"))):
+                        ("excess_noise_factor", excess), ("full_scale_v", parameters.get("full_scale_v"))):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise StudyError(f"{name} is missing or not a number: {value!r}")
     try:
-        return modulator.thermal_sigma(cs_ff * 1e-15, parameters["noise_temperature_c"],
-                                       parameters["excess_noise_factor"], parameters["full_scale_v"])
+        return modulator.thermal_sigma(cs_ff * 1e-15, parameters["noise_temperature_c"], excess,
+                                       parameters["full_scale_v"])
     except modulator.ModelError as error:
         raise StudyError(str(error)) from None
 

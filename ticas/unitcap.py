@@ -21,7 +21,12 @@ def inband_thermal_noise(cs_f, temperature_k, osr, excess):
     return excess * 4 * BOLTZMANN * temperature_k / (cs_f * osr)
 
 
-def size(modulator, mim=None):
+def size(modulator, mim=None, measured=None):
+    """The smallest unit on the grid that meets the thermal target.
+
+    measured is (factor, where) of a measured excess noise factor; without it
+    the factor that design/modulator.toml assumes is taken.
+    """
     missing = [key for key in REQUIRED if key not in modulator]
     if missing:
         raise DesignFileError(f"modulator parameters missing: {', '.join(missing)}")
@@ -34,7 +39,12 @@ def size(modulator, mim=None):
 
     units = int(modulator["levels"]) - 1
     osr = modulator["oversampling_ratio"]
-    excess = modulator["excess_noise_factor"]
+    if measured is None:
+        excess, source = modulator["excess_noise_factor"], "assumed in the modulator parameters"
+    else:
+        excess, source = measured
+        if isinstance(excess, bool) or not isinstance(excess, (int, float)) or not math.isfinite(excess):
+            raise DesignFileError(f"measured excess noise factor is not a number: {excess!r}")
     temperature_k = modulator["noise_temperature_c"] + 273.15
     grid = modulator["unit_grid_um"]
     if units < 1 or osr <= 0 or excess < 1 or temperature_k <= 0 or grid <= 0:
@@ -62,6 +72,8 @@ def size(modulator, mim=None):
         "cs_ff": cs_f * 1e15,
         "cs_needed_ff": cs_needed * 1e15,
         "thermal_snr_db": snr,
+        "excess_noise_factor": excess,
+        "excess_source": source,
         "random_sigma_pct": 100 * mim.matching_um / effective,
         "kit_parameters": {
             "sw_cap_mim_ca_f_um2": mim.density_f_um2,

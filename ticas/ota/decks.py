@@ -1,6 +1,7 @@
 """Test circuits around the OTA, shared by the sizing search and the benches."""
 
 from .. import settling
+from ..switches import sizing as switch_sizing
 from . import requirements as needs
 
 # The DC loop closes through 1e12 ohm into 1 F, so at the 100 Hz read-out the loop is open
@@ -95,6 +96,13 @@ ARRAY_WIRING = 1.045
 LOGIC_NS = 0.1
 
 
+def reference_ohm(table, switches):
+    """Larger of a unit's two reference switches at its level, for the lumped decks."""
+    refp, refn = switches["refp"], switches["refn"]
+    return max(table.switch_resistance(refp["device"], switch_sizing.REFP_V) / refp["w_um"],
+               table.switch_resistance(refn["device"], switch_sizing.REFN_V) / refn["w_um"])
+
+
 def search_settle_circuit(requirements, switches, reference_ohm, bottom_ff, edge_ns, hold_ns):
     """Lumped charge transfer for the search: one MIM array per side, real top-plate switches.
 
@@ -144,8 +152,8 @@ def search_settle_circuit(requirements, switches, reference_ohm, bottom_ff, edge
     cint_units = round(units / requirements.a1)
     lines += [f"XCintp outn sump {UNIT} w={width:g} l={length:g} m={cint_units}",
               f"XCintn outp sumn {UNIT} w={width:g} l={length:g} m={cint_units}",
-              f"XCnextp outp 0 {UNIT} w={width:g} l={length:g} m={requirements.next_units}",
-              f"XCnextn outn 0 {UNIT} w={width:g} l={length:g} m={requirements.next_units}",
+              f"XCnextp outp 0 {UNIT} w={width:g} l={length:g} m={requirements.next_units:.6g}",
+              f"XCnextn outn 0 {UNIT} w={width:g} l={length:g} m={requirements.next_units:.6g}",
               f"Xota sump sumn outp outn vcm ibias {SUPPLY} 0 ota",
               ".ic v(sump)={vicm} v(sumn)={vicm} v(outp)=0.81 v(outn)=0.81 v(topp)={vicm} v(topn)={vicm}"]
     lines += clocks(edge_ns, hold_ns)

@@ -38,7 +38,7 @@ class Requirements:
     unit_l_um: float
     unit_ff: float
     a1: float
-    next_units: int          # next stage's sampling capacitor, in units
+    next_units: float        # next stage's load on each output, in units
     full_scale_v: float
     supply_v: float
     step: Step
@@ -117,7 +117,6 @@ def load(modulator_parameters, unitcap, loop, limits):
     where = "modulator parameters"
     full_scale = _number(modulator_parameters, "full_scale_v", where, low=0)
     supply = _number(modulator_parameters, "supply_v", where, low=0)
-    next_ff = _number(modulator_parameters, "next_stage_load_ff", where, low=0)
     units = unitcap.get("units_per_side")
     if isinstance(units, bool) or not isinstance(units, int) or units < 1:
         raise RequirementError(f"unit capacitor file: units_per_side is not a positive integer: {units!r}")
@@ -125,11 +124,12 @@ def load(modulator_parameters, unitcap, loop, limits):
     length = _number(unitcap, "length_um", "unit capacitor file", low=0)
     coefficients = loop.get("coefficients")
     a1 = _number(coefficients, "a1", "loop file [coefficients]", low=1e-3)
+    next_ff = _number(loop.get("next_stage"), "load_ff", "loop file [next_stage]", low=0)
 
     unit = unit_ff(width, length)
     bounds = rows(limits)
     return Requirements(units=units, unit_w_um=width, unit_l_um=length, unit_ff=unit, a1=a1,
-                        next_units=max(1, round(next_ff / unit)), full_scale_v=full_scale,
+                        next_units=next_ff / unit, full_scale_v=full_scale,
                         supply_v=supply, step=scaled_step(loop, full_scale, a1, units),
                         gain_min=bounds["gain"], settle_max_ns=bounds["settle"],
                         window_max_pct=bounds["window"])

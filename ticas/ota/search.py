@@ -132,19 +132,12 @@ class Corner:
                        error_end_pct=measured.error_end_pct)
 
 
-def reference_ohm(table, switches):
-    """Larger of a unit's two reference switches at its level, for the lumped deck."""
-    refp, refn = switches["refp"], switches["refn"]
-    return max(table.switch_resistance(refp["device"], switch_sizing.REFP_V) / refp["w_um"],
-               table.switch_resistance(refn["device"], switch_sizing.REFN_V) / refn["w_um"])
-
-
 class Evaluator(ngspice.Corners):
     def __init__(self, requirements, design, tables, folder, jobs=1):
         def open_corner(corner):
             table = tables[corner.name]
             return Corner(corner, requirements, design, Path(folder) / corner.name,
-                          reference_ohm(table, design["switches"]),
+                          decks.reference_ohm(table, design["switches"]),
                           switch_sizing.bottom_plate_ff(design["switches"], table))
 
         super().__init__(gmid.corners(), open_corner, jobs)

@@ -28,6 +28,8 @@ We keep a1 = 1, so Cint = Cs and the feedback factor of the OTA stays near 0.5. 
 | Settling bench step (largest plus 20%) | 0.147 V |
 | Cycle of the largest step | cycle 11273, input -0.026 V, code 17, Pseudo DWA pointer 11 |
 
+`ticas size loop` also writes the next stage's load on x1 (`[next_stage]`): the second integrator's sampling capacitor, held to a tenth of the first integrator's measured noise and drawn from whole unit capacitors, and the feed-forward branch of a passive adder ahead of the flash, whose input is assumed until the quantizer is designed. For the committed design that is 2 units (204 fF) and 276 fF, 480 fF in all; the OTA's datasheet gives the arithmetic.
+
 The settling bench's stimulus is the cycle of the largest step: its input sample, its code and the pointer that the Pseudo DWA reference model holds at that cycle, run on the loop's codes from the first cycle (`[largest_step]` of `design/loop.toml`). The selection latch is open in φ1, so the DAC holds the new code's selection before the φ2 edge and the previous code does not enter the transfer (design review DR-23). The worst pair of consecutive codes that the loop used to write under an assumed t_sel of 0.5 ns is gone with it.
 
 ## Model
@@ -38,16 +40,16 @@ Every cycle the quantizer rounds the feed-forward sum to one of 32 codes, the el
 |---|---|
 | DAC | 31 elements, each the P and N unit of one `sel` bit together, weights from the extraction normalized to their mean |
 | OTA gain | Integrator i with inputs of k times Cint has the pole (1 + 1/A)/(1 + (1 + k)/A) and loses 1/(1 + (1 + k)/A) on its inputs. All three integrators use the first OTA's gain. |
-| Thermal noise | kT/C of the sampling capacitors, 4kT·1.5/Cs per sample at the corner's temperature, on the input of the first integrator only, seeded |
+| Thermal noise | White noise of the in-band power that the bench measures for the first integrator at its corner and sample (the OTA's datasheet, Noise), on the input of the first integrator only. Each loop draws from its own seeded stream, so its result does not depend on the loops it runs with, and in the tone bench a draw sees the same noise under DWA and Pseudo DWA. |
 | Quantizer | ideal, 32 levels, thresholds halfway between the DAC levels |
 
-Both benches take the gain from the OTA's schematic at the corner and mismatch sample, measured with its DC loop closed in the same ngspice run as the weights (see the OTA's datasheet). The figures below were made when they still used the specification's floor of 150 V/V. With the measured gain, the CI run of the commit that added the OTA gave `tone_margin` of 10.96 dB (ss -40 °C) to 13.40 dB (tt) and peak SNDRs of 86.2 dB to 87.0 dB, with OTA gains of 428 V/V to 588 V/V over the 40 samples.
+Both benches take the gain and the noise from the extracted OTA at the corner and mismatch sample, measured in the same ngspice run as the weights (see the OTA's datasheet). The figures below were made when they still used the specification's floor of 150 V/V and kT/C noise with an assumed excess factor of 1.5. With the measured gain, the CI run of the commit that added the OTA gave `tone_margin` of 10.96 dB (ss -40 °C) to 13.40 dB (tt) and peak SNDRs of 86.2 dB to 87.0 dB, with OTA gains of 428 V/V to 588 V/V over the 40 samples.
 
 The element selection schemes are no shaping, DWA, Pseudo DWA with any n_inv, P-DWA, Bi-DWA, ideal RnDWA and IDWA (see `doc/study_pdwa.md`). `selection.pseudo_dwa_reference` is the reference model that the selection logic will be checked against. Cycle 0 is the first φ1 after reset, the pointer starts at 0 and is held in one's complement modulo 31, and on cycles 8, 136, 264 and so on the LSB of the code is inverted for the pointer update only. The selection of a cycle is elements ptr to ptr + y - 1 (mod 31).
 
 ## Benches
 
-The `mc` bench runs once for each of the 40 mismatch samples. After the weights, it runs the loop with Pseudo DWA, that sample's weights, the gain floor and kT/C noise at -6 dBFS to 0 dBFS in 0.25 dB steps, and prints `peak_sndr_db`, `peak_dbfs` and `peak_ok`. `peak_ok` is 1 when the peak reaches `peak_sndr_floor_db` (80 dB), which the bench takes from the specification's variables on its command line.
+The `mc` bench runs once for each of the 40 mismatch samples. In the ngspice run of the weights it also measures the OTA's gain and the integrator's in-band noise, and then runs the loop with Pseudo DWA, that sample's weights, the measured gain and white noise of the measured power at -6 dBFS to 0 dBFS in 0.25 dB steps. It prints `peak_sndr_db`, `peak_dbfs`, `peak_ok`, `ota_gain_vv`, `noise_uv` and `excess`. `peak_ok` is 1 when the peak reaches `peak_sndr_floor_db` (80 dB), which the bench takes from the specification's variables on its command line.
 
 The `loop_tone` bench runs once for each corner. It multiplies the corner's extracted weights by eight fixed draws of 0.5% and runs DWA and Pseudo DWA for 131072 points at -60 dBFS to -4 dBFS in 2 dB steps and -3.75 dBFS to 0 dBFS in 0.25 dB steps. At each amplitude the eight power spectra are averaged and the largest in-band bin is the tone. The sweep ends at the peak of Pseudo DWA's mean SNDR in the same run, and the margin is DWA's largest tone less Pseudo DWA's over the kept points. It prints `margin_db`, both tones with their amplitudes and `top_dbfs`.
 
@@ -102,6 +104,8 @@ Every one of the 40 `mc` samples reached the 80 dB floor, so `sndr_yield` is 1. 
 | Loop with mismatch and finite gain | A plain per-sample Python loop (`tests/plain_loop.py`), DWA and Pseudo DWA, 3000 cycles | the same codes |
 | Ideal peak SNDR | Closed-form SQNR from the NTF's in-band noise gain | within 1 dB (89.1 dB against 89.2 dB) |
 | kT/C noise in the loop | 4kT·1.5/(Cs · 16) at Cs = 31.7 fF, where it dominates | within 8% |
+| Measured noise in the loop | White noise of 300 µV in band at -6 dBFS, against the SNR it gives by hand | within 0.5 dB |
+| Noise streams | One loop alone and the same loop inside a batch of three | the same codes |
 | Leakage | pole 151/152 and gain 150/152 at A = 150 and a1 = 1 | exact |
 | Tone measure | Ideal DAC against DWA | at least 13 dB under |
 | Tone measure | Margin at 2^17 against 2^18 points, within 1 dB | missed by about 5 dB (L-3), a listed miss |
@@ -117,7 +121,7 @@ The margin grows with the length because Pseudo DWA's residual spurs are spread 
 
 ## Not checked
 
-- The OTA gain is the first OTA's, from its schematic. Integrators 2 and 3 use the same gain, and the model has no settling, slewing, swing limit or OTA noise beyond the excess factor of 1.5.
+- Integrators 2 and 3 use the first OTA's gain, and the model has no settling, slewing or swing limit. The first integrator's noise enters as white noise of its measured in-band power, so the shape of the OTA's flicker noise inside the band is not modelled, and integrators 2 and 3 add none.
 - The quantizer is ideal. The flash comes in the second release.
 - The margin at 2^17 and 2^18 points does not agree within 1 dB (L-3). The test stays in as a listed miss.
 - Without noise, or with the sweep taken to the ideal loop's peak, the margin at tt is under 10 dB (table above). The bench's conditions are the ones argued in L-1 and L-2.

@@ -20,34 +20,34 @@ Every gate voltage comes from `ibias`. The nfet mirrors and the sinks share the 
 
 | Group | Device | W (µm) | L (µm) | Fingers |
 |---|---|---|---|---|
-| pair | pfet_01v8 | 321.1 | 0.18 | 65 |
-| tail | pfet_01v8 | 723.55 | 0.5 | 145 |
-| sink | nfet_01v8 | 434.13 | 1 | 87 |
-| ncas | nfet_01v8 | 75.52 | 0.5 | 16 |
-| pcas | pfet_01v8_lvt | 486.08 | 0.35 | 98 |
-| source | pfet_01v8 | 54.23 | 0.5 | 11 |
-| source_cmfb | pfet_01v8 | 162.69 | 0.5 | 33 |
+| pair | pfet_01v8 | 331.65 | 0.18 | 67 |
+| tail | pfet_01v8 | 748.5 | 0.5 | 150 |
+| sink | nfet_01v8 | 449.1 | 1 | 90 |
+| ncas | nfet_01v8 | 78.08 | 0.5 | 16 |
+| pcas | pfet_01v8_lvt | 502.98 | 0.35 | 101 |
+| source | pfet_01v8 | 56.16 | 0.5 | 12 |
+| source_cmfb | pfet_01v8 | 168.3 | 0.5 | 34 |
 | bias_n | nfet_01v8 | 7.02 | 1 | 2 |
 | bias_p | pfet_01v8 | 9.36 | 0.5 | 2 |
 | bias_ncas | nfet_01v8 | 0.76 | 1 | 1 |
 | bias_pcas | pfet_01v8_lvt | 11.58 | 1 | 3 |
-| cmfb_tail | nfet_01v8 | 30.52 | 1 | 7 |
-| cmfb_pair | nfet_01v8_lvt | 57.96 | 0.35 | 12 |
-| cmfb_load | pfet_01v8 | 40.68 | 0.5 | 9 |
+| cmfb_tail | nfet_01v8 | 31.57 | 1 | 7 |
+| cmfb_pair | nfet_01v8_lvt | 60.0 | 0.35 | 12 |
+| cmfb_load | pfet_01v8 | 42.12 | 0.5 | 9 |
 
-The design currents are 773 µA in each half of the pair, 464 µA in each folded branch and 87 µA in each feedback pair, 2.73 mA from the supply with the bias. Three quarters of each upper source is under the common-mode feedback, because the branch current is the difference of the sinks' and the tail's mirrored currents and those drift apart over corners. The widths are totals over the fingers, as LVS compares them.
+The design currents are 800 µA in each half of the pair, 480 µA in each folded branch and 90 µA in each feedback pair, 2.82 mA from the supply with the bias. Three quarters of each upper source is under the common-mode feedback, because the branch current is the difference of the sinks' and the tail's mirrored currents and those drift apart over corners. The widths are totals over the fingers, as LVS compares them.
 
 ## What the loop asks
 
-`ticas size ota` reads the unit capacitor, the loop coefficients, the settling step and the loop's cycle with the largest step, and the three binding rows with a margin of 10%: a gain of at least 165 V/V, settling in 7.09 ns and 0.0909% left when φ2 opens.
+`ticas size ota` reads the unit capacitor, the loop coefficients, the settling step, the loop's cycle with the largest step and the next stage's load on each output, and the three binding rows with a margin of 10%: a gain of at least 165 V/V, settling in 7.09 ns and 0.0909% left when φ2 opens. The next stage's load is 480 fF, two unit capacitors for the second integrator and 276 fF for the feed-forward branch (see Noise), drawn as 4.70 MIM units in the decks.
 
 The settling bench drives the cycle of the largest step from `design/loop.toml`, code 17 with the Pseudo DWA pointer at 11, with the input moved to -0.0506 V so that the step is the 0.147 V settling step, and its mirror. The selection latches of the logic are open in φ1, so the selection is in place before the φ2 edge (design review DR-23), and a single pole leaves
 
     exp(-7.51 ns/τ)
 
-of the step when φ2 opens, which meets 0.0909% up to τ = 1.072 ns. At ss and 125 °C, with the high-capacitance MIM, the pair's gate and the summing-node switches, the feedback factor is 0.457 and the load of each half is 2.44 pF, so a single pole would need gm = C/(βτ) of 5.0 mS. The sized pair has 7.8 mS there: the switches, the folding node and the allowance below take the rest.
+of the step when φ2 opens, which meets 0.0909% up to τ = 1.072 ns. At ss and 125 °C, with the high-capacitance MIM, the pair's gate and the summing-node switches, the feedback factor is 0.456 and the load of each half is 2.52 pF, so a single pole would need gm = C/(βτ) of 5.2 mS. The sized pair has 8.1 mS there: the switches, the folding node and the allowance below take the rest.
 
-Until the selection logic's clocking changed, the loop wrote a worst pair of consecutive codes (14 then 17) under an assumed t_sel of 0.5 ns, the settling bench drove it unrotated, and the OTA was sized for τ = 0.984 ns at 4.82 mW (commit ae0aa85). Sized again on the largest step, the same search gives the design above at 4.41 mW.
+Until the selection logic's clocking changed, the loop wrote a worst pair of consecutive codes (14 then 17) under an assumed t_sel of 0.5 ns, the settling bench drove it unrotated, and the OTA was sized for τ = 0.984 ns at 4.82 mW (commit ae0aa85). Sized again on the largest step, the same search gave 4.41 mW (commit c857be9) for the fixed 400 fF of the next stage, drawn as 4 units (409 fF). The measured noise then set the next stage at 480 fF, and the same search gives the design above at 4.56 mW.
 
 ## Sizing
 
@@ -57,14 +57,14 @@ A seeded compass search then moves five variables in steps of 25% that halve whe
 
 The lumped deck still leaves out the extracted array's parasitics and the switch cell's transistors. On the first sized design (3.37 mW, a signoff run of the working tree that was not committed) the settling bench read the settling time 0.12 to 0.65 ns later than the lumped deck, and at ss and 125 °C it read 8.11 ns and 0.20% where the lumped deck had read 7.46 ns and 0.090%. The search therefore times its figures from a φ2 edge 0.7 ns earlier than the real one (`MODEL_ALLOWANCE_NS`), so the settling times in `design/ota.toml` are 0.7 ns longer than the lumped deck's own.
 
-A trial's cost is the largest supply power over the corners if every row meets its target and the output common mode is within 50 mV of 0.81 V at every corner, and otherwise a penalty that grows with the shortfalls. The budget is 40 trials a topology with seed 1: about eight minutes on two cores for the first sizing, and 1.6 minutes for the present one with its five corners at once on six cores (`ticas size ota --jobs 5`). `ticas size ota` also writes every trial of both topologies to `design/ota_trace.csv`. The tests no longer rerun the whole search: they re-evaluate the committed point at every corner against the figures in `design/ota.toml` and replay the first three trials of each topology against the trace. In pytest runs on two cores before the commit of the selection logic's search, the whole search's test took 153 s and the two new simulating tests 22 s together. `make size` reruns it whole.
+A trial's cost is the largest supply power over the corners if every row meets its target and the output common mode is within 50 mV of 0.81 V at every corner, and otherwise a penalty that grows with the shortfalls. The budget is 40 trials a topology with seed 1: about eight minutes on two cores for the first sizing, and about two minutes for the present one with its five corners at once on six cores (`ticas size ota --jobs 5`). `ticas size ota` also writes every trial of both topologies to `design/ota_trace.csv`. The tests no longer rerun the whole search: they re-evaluate the committed point at every corner against the figures in `design/ota.toml` and replay the first three trials of each topology against the trace. In pytest runs on two cores before the commit of the selection logic's search, the whole search's test took 153 s and the two new simulating tests 22 s together. `make size` reruns it whole.
 
 Both topologies were searched at the worst-corner load (DR-12):
 
 | Topology | Input common mode | Best power at ss, 125 °C | Result |
 |---|---|---|---|
-| Folded cascode, pfet pair | 0.3 V | 4.41 mW | met every row with the margin |
-| Telescopic, nfet_01v8_lvt pair | 0.95 V | 3.40 mW | missed: 131 V/V and 7.11 ns (target 7.09 ns) at ss 125 °C |
+| Folded cascode, pfet pair | 0.3 V | 4.56 mW | met every row with the margin |
+| Telescopic, nfet_01v8_lvt pair | 0.95 V | 3.49 mW | missed: 132 V/V and 7.11 ns (target 7.09 ns) at ss 125 °C |
 
 The telescopic stage needs about 1 V at its input to keep its tail in saturation at ss and -40 °C, and there only a pfet_01v8_lvt switch conducts (about 15 to 18 kΩ·µm). Its sum switch then has to be 464 µm wide and its reset switch 1114 µm, which brings β down to 0.36 and the gm it needs up to 8.2 mS. Within its 40 trials it reached neither the gain target nor, by 0.02 ns, the settling target at ss and 125 °C. The stretch row `ota_power` (1.5 mW) is missed by both; it gates nothing.
 
@@ -72,9 +72,9 @@ At ss and 125 °C the sizing's hand figures and ngspice agree within 10%, which 
 
 | Quantity | Hand | ngspice (gain deck) |
 |---|---|---|
-| gm of one half of the pair | 7.73 mS (gm/Id 10.0 from the table at the design current density) | 7.80 mS |
-| Drain current of one half | 773 µA (the mirror ratio) | 724 µA |
-| Supply power | 4.42 mW (2.73 mA × 1.62 V) | 4.41 mW |
+| gm of one half of the pair | 8.00 mS (gm/Id 10.0 from the table at the design current density) | 8.10 mS |
+| Drain current of one half | 800 µA (the mirror ratio) | 749 µA |
+| Supply power | 4.57 mW (2.82 mA × 1.62 V) | 4.56 mW |
 
 ## Switches
 
@@ -89,6 +89,30 @@ The switch cell (`cells/switches.spice`, written by `ticas netlist switches` fro
 | Top plate to the OTA input (φ2) | nfet_01v8 | 87 | 0.037 ns | ss 125 °C, 0.35 V | 0.1 ns |
 
 At 0.3 V the summing-node switches are worst at 125 °C, not at -40 °C. The input switches' linearity, the sampling bench and the layout of the cell come in their own issue.
+
+## Noise
+
+What the first integrator keeps from a cycle is the charge on Cint when φ2 opens. `ticas noise` measures its noise on the extracted OTA at every corner and writes `design/noise.toml`, and `mc` and `loop_tone` measure it again in their own ngspice run, for the corner and mismatch sample at hand (`ticas/ota/noise.py`).
+
+The φ2 deck holds the extracted OTA, Cs of each side as 31 MIM units with 4.5% added for the array's wiring, Cint of 31 units, the next stage's 480 fF, the reference switches' resistance (the larger of the two, 31 units in parallel) and the summing-node switch at 0.3 V, both from the switch tables at the corner, and the switches' capacitance on the bottom plates and the summing node. A noiseless 1e12 Ω path (ngspice's `noisy=0`) sets the floating summing nodes at 0.3 V and closes the OTA's DC loop. ngspice's noise analysis takes the voltage across both Cint, so the noise of the charge they keep, which by charge conservation at the summing node is (Cs + Cin) times the summing node's own (design review DR-18), and we refer it to the input by Cint/Cs. Its in-band share is 1/OSR of the whole, because it is sampled when φ2 opens and folds over the first Nyquist band, except for the flicker noise inside the band (7.8 kHz, the lowest bin that the SNDR counts, to 2 MHz), which is slow and is counted whole. The φ1 deck is Cs of each side through the input and top-plate switches, which reads kT/Cs. Both run from 7.8 kHz to 1 THz at 20 points a decade. The OTA rolls φ2 off below 1 GHz, but φ1 has only the switches and Cs, with a corner near 2 GHz. Doubling the upper limit moved the φ2 noise by 0.11% to 0.17% and the φ1 noise by 0.06% to 0.14% (`design/noise.toml`), and the measurement refuses a run in which either moves by more than 1%.
+
+The excess factor is the whole in-band noise over 4kT/(Cs·OSR), twice the differential φ1 part. In-band powers in µV², input-referred and differential, from `ticas noise` on the OTA that `make views` extracted from the committed `design/ota.toml`:
+
+| Corner | φ1 kT/C | φ2 switches | φ2 OTA thermal | OTA flicker | `noise_uv` (µV) | `excess` |
+|---|---|---|---|---|---|---|
+| tt, 27 °C | 156 | 23 | 526 | 183 | 29.8 | 2.85 |
+| ss, 125 °C | 181 | 29 | 654 | 213 | 32.8 | 2.98 |
+| ss, -40 °C | 106 | 18 | 336 | 163 | 25.0 | 2.94 |
+| ff, -40 °C | 140 | 19 | 444 | 161 | 27.6 | 2.73 |
+| ff, 125 °C | 239 | 36 | 851 | 218 | 36.7 | 2.81 |
+
+The OTA's thermal noise is 1.6 to 1.8 times the kT/C of both phases together, and most of it is the sinks'. At tt the nfet_01v8 devices on the reference diode's gate (the sinks, with the feedback tails and the bias mirror) give 56% of the φ2 noise and 67% of the in-band flicker, the input pair 17% of the φ2 noise. In the kit's model each sink has 0.24 V across it (its vdsat is 0.14 V) and a channel noise of 2.1 times 4kT·gm, where the pair's is 0.91 times, and its gm is 1.5 times the pair's (one-device noise runs at the bias that the OTA's operating point gives, `tests/test_noise.py`). The sizing does not see noise yet. A sink at lower gm/Id, or the telescopic stage that has none, is the lever, and the OTA power issue takes it up.
+
+Three checks hold the method. With a noiseless amplifier of gain 1e5 and resistive switches in its place, a deck without the kit reads an excess factor of 0.9999, and its φ1 part is kT/Cs by hand within 1%. At tt on the schematic OTA a single-pole hand estimate of the OTA's thermal share, from the drain noise of the pair, the sinks and both upper sources at their bias, referred by the pair's gm, over β·gm/(4C) and referred by (1 - β)·Cint/Cs, gives 672 µV² against the deck's 558 µV² (the test holds 30%). The parser refuses a run that is missing, printed twice or garbled, a devices' total that does not add to the printed total, and a factor under 1 by more than the tails past the limits can explain.
+
+`ticas size unitcap` takes the largest measured factor (2.98 at ss and 125 °C) in place of the 1.5 that `design/modulator.toml` assumed. At the starting thermal target of 88 dB it asked for a 10 µm unit (Cs 6.39 pF), for which `ticas size ota` stopped: the telescopic stage's reset switch needed 2227 µm at ss and -40 °C for its 0.1 ns, over the cap of 2000 µm. The target is therefore 85 dB until the thermal-budget trade chooses it; the 7 µm unit meets it with the measured factor (85.1 dB).
+
+The next stage is the second integrator's sampling capacitor and the feed-forward branch on x1. The second integrator's kT/C reaches the input through the first integrator's gain, divided by a1/(1 - 1/z), so its in-band share is 2(π/OSR - sin(π/OSR))/π = 8.0e-4 of its power. `ticas size loop` holds it to a tenth of the first integrator's own noise at the smallest measured factor (2.73 at ff and -40 °C), which asks for 149 fF and takes two units (204 fF). The feed-forward branch is f1/(f0 + f1 + f2 + f3) of a passive adder of three times the flash's input, which is assumed at 150 fF until the quantizer is designed: 276 fF. The load of 480 fF is 17% over the 409 fF that the OTA was sized for, so the OTA was sized again on it, drawn, extracted and measured again; the measured factors keep the unit at 7 µm and the second integrator at two units.
 
 ## Layout
 
@@ -126,9 +150,9 @@ The cell is extracted with capacitance only. In `signoff run` and `signoff extra
 
 ## Benches
 
-`ota_ac` (`benches/ota_ac.sp`, written by `ticas bench ota_ac`) closes the OTA's differential DC loop through 1e12 Ω into 1 F and reads the open-loop gain at 100 Hz, with the common-mode feedback working and the inputs at 0.3 V (DR-7). The gain is the in-phase part of the differential output over the stimulus, so an OTA of the wrong sense reads negative and fails the row (design review C-4). It prints `gain_vv`, `power_mw` (all the supply current, the reference current included), the unity-gain frequency and the phase margin, with 2.28 pF on each output. The same circuit gives the OTA gain to `mc` and `loop_tone`, in the run that measures the weights of the corner and mismatch sample. A 5 mV offset source at the input moves that gain by less than 5% (a test).
+`ota_ac` (`benches/ota_ac.sp`, written by `ticas bench ota_ac`) closes the OTA's differential DC loop through 1e12 Ω into 1 F and reads the open-loop gain at 100 Hz, with the common-mode feedback working and the inputs at 0.3 V (DR-7). The gain is the in-phase part of the differential output over the stimulus, so an OTA of the wrong sense reads negative and fails the row (design review C-4). It prints `gain_vv`, `power_mw` (all the supply current, the reference current included), the unity-gain frequency and the phase margin, with 2.36 pF on each output. The same circuit gives the OTA gain to `mc` and `loop_tone`, in the run that measures the weights of the corner and mismatch sample, and the same run measures the integrator's noise (see Noise). A 5 mV offset source at the input moves that gain by less than 5% (a test).
 
-`settle` (`benches/settle.py`) is the charge-transfer circuit: the extracted DAC array, the switch cell's schematic, the extracted OTA, Cint of 31 units and the next stage's 400 fF as MIM capacitors, and clocks with 0.3 ns between the phases and φ1e falling 0.2 ns before φ1. The selection logic's latches are open in φ1 and hold `sel` through φ2, so the switch cell's `sel` inputs hold the new code's selection from before the φ2 edge, and every bottom plate moves from the input to its reference at that edge (design review DR-23). The stimulus is the loop's cycle of the largest step, code 17 from the Pseudo DWA pointer 11, so units 11 to 27 go to refp, with the input moved so that the step is the 0.147 V settling step. Its mirror negates the input and sends every unit to the other reference, which is code 14 from the pointer 28, where the step's run ends (units 28 to 30 and 0 to 10). The selection is rotated as the reference model rotates it (`selection.rotate`), and a test holds both signs' selections equal to the model's for a run inside the array, one that wraps past unit 30, one from pointer 31 and the committed step; a copy of the bench without the rotation fails it. One ngspice process runs the two transients, each with φ2 held for 30 ns. The circuit is the same as drawn until φ2 starts to fall 7.51 ns after its edge, so the held run gives both the error left when φ2 opens and the settled value; in the six-core signoff run of 6451743, which still ran the drawn transients as well, both gave the same figures to 0.00001% of the step at every corner and sign, and a test holds every clock of the two runs equal up to that instant. Reading a 60 ns run at 30 ns rather than at its end moved the settling time by at most 0.0049 ns and the error left when φ2 opens by at most 0.00057% of the step, at every corner and sign (`tests/cases/make_settle_hold.py` on the committed design, with the schematic cells). A test holds the two reads within 0.005 ns and 0.001% of each other and fails once the deck changes, so the run must then be repeated. The transients run at reltol 1e-6, vntol 0.1 µV, chgtol 1e-16 and a 10 ps maximum step (DR-8), and `ticas.settling` measures them. The bench prints both signs with their code and pointer and the worse of each figure. The run starts from the operating point of φ1 with the plates sampled, and φ2 rises 0.6 ns in.
+`settle` (`benches/settle.py`) is the charge-transfer circuit: the extracted DAC array, the switch cell's schematic, the extracted OTA, Cint of 31 units and the next stage's 480 fF as MIM capacitors, and clocks with 0.3 ns between the phases and φ1e falling 0.2 ns before φ1. The selection logic's latches are open in φ1 and hold `sel` through φ2, so the switch cell's `sel` inputs hold the new code's selection from before the φ2 edge, and every bottom plate moves from the input to its reference at that edge (design review DR-23). The stimulus is the loop's cycle of the largest step, code 17 from the Pseudo DWA pointer 11, so units 11 to 27 go to refp, with the input moved so that the step is the 0.147 V settling step. Its mirror negates the input and sends every unit to the other reference, which is code 14 from the pointer 28, where the step's run ends (units 28 to 30 and 0 to 10). The selection is rotated as the reference model rotates it (`selection.rotate`), and a test holds both signs' selections equal to the model's for a run inside the array, one that wraps past unit 30, one from pointer 31 and the committed step; a copy of the bench without the rotation fails it. One ngspice process runs the two transients, each with φ2 held for 30 ns. The circuit is the same as drawn until φ2 starts to fall 7.51 ns after its edge, so the held run gives both the error left when φ2 opens and the settled value; in the six-core signoff run of 6451743, which still ran the drawn transients as well, both gave the same figures to 0.00001% of the step at every corner and sign, and a test holds every clock of the two runs equal up to that instant. Reading a 60 ns run at 30 ns rather than at its end moved the settling time by at most 0.0049 ns and the error left when φ2 opens by at most 0.00082% of the step, at every corner and sign (`tests/cases/make_settle_hold.py` on the committed design, with the schematic cells). A test holds the two reads within 0.005 ns and 0.001% of each other and fails once the deck changes, so the run must then be repeated. The transients run at reltol 1e-6, vntol 0.1 µV, chgtol 1e-16 and a 10 ps maximum step (DR-8), and `ticas.settling` measures them. The bench prints both signs with their code and pointer and the worse of each figure. The run starts from the operating point of φ1 with the plates sampled, and φ2 rises 0.6 ns in.
 
 Until the latches opened in φ1 the bench first ran the logic's schematic at the corner and replayed its `sel` edges, 0.23 to 0.37 ns after the φ2 edge, from the previous code's selection to the new one's, both unrotated (CI run of 6e9a13d). The fourth round of the design review (its DR-23) reports that the same bench with the logic's real rotated selections reads 6.69 ns and 0.0315% at ss and 125 °C on that OTA, against the 6.41 ns and 0.0223% of the CI run; that run of the review's was not repeated here. `signoff sim signoff/ticas.toml settle --corner ss_hot` on the committed design before the commit took 78 s on two cores beside other runs and read 6.675 ns and 0.0384%, the mirror the worse sign.
 

@@ -97,7 +97,7 @@ The lower plot gives the mean SNDR of DWA less that of each scheme, up to the pe
 
 ![Largest in-band tone against input amplitude, without and with kT/C noise](study_pdwa_fig4.png)
 
-The tone measure is the project's own. The power spectra of the 100 runs (131072 points) are averaged bin by bin, and the largest bin in the band outside the signal bins is taken, in dBFS. The paper plots the largest tone relative to the average tone power, which we read as that bin over the mean in-band bin of the same spectrum (upper plots). The sweep runs from -80 dBFS to -1 dBFS. The left plots are the paper's condition, without noise. The right plots add the kT/C noise of our sampling capacitors, 8.9e-5 of full scale for each sample (Cs of 3.17 pF at 27 °C, with the excess factor of 1.5 of `design/modulator.toml`).
+The tone measure is the project's own. The power spectra of the 100 runs (131072 points) are averaged bin by bin, and the largest bin in the band outside the signal bins is taken, in dBFS. The paper plots the largest tone relative to the average tone power, which we read as that bin over the mean in-band bin of the same spectrum (upper plots). The sweep runs from -80 dBFS to -1 dBFS. The left plots are the paper's condition, without noise. The right plots add the kT/C noise of our sampling capacitors, 8.9e-5 of full scale for each sample (Cs of 3.17 pF at 27 °C, with the excess factor of 1.5 that `design/modulator.toml` assumed when the study ran; `ticas study pdwa` now takes the factor that the unit was sized with, 2.98 measured on the OTA, so a new run adds more noise).
 
 The paper states the reduction of the largest in-band tone against DWA. We give it as the largest value of DWA over the sweep less the largest value of the scheme.
 
