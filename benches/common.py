@@ -130,14 +130,18 @@ def noise_network(environment):
 
 
 def measure_weights(header, netlist, folder, environment):
-    """The array's weights, the OTA's gain and the integrator's noise, in one ngspice run of the corner and sample."""
+    """The array's weights and the OTA's gain in one ngspice run of the corner and sample, and the
+    integrator's noise in a second."""
     units = units_per_side()
     circuit, control = gain_lines()
-    network = noise_network(environment)
-    circuit += noise.circuit(network) + noise.ota_lines()
-    control += noise.control()
     log = ngspice.run(weights.deck(header, netlist, units, circuit, control), folder, "weights.sp")
-    return weights.parse(log, units), parse_gain(log), noise.figures(log, network.referral)
+    found = weights.parse(log, units), parse_gain(log)
+
+    # Each of the weights' AC runs solves the operating point again, and with the noise
+    # network's OTA in the same deck that doubled their time, so the noise runs apart.
+    network = noise_network(environment)
+    deck = noise.deck(network, tomlfile.read(OTA), f'.include "{Path(header).resolve()}"', Path(netlist).resolve())
+    return found + (noise.figures(ngspice.run(deck, folder, "noise.sp"), network.referral),)
 
 
 def loop_coefficients():

@@ -24,7 +24,7 @@ NETWORK = noise.Network(units=31, cint_units=31, wiring=1.045, next_units=4.7, u
 @pytest.fixture(scope="module")
 def ideal(tmp_path_factory):
     folder = tmp_path_factory.mktemp("ideal")
-    log = ngspice.run(noise.deck(NETWORK, {}, ideal=True), folder, "noise.sp")
+    log = ngspice.run(noise.ideal_deck(NETWORK), folder, "noise.sp")
     return log, noise.figures(log, NETWORK.referral)
 
 
@@ -208,3 +208,14 @@ def test_committed_noise_was_measured_on_the_committed_ota():
     assert measured["generator"] == "ticas noise"
     assert measured["ota_sha256"] == noise.fingerprint(DESIGN / "ota.toml")
     assert set(measured["corner"]) == {corner.name for corner in gmid.corners()}
+
+
+def test_devices_just_past_a_percent_of_the_total_fail():
+    def scaled(factor):
+        text = synthetic()
+        total = 1e-4 * math.sqrt(factor)
+        return text.replace("onoise_total_rn2ref = 1.000000e-04", f"onoise_total_rn2ref = {total:.9e}", 1)
+
+    noise.figures(scaled(1.009), 1.0)
+    with pytest.raises(noise.NoiseError, match="adds to"):
+        noise.figures(scaled(1.011), 1.0)

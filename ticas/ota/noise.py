@@ -282,20 +282,22 @@ def sigma_fs(noise_uv, full_scale_v, oversampling=OVERSAMPLING):
 
 # decks
 
-def deck(net, design, header=None, netlist=None, vdd=None, ideal=False):
-    """A deck of its own: the OTA of netlist under the model header's text, or the ideal amplifier with no kit."""
-    lines = ["* first-integrator noise"]
-    if ideal:
-        amplifier = ideal_lines()
-    else:
-        if header is None or netlist is None or vdd is None:
-            raise NoiseError("a deck of the OTA needs the model header, the netlist and the supply")
-        lines += [header, f'.include "{netlist}"',
-                  f".param vdd={vdd:g} ibias_a={_positive(design.get('ibias_ua'), 'ibias_ua') * 1e-6:g}",
-                  f"Vdd {decks.SUPPLY} 0 {{vdd}}"]
-        amplifier = ota_lines()
-    lines += circuit(net) + amplifier + [".control"] + control() + [".endc", ".end"]
+def deck(net, design, header, netlist, vdd=None):
+    """A deck of its own for the OTA of netlist; header is the model header's text, and vdd sets
+    .param vdd where the header does not."""
+    lines = ["* first-integrator noise", header, f'.include "{netlist}"']
+    if vdd is not None:
+        lines.append(f".param vdd={vdd:g}")
+    lines += [f".param ibias_a={_positive(design.get('ibias_ua'), 'ibias_ua') * 1e-6:g}",
+              f"Vdd {decks.SUPPLY} 0 {{vdd}}"]
+    lines += circuit(net) + ota_lines() + [".control"] + control() + [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def ideal_deck(net):
+    """The same networks with the noiseless amplifier, and no kit."""
+    lines = ["* first-integrator noise, noiseless amplifier"] + circuit(net) + ideal_lines()
+    return "\n".join(lines + [".control"] + control() + [".endc", ".end"]) + "\n"
 
 
 # the measured figures in design/

@@ -43,13 +43,13 @@ Every cycle the quantizer rounds the feed-forward sum to one of 32 codes, the el
 | Thermal noise | White noise of the in-band power that the bench measures for the first integrator at its corner and sample (the OTA's datasheet, Noise), on the input of the first integrator only. Each loop draws from its own seeded stream, so its result does not depend on the loops it runs with, and in the tone bench a draw sees the same noise under DWA and Pseudo DWA. |
 | Quantizer | ideal, 32 levels, thresholds halfway between the DAC levels |
 
-Both benches take the gain and the noise from the extracted OTA at the corner and mismatch sample, measured in the same ngspice run as the weights (see the OTA's datasheet). The figures below were made when they still used the specification's floor of 150 V/V and kT/C noise with an assumed excess factor of 1.5. With the measured gain, the CI run of the commit that added the OTA gave `tone_margin` of 10.96 dB (ss -40 °C) to 13.40 dB (tt) and peak SNDRs of 86.2 dB to 87.0 dB, with OTA gains of 428 V/V to 588 V/V over the 40 samples.
+Both benches take the gain and the noise from the extracted OTA at the corner and mismatch sample: the gain in the same ngspice run as the weights, the noise in a second run of the same netlist (see the OTA's datasheet). The figures below were made when they still used the specification's floor of 150 V/V and kT/C noise with an assumed excess factor of 1.5. With the measured gain, the CI run of the commit that added the OTA gave `tone_margin` of 10.96 dB (ss -40 °C) to 13.40 dB (tt) and peak SNDRs of 86.2 dB to 87.0 dB, with OTA gains of 428 V/V to 588 V/V over the 40 samples.
 
 The element selection schemes are no shaping, DWA, Pseudo DWA with any n_inv, P-DWA, Bi-DWA, ideal RnDWA and IDWA (see `doc/study_pdwa.md`). `selection.pseudo_dwa_reference` is the reference model that the selection logic will be checked against. Cycle 0 is the first φ1 after reset, the pointer starts at 0 and is held in one's complement modulo 31, and on cycles 8, 136, 264 and so on the LSB of the code is inverted for the pointer update only. The selection of a cycle is elements ptr to ptr + y - 1 (mod 31).
 
 ## Benches
 
-The `mc` bench runs once for each of the 40 mismatch samples. In the ngspice run of the weights it also measures the OTA's gain and the integrator's in-band noise, and then runs the loop with Pseudo DWA, that sample's weights, the measured gain and white noise of the measured power at -6 dBFS to 0 dBFS in 0.25 dB steps. It prints `peak_sndr_db`, `peak_dbfs`, `peak_ok`, `ota_gain_vv`, `noise_uv` and `excess`. `peak_ok` is 1 when the peak reaches `peak_sndr_floor_db` (80 dB), which the bench takes from the specification's variables on its command line.
+The `mc` bench runs once for each of the 40 mismatch samples. In the ngspice run of the weights it also measures the OTA's gain, in a second ngspice run the integrator's in-band noise, and then it runs the loop with Pseudo DWA, that sample's weights, the measured gain and white noise of the measured power at -6 dBFS to 0 dBFS in 0.25 dB steps. It prints `peak_sndr_db`, `peak_dbfs`, `peak_ok`, `ota_gain_vv`, `noise_uv` and `excess`. `peak_ok` is 1 when the peak reaches `peak_sndr_floor_db` (80 dB), which the bench takes from the specification's variables on its command line.
 
 The `loop_tone` bench runs once for each corner. It multiplies the corner's extracted weights by eight fixed draws of 0.5% and runs DWA and Pseudo DWA for 131072 points at -60 dBFS to -4 dBFS in 2 dB steps and -3.75 dBFS to 0 dBFS in 0.25 dB steps. At each amplitude the eight power spectra are averaged and the largest in-band bin is the tone. The sweep ends at the peak of Pseudo DWA's mean SNDR in the same run, and the margin is DWA's largest tone less Pseudo DWA's over the kept points. It prints `margin_db`, both tones with their amplitudes and `top_dbfs`.
 
@@ -58,18 +58,18 @@ Two of the bench's conditions differ from the plan, and both are in the design r
 - The plan left noise out, as the reference paper did. Without noise the loop with its input exactly at fs/2048 falls into a periodic orbit, so its quantization error lies in lines at the input's harmonics, and the margin measures the orbit as much as the DAC. In the study's 100 runs without noise an ideal DAC reaches -97.5 dBFS in band, as high as DWA's largest tone (-97.0 dBFS), and with the kT/C noise it stays at -113.6 dBFS or below (`doc/study_pdwa.md`, Figure 4).
 - The plan ends the sweep at "the peak". The ideal loop peaks at -0.5 dBFS, but the loop with 0.5% draws and a gain of 150 already overloads there. In the `loop_tone` log of the CI run below (tt), Pseudo DWA's mean SNDR is 85.5 dB at -0.75 dBFS and 84.7 dB at -0.5 dBFS, and its largest bin jumps from -115.2 dBFS to -105.7 dBFS, as DWA's does from -111.7 dBFS to -98.5 dBFS. That is the loop overloading, not a line of the DAC. We end the sweep at the peak of the loop under test, which was -0.75 dBFS at every corner.
 
-The table below gives the margin at tt under each reading, for the committed loop and for one with an out-of-band gain of 3.5. It was made by `python3 doc/tone_conditions.py` on the extracted array of commit f10b9ec. The kT/C noise moves the margin by 4 dB or more, and the top of the sweep by about 3 dB for our loop. Both readings that the plan's words allow pass only with the noise, and with the sweep taken to the ideal loop's peak our loop falls short by 0.5 dB.
+The table below gives the margin at tt under each reading, for the committed loop and for one with an out-of-band gain of 3.5. It was made by `python3 doc/tone_conditions.py` on the extracted array and OTA of commit 8f9d33c, with the OTA's gain and the integrator's noise measured at tt (29.8 µV in band). With the measured gain of about 480 V/V both readings pass with and without the noise, and the sweep taken to the ideal loop's peak costs about 3 dB. When the script of commit f10b9ec ran there, with the gain floor of 150 V/V that the benches then used and kT/C noise with an assumed excess factor of 1.5, the noise moved the margin by 4 dB or more, and without it the margin was 5.0 dB to 7.4 dB.
 
 | Out-of-band gain | Noise | Sweep ends at | Margin | DWA tone | Pseudo DWA tone |
 |---|---|---|---|---|---|
-| 3 | kT/C | measured peak, -0.75 dBFS | 12.7 dB | -96.2 dBFS at -30 | -108.9 dBFS at -34 |
-| 3 | kT/C | ideal loop's peak, -0.5 dBFS | 9.5 dB | -96.2 dBFS at -30 | -105.7 dBFS at -0.5 |
-| 3 | none | measured peak, -0.75 dBFS | 7.4 dB | -95.6 dBFS at -30 | -102.9 dBFS at -60 |
-| 3 | none | ideal loop's peak, -0.5 dBFS | 5.2 dB | -95.6 dBFS at -30 | -100.7 dBFS at -0.5 |
-| 3.5 | kT/C | measured peak, -0.75 dBFS | 12.5 dB | -96.1 dBFS at -30 | -108.6 dBFS at -30 |
-| 3.5 | kT/C | ideal loop's peak, -0.5 dBFS | 10.3 dB | -96.1 dBFS at -30 | -106.4 dBFS at -0.5 |
-| 3.5 | none | measured peak, -0.75 dBFS | 5.0 dB | -96.1 dBFS at -30 | -101.1 dBFS at -32 |
-| 3.5 | none | ideal loop's peak, -0.5 dBFS | 5.0 dB | -96.1 dBFS at -30 | -101.1 dBFS at -32 |
+| 3 | measured | measured peak, -0.75 dBFS | 13.3 dB | -95.2 dBFS at -30 | -108.6 dBFS at -30 |
+| 3 | measured | ideal loop's peak, -0.5 dBFS | 10.4 dB | -95.2 dBFS at -30 | -105.6 dBFS at -0.5 |
+| 3 | none | measured peak, -0.75 dBFS | 12.5 dB | -95.8 dBFS at -30 | -108.3 dBFS at -32 |
+| 3 | none | ideal loop's peak, -0.5 dBFS | 10.2 dB | -95.8 dBFS at -30 | -106.0 dBFS at -0.5 |
+| 3.5 | measured | measured peak, -0.75 dBFS | 13.5 dB | -95.3 dBFS at -30 | -108.8 dBFS at -30 |
+| 3.5 | measured | ideal loop's peak, -0.5 dBFS | 10.3 dB | -95.3 dBFS at -30 | -105.6 dBFS at -0.5 |
+| 3.5 | none | measured peak, -0.75 dBFS | 11.6 dB | -95.9 dBFS at -30 | -107.5 dBFS at -30 |
+| 3.5 | none | ideal loop's peak, -0.5 dBFS | 9.5 dB | -95.9 dBFS at -30 | -105.4 dBFS at -0.5 |
 
 ## Figures
 

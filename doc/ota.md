@@ -92,7 +92,7 @@ At 0.3 V the summing-node switches are worst at 125 °C, not at -40 °C. The inp
 
 ## Noise
 
-What the first integrator keeps from a cycle is the charge on Cint when φ2 opens. `ticas noise` measures its noise on the extracted OTA at every corner and writes `design/noise.toml`, and `mc` and `loop_tone` measure it again in their own ngspice run, for the corner and mismatch sample at hand (`ticas/ota/noise.py`).
+What the first integrator keeps from a cycle is the charge on Cint when φ2 opens. `ticas noise` measures its noise on the extracted OTA at every corner and writes `design/noise.toml`, and `mc` and `loop_tone` measure it again for the corner and mismatch sample at hand (`ticas/ota/noise.py`), in a second ngspice run beside the one of the weights and the gain. In one deck with the weights it doubled the time of each of their AC runs, whose operating point then also solved the noise network's OTA: an `mc` sample took 14 s to 29 s in the CI run of commit 8f9d33c, and about 11 s with the two runs apart in a run on this machine.
 
 The φ2 deck holds the extracted OTA, Cs of each side as 31 MIM units with 4.5% added for the array's wiring, Cint of 31 units, the next stage's 480 fF, the reference switches' resistance (the larger of the two, 31 units in parallel) and the summing-node switch at 0.3 V, both from the switch tables at the corner, and the switches' capacitance on the bottom plates and the summing node. A noiseless 1e12 Ω path (ngspice's `noisy=0`) sets the floating summing nodes at 0.3 V and closes the OTA's DC loop. ngspice's noise analysis takes the voltage across both Cint, so the noise of the charge they keep, which by charge conservation at the summing node is (Cs + Cin) times the summing node's own (design review DR-18), and we refer it to the input by Cint/Cs. Its in-band share is 1/OSR of the whole, because it is sampled when φ2 opens and folds over the first Nyquist band, except for the flicker noise inside the band (7.8 kHz, the lowest bin that the SNDR counts, to 2 MHz), which is slow and is counted whole. The φ1 deck is Cs of each side through the input and top-plate switches, which reads kT/Cs. Both run from 7.8 kHz to 1 THz at 20 points a decade. The OTA rolls φ2 off below 1 GHz, but φ1 has only the switches and Cs, with a corner near 2 GHz. Doubling the upper limit moved the φ2 noise by 0.11% to 0.17% and the φ1 noise by 0.06% to 0.14% (`design/noise.toml`), and the measurement refuses a run in which either moves by more than 1%.
 
