@@ -329,10 +329,15 @@ to a later block, the last column says so.
      - The sizing's deck includes every resistance that moves τ by more than
        0.5% or the gain by more than 2%, and the 17% is explained before a
        new design is committed.
-     - Open, with the OTA power issue. The OTA committed with the noise
-       measurement was sized again by the same search and deck for the new
-       next-stage load, as its issue asked, before the 17% was explained;
-       no rc figures of it were taken.
+     - The 17% is explained: a resistance extraction of the layout of
+       12fa83c read −23.3% gain at tt with every resistance and −10.9% with
+       metal only; the rest is Magic's contact model, which counts the
+       contact resistance that the kit's models already hold (OTA
+       datasheet, Resistance). The metal of the sources' drains and of the
+       folding nodes moves the gain by more than 2% and the folding nodes
+       move τ by −2.6%. These resistances are not yet in the search's deck,
+       so this row stays open; the rc figures of the committed design are
+       in the OTA's datasheet (``doc/rc/ota_rc.py`` run before its commit).
    * - DR-20
      - high
      - The CI budget did not close with the sampling bench, the extracted
@@ -344,8 +349,9 @@ to a later block, the last column says so.
        bench simulates single cycles.
      - The first two are in: ``tests/test_ota_size.py`` and
        ``tests/cases/make_settle_hold.py`` with its test (figures in the
-       OTA's datasheet). The switch cell and the sampling bench come with
-       their own issue.
+       OTA's datasheet). The search's gain and settling processes drop each
+       trial's plots, which had grown them by about 2 MB a trial. The switch
+       cell and the sampling bench come with their own issue.
    * - DR-21
      - medium
      - A bias that tracks the corner gives no current back at ss and 125 °C,
@@ -361,8 +367,8 @@ to a later block, the last column says so.
      - ``settling_window`` catches the fault at a design that keeps its 10%
        margin.
      - The ``halved_input_pair`` entry of ``signoff/ticas.toml`` names
-       ``spec:settling_window``, caught in CI (figures in the OTA's
-       datasheet).
+       ``spec:settling_window``, caught at ss and 125 °C by 6% on the present
+       design (figures in the OTA's datasheet).
    * - DR-23
      - high
      - The settling bench set its old and new selections unrotated, so for
@@ -456,8 +462,10 @@ to a later block, the last column says so.
        0.12 to 0.65 ns early, and at ss and 125 °C 7.46 ns and 0.090% where
        the bench read 8.11 ns and 0.20%, so a design at the search's 10%
        margin missed the row.
-     - The search times its figures from a φ2 edge 0.7 ns before the real
-       one. The bench stays the judge.
+     - The search times its figures from a φ2 edge before the real one,
+       0.7 ns on the first design and 0.35 ns since the lumped deck models
+       the switches' kick (OTA datasheet, What sets the settling). The
+       bench stays the judge.
      - The ``settle`` rows on the schematic at every corner (OTA datasheet).
    * - O-3
      - low
@@ -502,8 +510,10 @@ to a later block, the last column says so.
        566 MHz, CI runs of 6451743 and 148af9e) and the phase margin 8° lower, because the junctions and
        216 fF of wiring load each output and 338 fF of wiring each folding
        node.
-     - The rows are judged on the extracted OTA. The sizing does not yet
-       estimate the junctions; that comes with the rows after extraction.
+     - The rows are judged on the extracted OTA. The schematic and the
+       search's deck carry each device's junctions as the layout draws
+       them, which for one finger of the pair are Magic's figures exactly
+       (``tests/test_ota_search.py``).
      - ``ota_ac`` on the extracted OTA at every corner (OTA datasheet).
    * - O-7
      - medium

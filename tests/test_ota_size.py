@@ -73,8 +73,8 @@ def test_trace_gives_each_topology_its_committed_cost(committed, trace):
 
 
 def test_first_trials_replay_the_trace(requirements, tables, committed, trace, tmp_path):
-    # Compass search takes its order of moves from the seed alone, so a budget of three
-    # trials repeats the first three of the committed forty.
+    # The seed alone sets the first population of the search, so a budget of three trials
+    # repeats the first three of the committed search.
     histories = {name: search.run(name, requirements, tables, tmp_path / name, REPLAYED, committed["seed"],
                                   jobs=2).history
                  for name in topology.TOPOLOGIES}
@@ -85,19 +85,21 @@ def test_first_trials_replay_the_trace(requirements, tables, committed, trace, t
 
 def test_trace_keeps_every_digit(tmp_path):
     values = {"i_pair": 8.490630000000001e-4, "branch_ratio": 0.6, "w_pair": 1 / 3, "w_ncas": 0.1 + 0.2,
-              "w_sum": np.float64(95.00000000000001), "gm_ms": 9.0}
-    histories = {"folded": [(values, np.float64(4.824230000000001))], "telescopic": [(values, 1e3 * (1 + 1 / 7))]}
+              "pcas_scale": 0.7000000000000001, "w_sum": np.float64(95.00000000000001), "l_pair": 0.18,
+              "l_ncas": 0.5, "l_pcas": 0.35, "l_source": 0.25, "l_sink": 1.0}
+    telescopic = {key: value for key, value in values.items() if key != "branch_ratio"}
+    histories = {"folded": [(values, np.float64(4.824230000000001))], "telescopic": [(telescopic, 1e3 * (1 + 1 / 7))]}
     path = tmp_path / ota_design.TRACE
     ota_design.write_trace(path, histories, 1, 1)
     read = ota_design.read_trace(path)
     for name, history in histories.items():
         (again, score), = read[name]
-        assert again == {key: values[key] for key in search.VARIABLES}
+        assert again == history[0][0]
         assert score == history[0][1]
 
 
 def test_size_writes_the_trace_beside_the_design_or_where_told(monkeypatch, committed, tmp_path):
-    histories = {name: [({key: 1.0 + number for key in search.VARIABLES}, 5.0 - number) for number in range(2)]
+    histories = {name: [({key: 1.0 + number for key in ota_design.VARIABLES}, 5.0 - number) for number in range(2)]
                  for name in topology.TOPOLOGIES}
     monkeypatch.setattr(ota_design, "size", lambda *arguments, **options: (committed, histories))
     common = ["size", "ota", "--seed", "3", "--trials", "2", "--work", str(tmp_path / "work")]
@@ -147,7 +149,7 @@ def test_trace_shorter_than_the_replay_fails(trace, tmp_path):
 
 @pytest.mark.parametrize("change, message", [
     (lambda lines: lines[:2] + [lines[2].replace(",", ",x", 1)] + lines[3:], "not a number"),
-    (lambda lines: lines[:2] + [lines[2].rsplit(",", 1)[0]] + lines[3:], "7 fields, expected 8"),
+    (lambda lines: lines[:2] + [lines[2].rsplit(",", 1)[0]] + lines[3:], "13 fields, expected 14"),
     (lambda lines: lines[:2] + [lines[2].rsplit(",", 1)[0] + ",nan"] + lines[3:], "non-finite"),
     (lambda lines: lines[:2] + lines[3:], "folded trial 2 follows trial 0"),
     (lambda lines: lines[:1] + lines[2:], "the columns are not"),
@@ -164,7 +166,7 @@ def test_missing_trace_fails(tmp_path):
         ota_design.read_trace(tmp_path / ota_design.TRACE)
 
 
-@pytest.mark.parametrize("column, name", [(2, "i_pair"), (7, "cost")])
+@pytest.mark.parametrize("column, name", [(2, "i_pair"), (13, "cost")])
 @pytest.mark.parametrize("factor", [1 + 1.1e-6, 1 - 1.1e-6])
 def test_first_row_just_past_the_tolerance_fails(trace, tmp_path, column, name, factor):
     spoiled = ota_design.read_trace(_spoiled(tmp_path, _scaled_first_row(column, factor)))
@@ -172,7 +174,7 @@ def test_first_row_just_past_the_tolerance_fails(trace, tmp_path, column, name, 
     assert len(found) == 1 and found[0].startswith(f"folded trial 1 {name}:")
 
 
-@pytest.mark.parametrize("column", [2, 7])
+@pytest.mark.parametrize("column", [2, 13])
 @pytest.mark.parametrize("factor", [1 + 0.9e-6, 1 - 0.9e-6])
 def test_first_row_just_inside_the_tolerance_passes(trace, tmp_path, column, factor):
     spoiled = ota_design.read_trace(_spoiled(tmp_path, _scaled_first_row(column, factor)))

@@ -20,9 +20,9 @@ LIMITS = ROOT / "signoff" / "ticas.limits.toml"
 CELL = ROOT / "cells" / "ota.spice"
 
 
-def figures(gain=300.0, settle=6.0, window=0.05, power=3.0, cm=0.81):
+def figures(gain=300.0, settle=6.0, window=0.05, power=3.0, cm=0.81, tau=0.8):
     return search.Figures(gain_vv=gain, output_cm_v=cm, power_mw=power, ugf_mhz=400.0, phase_margin_deg=75.0, gm_pair_ms=6.0,
-                          id_pair_ua=600.0, settle_ns=settle, error_end_pct=window)
+                          id_pair_ua=600.0, settle_ns=settle, error_end_pct=window, tau_ns=tau)
 
 
 # targets with the margin
@@ -39,6 +39,8 @@ def test_targets_carry_the_margin(requirements):
     ("window", 0.0909, 0.0910),
     ("cm", 0.761, 0.759),
     ("cm", 0.859, 0.861),
+    ("tau", 1.0723, 1.0725),
+    ("tau", 0.8, float("nan")),
 ])
 def test_each_target_just_inside_and_just_past(requirements, field, inside, outside):
     assert search.shortfall(requirements, {"tt": figures(**{field: inside})}) == 0
@@ -55,6 +57,8 @@ def test_cost_takes_the_worst_corner_power_in_both_orders(requirements):
 def test_misses_name_the_row_and_corner(requirements):
     found = ota_design._misses(requirements, {"ss_hot": figures(settle=8.0), "tt": figures()})
     assert len(found) == 1 and "settling at ss_hot" in found[0]
+    found = ota_design._misses(requirements, {"tt": figures(), "ff_hot": figures(tau=float("nan"))})
+    assert len(found) == 1 and "settling tail at ff_hot: τ nan ns" in found[0]
 
 
 # requirements

@@ -101,7 +101,8 @@ def size_ota(arguments):
     tables = {corner.name: gmid.table(corner, limits=arguments.limits) for corner in gmid.corners(arguments.limits)}
     log = (lambda line: print(line, file=sys.stderr)) if arguments.verbose else None
     result, histories = ota_design.size(needs, tables, arguments.work, trials=arguments.trials,
-                                        seed=arguments.seed, jobs=arguments.jobs, log=log)
+                                        seed=arguments.seed, jobs=arguments.jobs, log=log,
+                                        modulator=tomlfile.read(arguments.modulator))
     sources = ", ".join((arguments.modulator, arguments.unitcap, arguments.loop, arguments.limits))
     tomlfile.write(arguments.out, result, f"First-integrator OTA and its summing-node switch, "
                                           f"written by ticas size ota from {sources}")

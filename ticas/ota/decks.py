@@ -80,13 +80,6 @@ def clocks(edge_ns, hold_ns):
                              (edge_ns + rise, True, 0)]))
 
 
-def bottom_levels(requirements, code):
-    """Bottom-plate voltage of the P and N side when the array carries a code."""
-    refp, refn = requirements.references_v
-    share = code / requirements.units
-    return share * refp + (1 - share) * refn, share * refn + (1 - share) * refp
-
-
 # The extracted array's unit weighs 106.8 fF against the MIM model's 102.2 fF at tt (the
 # DAC array's datasheet), mostly met4 over met3 at the top-plate patch.
 ARRAY_WIRING = 1.045
@@ -103,47 +96,62 @@ def reference_ohm(table, switches):
                table.switch_resistance(refn["device"], switch_sizing.REFN_V) / refn["w_um"])
 
 
-def search_settle_circuit(requirements, switches, reference_ohm, bottom_ff, edge_ns, hold_ns):
-    """Lumped charge transfer for the search: one MIM array per side, real top-plate switches.
+def plate_groups(requirements, code):
+    """Units of each side that go to each reference: the P side sends the code's units to
+    refp and the rest to refn, the N side the other way round."""
+    units = requirements.units
+    return {("p", "refp"): code, ("p", "refn"): units - code,
+            ("n", "refp"): units - code, ("n", "refn"): code}
 
-    The bottom plates of each side are driven together, through the reference
-    switches' resistance in parallel and with the switches' capacitance on them,
-    from the input sample to the code's level after the phi2 edge and the gates'
-    delay. The selection is in place before phi2, as the selection latch, open
-    in phi1, delivers it.
+
+def search_settle_circuit(requirements, switches, bottom_ff, edge_ns, hold_ns):
+    """Lumped charge transfer for the search: the MIM arrays, real top-plate switches, and
+    the bottom plates in four groups, each through its reference switches.
+
+    The plates that go up and those that go down move through different devices and gate
+    edges, and the difference kicks the summing node at the phi2 edge, so each group has
+    its own switch of the switch cell's size times its units. Each gate moves LOGIC_NS
+    after the phi2 edge, and the plates start at the input sample.
     """
     step = requirements.step
-    input_v = step.input_v
-    level_p, level_n = bottom_levels(requirements, step.code)
+    references = dict(zip(("refp", "refn"), requirements.references_v))
+    sample = {"p": needs.OUTPUT_CM_V + step.input_v / 2, "n": needs.OUTPUT_CM_V - step.input_v / 2}
     start = edge_ns + LOGIC_NS
-    rise = 0.05
-
-    def plate(name, sample, final):
-        points = [(start, sample), (start + rise, final)]
-        text = " ".join(f"{time:.4g}n {level:.6g}" for time, level in points)
-        return f"V{name} drive{name} 0 pwl(0 {sample:.6g} {text})"
+    rise = CLOCK_RISE_NS
 
     units = requirements.units
     width, length = requirements.unit_w_um, requirements.unit_l_um
-    reset, summing = switches["reset"], switches["sum"]
-    model = "sky130_fd_pr__" + summing["device"]
-    body = "0" if "nfet" in model else SUPPLY
-    gate = ("phi1e", "phi2") if "nfet" in model else ("phi1eb", "phi2b")
     lines = ["* lumped charge transfer",
              f"Vdd {SUPPLY} 0 {{vdd}}",
              "Vcm vcm 0 0.81",
              f"Ibias {SUPPLY} ibias {{ibias_a}}",
              "Vtop vtop 0 {vicm}",
-             plate("p", needs.OUTPUT_CM_V + input_v / 2, level_p),
-             plate("n", needs.OUTPUT_CM_V - input_v / 2, level_n),
-             f"Rrefp drivep botp {reference_ohm / units:.6g}",
-             f"Rrefn driven botn {reference_ohm / units:.6g}",
-             f"XCsp topp botp {UNIT} w={width:g} l={length:g} m={units}",
-             f"XCsn topn botn {UNIT} w={width:g} l={length:g} m={units}",
-             f"XCwirep topp botp {UNIT} w={width:g} l={length:g} m={units * (ARRAY_WIRING - 1):.4g}",
-             f"XCwiren topn botn {UNIT} w={width:g} l={length:g} m={units * (ARRAY_WIRING - 1):.4g}",
-             f"Cbottomp botp 0 {units * bottom_ff:.6g}f",
-             f"Cbottomn botn 0 {units * bottom_ff:.6g}f"]
+             f"Vrefp refp 0 {references['refp']:g}",
+             f"Vrefn refn 0 {references['refn']:g}",
+             f"Vgaterefp gaterefp 0 pwl(0 {{vdd}} {start:.4g}n {{vdd}} {start + rise:.4g}n 0)",
+             f"Vgaterefn gaterefn 0 pwl(0 0 {start:.4g}n 0 {start + rise:.4g}n {{vdd}})"]
+
+    # plate groups
+    initial = []
+    for (side, reference), count in plate_groups(requirements, step.code).items():
+        if count == 0:
+            continue
+        switch = switches[reference]
+        model = "sky130_fd_pr__" + switch["device"]
+        body = "0" if "nfet" in model else SUPPLY
+        bottom = f"bot{side}{reference}"
+        lines += [f"XCs{side}{reference} top{side} {bottom} {UNIT} w={width:g} l={length:g} m={count}",
+                  f"XCwire{side}{reference} top{side} {bottom} {UNIT} w={width:g} l={length:g} "
+                  f"m={count * (ARRAY_WIRING - 1):.4g}",
+                  f"Cbottom{side}{reference} {bottom} 0 {count * bottom_ff:.6g}f",
+                  f"Xswitch{side}{reference} {bottom} gate{reference} {reference} {body} {model} "
+                  f"w={switch['w_um'] * count:g} l={switch['l_um'][0]:g} nf={switch['nf'] * count}"]
+        initial.append(f"v({bottom})={sample[side]:.6g}")
+
+    reset, summing = switches["reset"], switches["sum"]
+    model = "sky130_fd_pr__" + summing["device"]
+    body = "0" if "nfet" in model else SUPPLY
+    gate = ("phi1e", "phi2") if "nfet" in model else ("phi1eb", "phi2b")
     for side in "pn":
         lines += [f"Xreset{side} top{side} {gate[0]} vtop {body} {model} w={reset['w_um']:g} "
                   f"l={reset['l_um'][0]:g} nf={reset['nf']}",
@@ -155,7 +163,8 @@ def search_settle_circuit(requirements, switches, reference_ohm, bottom_ff, edge
               f"XCnextp outp 0 {UNIT} w={width:g} l={length:g} m={requirements.next_units:.6g}",
               f"XCnextn outn 0 {UNIT} w={width:g} l={length:g} m={requirements.next_units:.6g}",
               f"Xota sump sumn outp outn vcm ibias {SUPPLY} 0 ota",
-              ".ic v(sump)={vicm} v(sumn)={vicm} v(outp)=0.81 v(outn)=0.81 v(topp)={vicm} v(topn)={vicm}"]
+              ".ic v(sump)={vicm} v(sumn)={vicm} v(outp)=0.81 v(outn)=0.81 v(topp)={vicm} v(topn)={vicm} "
+              + " ".join(initial)]
     lines += clocks(edge_ns, hold_ns)
     return lines
 

@@ -3,16 +3,23 @@
 import csv
 import dataclasses
 import math
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from .. import ngspice, unitcap
 from ..switches import sizing as switch_sizing
+from . import noise as ota_noise
 from . import requirements as needs
 from . import search, sizing, topology
 
 SEED = 1
-TRIALS = 40
+TRIALS = 800
 TRACE = "ota_trace.csv"
-TRACE_COLUMNS = ("topology", "trial", *search.VARIABLES, "cost")
+
+# every topology's variables; a topology without one leaves its field empty
+VARIABLES = ("i_pair", "branch_ratio", "w_pair", "w_ncas", "pcas_scale", "w_sum",
+             "l_pair", "l_ncas", "l_pcas", "l_source", "l_sink")
+TRACE_COLUMNS = ("topology", "trial", *VARIABLES, "cost")
 
 # replayed trials agree with the trace to a millionth
 TRACE_TOLERANCE = 1e-6
@@ -34,7 +41,9 @@ def halved(design):
 
 
 def _figures(found):
-    return {corner: {key: round(value, 6) for key, value in dataclasses.asdict(figures).items()}
+    """Each corner's figures; a tail time constant that could not be fitted is left out."""
+    return {corner: {key: round(value, 6) for key, value in dataclasses.asdict(figures).items()
+                     if math.isfinite(value)}
             for corner, figures in found.items()}
 
 
@@ -48,6 +57,9 @@ def _misses(requirements, figures):
         if found.error_end_pct > requirements.window_target_pct:
             misses.append(f"settling_window at {corner}: {found.error_end_pct:.4g} %, "
                           f"target {requirements.window_target_pct:.4g}")
+        tau_target = needs.tau_target_ns(requirements)
+        if not found.tau_ns <= tau_target:
+            misses.append(f"settling tail at {corner}: τ {found.tau_ns:.4g} ns, target {tau_target:.4g}")
         if abs(found.output_cm_v - needs.OUTPUT_CM_V) > needs.OUTPUT_CM_RANGE_V:
             misses.append(f"output common mode at {corner}: {found.output_cm_v:.3f} V, "
                           f"target {needs.OUTPUT_CM_V} ± {needs.OUTPUT_CM_RANGE_V} V")
@@ -74,7 +86,8 @@ def most_sensitive(sensitivity):
 
 def _pair_point(chosen, table):
     """The input pair's device, length, current and gm/Id at its design density."""
-    device, length = sizing.CHOICES[chosen["topology"]].devices["pair"]
+    pair = chosen["device"]["pair"]
+    device, length = pair["model"].removeprefix(sizing.KIT), pair["l"]
     current_a = chosen["currents"]["pair_ua"] * 1e-6
     gm_id = table.gm_id_at(device, length, current_a / chosen["device"]["pair"]["w"], sizing.VDS)
     return device, length, current_a, gm_id
@@ -97,12 +110,43 @@ def loading(requirements, chosen, table):
     return needs.feedback(requirements, table.corner.cap, input_ff, switch_ff, 0.0)
 
 
-def size(requirements, tables, folder, trials=TRIALS, seed=SEED, jobs=1, log=None):
+def unit_asked(design, requirements, tables, modulator, folder):
+    """The largest excess noise factor of the design's schematic over the corners, and the
+    unit width that ticas size unitcap gives for it."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "ota.spice"
+    netlist.write_text(topology.netlist(design))
+    largest = 0.0
+    for name, table in tables.items():
+        corner = table.corner
+        network = ota_noise.network(requirements, design, table)
+        header = ngspice.model_header(corner.process, temp=corner.temp_c, res=corner.res, cap=corner.cap)
+        log = ngspice.run(ota_noise.deck(network, design, header, netlist.resolve(), corner.vdd), folder / name,
+                          "noise.sp")
+        largest = max(largest, ota_noise.figures(log, network.referral)["excess"])
+    return largest, unitcap.size(modulator, measured=(largest, "the schematic"))["width_um"]
+
+
+def size(requirements, tables, folder, trials=TRIALS, seed=SEED, jobs=1, log=None, modulator=None):
     """Search both topologies and return the design file's contents with each search's history."""
-    results = {}
-    for name in topology.TOPOLOGIES:
-        results[name] = search.run(name, requirements, tables, f"{folder}/{name}", trials, seed, jobs, log)
-    feasible = {name: result for name, result in results.items() if result.feasible}
+    # the topologies search side by side, each with its own processes
+    with ThreadPoolExecutor(max_workers=len(topology.TOPOLOGIES)) as pool:
+        running = {name: pool.submit(search.run, name, requirements, tables, f"{folder}/{name}", trials, seed,
+                                     jobs, log)
+                   for name in topology.TOPOLOGIES}
+        results = {name: future.result() for name, future in running.items()}
+    # The unit is sized from the OTA's measured noise, so a topology whose own noise asks
+    # another unit than the one it was sized for is no design at this unit: the unit, and
+    # the OTA with it, would move. Moving the unit is the thermal trade's to choose.
+    asked = {name: unit_asked(result.design, requirements, tables, modulator, f"{folder}/{name}_noise")
+             for name, result in results.items() if result.feasible and modulator is not None}
+    feasible = {name: result for name, result in results.items()
+                if result.feasible and asked.get(name, (0.0, requirements.unit_w_um))[1] == requirements.unit_w_um}
+    if not feasible and asked:
+        raise DesignError("every topology that met the rows asks another unit for its noise: "
+                          + "; ".join(f"{name}: excess {excess:.3g}, {width:g} um against {requirements.unit_w_um:g} um"
+                                      for name, (excess, width) in asked.items()))
     if not feasible:
         best = min(results.values(), key=lambda result: result.cost)
         raise DesignError(f"no OTA topology met every row with the {needs.MARGIN:.0%} margin in {trials} "
@@ -117,15 +161,21 @@ def size(requirements, tables, folder, trials=TRIALS, seed=SEED, jobs=1, log=Non
     topologies = {}
     for name, result in results.items():
         worst = max(result.figures.values(), key=lambda found: found.power_mw)
-        entry = {"feasible": result.feasible, "trials": result.trials, "power_mw": round(worst.power_mw, 4)}
+        entry = {"feasible": result.feasible, "trials": result.trials, "power_mw": round(worst.power_mw, 4),
+                 "moved_last_tenth_pct": round(100 * search.moved_in_last_tenth(result.history), 4),
+                 "unsimulated_corner_runs": result.failures,
+                 "power_mw_by_corner": {corner: round(found.power_mw, 4) for corner, found in result.figures.items()}}
         if not result.feasible:
             entry["misses"] = _misses(requirements, result.figures)
+        if name in asked:
+            entry["schematic_excess"] = round(asked[name][0], 4)
+            entry["unit_asked_um"] = asked[name][1]
         topologies[name] = entry
 
     sensitivity = {row: round(value, 4) for row, value in sensitivities(requirements, faulty).items()}
     tau = needs.tau_target_ns(requirements)
     beta, load = loading(requirements, design, tables[sizing.WORST])
-    contents = {**design, "seed": seed, "trials": trials,
+    contents = {**design, "seed": seed, "trials": trials, "model_allowance_ns": search.MODEL_ALLOWANCE_NS,
                 "requirement": {"gain_vv": requirements.gain_target, "settle_ns": requirements.settle_target_ns,
                                 "window_pct": requirements.window_target_pct, "tau_ns": round(tau, 6),
                                 "beta_ss_hot": round(beta, 6), "load_ff_ss_hot": round(load, 3),
@@ -157,8 +207,8 @@ def write_trace(path, histories, seed, trials):
         writer.writerow(TRACE_COLUMNS)
         for name, history in histories.items():
             for number, (values, score) in enumerate(history, 1):
-                writer.writerow([name, number, *(repr(float(values[key])) for key in search.VARIABLES),
-                                 repr(float(score))])
+                writer.writerow([name, number, *(repr(float(values[key])) if key in values else ""
+                                                 for key in VARIABLES), repr(float(score))])
 
 
 def read_trace(path):
@@ -178,18 +228,19 @@ def read_trace(path):
     for line, row in enumerate(rows, 3):
         if len(row) != len(TRACE_COLUMNS):
             raise DesignError(f"{path} line {line}: {len(row)} fields, expected {len(TRACE_COLUMNS)}")
-        name, number, *numbers = row
+        name, number, *fields = row
         try:
             number = int(number)
-            numbers = [float(value) for value in numbers]
+            score = float(fields[-1])
+            values = {key: float(value) for key, value in zip(VARIABLES, fields[:-1]) if value != ""}
         except ValueError:
             raise DesignError(f"{path} line {line}: not a number in {','.join(row)}") from None
-        if not all(math.isfinite(value) for value in numbers):
+        if not all(math.isfinite(value) for value in [score, *values.values()]):
             raise DesignError(f"{path} line {line}: non-finite value in {','.join(row)}")
         history = trace.setdefault(name, [])
         if number != len(history) + 1:
             raise DesignError(f"{path} line {line}: {name} trial {number} follows trial {len(history)}")
-        history.append((dict(zip(search.VARIABLES, numbers[:-1])), numbers[-1]))
+        history.append((values, score))
     return trace
 
 
@@ -204,7 +255,10 @@ def trace_differences(trace, histories, count, tolerance=TRACE_TOLERANCE):
         if len(expected) < count or len(replayed) < count:
             found.append(f"{name}: {len(expected)} traced and {len(replayed)} replayed trials, {count} wanted")
         for number, ((values, score), (again, again_score)) in enumerate(zip(expected, replayed), 1):
-            pairs = [(key, values[key], again[key]) for key in search.VARIABLES] + [("cost", score, again_score)]
+            if set(values) != set(again):
+                found.append(f"{name} trial {number}: variables {sorted(set(values) ^ set(again))} differ")
+                continue
+            pairs = [(key, values[key], again[key]) for key in values] + [("cost", score, again_score)]
             for key, value, other in pairs:
                 if not math.isclose(value, other, rel_tol=tolerance, abs_tol=0.0):
                     found.append(f"{name} trial {number} {key}: {value!r} traced, {other!r} replayed")

@@ -11,7 +11,7 @@ from ..layout.drawing import Drawing, snap
 from . import topology
 
 # n-side nets and their p-side partners; a net not listed is its own mirror image
-PARTNERS = {"inp": "inn", "foldn": "foldp", "outn": "outp", "highn": "highp", "cmt2": "cmt1"}
+PARTNERS = {"inp": "inn", "foldn": "foldp", "casn": "casp", "outn": "outp", "highn": "highp", "cmt2": "cmt1"}
 MIRROR = {**PARTNERS, **{b: a for a, b in PARTNERS.items()}}
 RAILS = ("vss", "vdd")
 

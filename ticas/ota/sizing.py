@@ -64,6 +64,29 @@ TELESCOPIC = Choice(
 
 CHOICES = {"folded": FOLDED, "telescopic": TELESCOPIC}
 
+# A searched length and the groups that take it. A mirror's devices share their diode's
+# length, so the sources, the tail of the folded stage and the trim sources go with the
+# pfet bias diode and the feedback load, and the sinks with the nfet reference diode.
+LENGTH_GROUPS = {"l_pair": "pair", "l_ncas": "ncas", "l_pcas": "pcas", "l_source": "source", "l_sink": "bias_n"}
+LENGTH_FAMILIES = {
+    "folded": {"l_pair": ("pair",), "l_ncas": ("ncas",), "l_pcas": ("pcas",),
+               "l_source": ("source", "source_cmfb", "bias_p", "cmfb_load", "tail"),
+               "l_sink": ("bias_n", "sink", "cmfb_tail")},
+    "telescopic": {"l_pair": ("pair",), "l_ncas": ("ncas",), "l_pcas": ("pcas",),
+                   "l_source": ("source", "source_cmfb", "bias_p", "cmfb_load"),
+                   "l_sink": ("bias_n", "tail", "cmfb_tail")},
+}
+
+
+def lengths(name, variables):
+    """Device and length of each group, with the searched lengths in variables."""
+    devices = dict(CHOICES[name].devices)
+    for key, groups in LENGTH_FAMILIES[name].items():
+        if variables.get(key) is not None:
+            for group in groups:
+                devices[group] = (devices[group][0], variables[key])
+    return devices
+
 # gm/Id of the mirrors and cascodes at tt
 MIRROR_GM_ID = {"n": 12.0, "p": 10.0}
 CASCODE_GM_ID = 12.0
@@ -163,7 +186,7 @@ def design(name, variables, tables):
     """Sizes of every group from the search variables; mirrors and bias diodes follow."""
     choice = CHOICES[name]
     typical = tables["tt"]
-    devices = choice.devices
+    devices = lengths(name, variables)
     i_pair = variables["i_pair"]
     i_branch = variables["branch_ratio"] * i_pair
     fraction = choice.cmfb_fraction
@@ -176,7 +199,8 @@ def design(name, variables, tables):
     pcas = typical.lookup(*devices["pcas"], CASCODE_GM_ID, VDS)
     width_ncas = variables["w_ncas"] or i_branch / ncas.id_per_um
 
-    widths = {"pair": variables["w_pair"], "ncas": width_ncas, "pcas": i_branch / pcas.id_per_um,
+    widths = {"pair": variables["w_pair"], "ncas": width_ncas,
+              "pcas": variables.get("pcas_scale", 1.0) * i_branch / pcas.id_per_um,
               "bias_n": IBIAS_A / density_n, "bias_p": IBIAS_A / density_p,
               "source": (1 - fraction) * i_branch / density_p,
               "source_cmfb": fraction * i_branch / density_p,

@@ -108,8 +108,26 @@ def size(group, entry):
     return model, entry["w"], entry["l"], nf
 
 
+# Source and drain diffusion as the layout draws it: two-finger units with the drain in
+# the middle column and a source column on each side, so a finger has half a drain
+# column and a whole source column.
+DRAIN_COLUMN_UM = 0.28          # licon and its spacing to the gate on both sides
+SOURCE_COLUMN_UM = 0.285        # licon, its spacing to the gate and the diffusion past it
+
+
+def junctions(width, nf):
+    """ad, as, pd and ps of a device of total width and nf fingers, as numbers or as
+    expressions of parameter names."""
+    if isinstance(width, str):
+        return {"ad": f"{{{DRAIN_COLUMN_UM / 2:g}*{width}}}", "as": f"{{{SOURCE_COLUMN_UM:g}*{width}}}",
+                "pd": f"{{{width}+{DRAIN_COLUMN_UM:g}*{nf}}}", "ps": f"{{2*{width}+{2 * SOURCE_COLUMN_UM:g}*{nf}}}"}
+    return {"ad": round(DRAIN_COLUMN_UM / 2 * width, 6), "as": round(SOURCE_COLUMN_UM * width, 6),
+            "pd": round(width + DRAIN_COLUMN_UM * nf, 6), "ps": round(2 * width + 2 * SOURCE_COLUMN_UM * nf, 6)}
+
+
 def netlist(design, header=None, parametric=False):
-    """The OTA subcircuit; parametric writes each group's w and nf as .param names for a search."""
+    """The OTA subcircuit with each device's junctions; parametric writes each group's w, l
+    and nf as .param names for a search."""
     topology = design.get("topology")
     wiring = devices(topology)
     sizes = design.get("device")
@@ -124,11 +142,13 @@ def netlist(design, header=None, parametric=False):
     for instance, group, drain, gate, source, body in wiring:
         model, width, length, nf = size(group, sizes[group])
         if parametric:
-            width, nf = f"{{w_{group}}}", f"{{nf_{group}}}"
+            areas = junctions(f"w_{group}", f"nf_{group}")
+            width, length, nf = f"{{w_{group}}}", f"{{l_{group}}}", f"{{nf_{group}}}"
         else:
-            width = f"{width:g}"
+            areas = {key: f"{value:g}" for key, value in junctions(width, nf).items()}
+            width, length = f"{width:g}", f"{length:g}"
         lines.append(f"X{instance} {drain} {gate} {source} {body} {model} "
-                     f"w={width} l={length:g} nf={nf}")
+                     f"w={width} l={length} nf={nf} " + " ".join(f"{key}={value}" for key, value in areas.items()))
     lines.append(".ends ota")
     return "\n".join(lines) + "\n"
 
@@ -137,7 +157,8 @@ def parameters(design):
     """Values of the names that a parametric netlist uses."""
     values = {}
     for group in GROUPS[design["topology"]]:
-        _, width, _, nf = size(group, design["device"][group])
+        _, width, length, nf = size(group, design["device"][group])
         values[f"w_{group}"] = width
+        values[f"l_{group}"] = length
         values[f"nf_{group}"] = nf
     return values

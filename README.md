@@ -9,7 +9,7 @@ The first cell is the 31-unit DAC array of the first integrator (`doc/dac_array.
     make            # install if needed, rebuild every view, run sign-off
     make test       # the project's own tests
 
-`make install` installs the package with its test and study extras (`pip install -e '.[test,study]'`). `make test` runs pytest with one pytest-xdist worker per core that the process may use (its CPU affinity, so `taskset` counts), each test file on one worker. `make size` reruns the sizing and rewrites `design/`, the committed schematics under `cells/` and the generated bench deck `benches/ota_ac.sp`. The OTA's seeded search runs ngspice at every corner for 40 trials of each of two topologies and takes two to eight minutes on two cores (`ticas size ota --jobs N` simulates N corners at once, and the result does not depend on N); it writes its trace to `design/ota_trace.csv`, and the tests re-evaluate the committed point and replay the trace's first trials rather than rerun the search. `make views` builds the netlists under `build/cells/` and the layouts under `build/gds/` from the committed sizes only, and the OTA's extracted netlist under `build/extracted/`: it runs `signoff extract` on the drawn OTA and joins the fingers that Magic writes one by one into instances with `m` (`ticas merge`), which is the netlist signoff signs the OTA off on. `make noise` (`ticas noise`) measures the noise that the first integrator keeps from each cycle on the extracted OTA at every corner and writes `design/noise.toml` with the hash of the `design/ota.toml` it was measured on. `ticas size unitcap` sizes the unit with the largest excess factor found there and `ticas size loop` the next stage's load with the smallest, and both say so when the file is missing and they fall back to the factor that `design/modulator.toml` assumes. The OTA is sized on that load, so after `make size` run `make noise`, and `make size` again if the unit or the next stage moved; a test holds the committed noise to the committed OTA. `ticas check implant GDS` checks the implant enclosure of diffusion and tap (0.125 µm), which the DRC of sign-off does not flag, and refuses a cell that holds neither; `make test` runs it on the OTA and on the device generator's single transistors, which `ticas draw devices` draws and `signoff run` holds to drc and lvs beside the blocks. The DAC array holds no diffusion, and the check refuses it. `ticas size logic` sizes the selection logic by logical effort and then by a seeded search on a slice of its timed paths at the slow corners (108 trials, about eight minutes on two cores), and writes `design/pdwa_logic.toml` and the trace `design/pdwa_logic_trace.csv`; `ticas netlist pdwa_logic` writes its schematic. Tests hold the function and delay benches' transient settings to tight runs, which `python3 tests/cases/make_pdwa_tight.py` and `python3 tests/cases/make_pdwa_delay_tight.py` write under `tests/cases/` (several minutes of ngspice each); run both again whenever `cells/pdwa_logic.spice` changes. `python3 tests/cases/make_settle_hold.py` writes the comparison of the settling bench's φ2 held 30 ns and 60 ns that a test holds; run it again when the settling deck changes. `make study` runs the full comparison of the reference paper (about 100 runs of nine schemes, outside CI), and `make benchmark` prints how much faster the vectorized loop runs than a plain Python loop.
+`make install` installs the package with its test and study extras (`pip install -e '.[test,study]'`). `make test` runs pytest with one pytest-xdist worker per core that the process may use (its CPU affinity, so `taskset` counts), each test file on one worker. `make size` reruns the sizing and rewrites `design/`, the committed schematics under `cells/` and the generated bench deck `benches/ota_ac.sp`. The OTA's seeded search (SciPy differential evolution) runs ngspice at every corner for 800 trials of each of two topologies side by side and takes about 20 minutes on eight cores (`ticas size ota --jobs N` simulates N corners of each topology at once, and the result does not depend on N); it runs the noise deck on each topology's best schematic and keeps only one whose noise gives the unit it was sized for, writes its trace to `design/ota_trace.csv`, and the tests re-evaluate the committed point and replay the trace's first trials rather than rerun the search. `python3 tests/cases/make_open_loop.py` records the extracted OTA's open-loop figures at tt, which the test of the OTA's linear model reads; run it after `make views` whenever `design/ota.toml` changes. `make views` builds the netlists under `build/cells/` and the layouts under `build/gds/` from the committed sizes only, and the OTA's extracted netlist under `build/extracted/`: it runs `signoff extract` on the drawn OTA and joins the fingers that Magic writes one by one into instances with `m` (`ticas merge`), which is the netlist signoff signs the OTA off on. `make noise` (`ticas noise`) measures the noise that the first integrator keeps from each cycle on the extracted OTA at every corner and writes `design/noise.toml` with the hash of the `design/ota.toml` it was measured on. `ticas size unitcap` sizes the unit with the largest excess factor found there and `ticas size loop` the next stage's load with the smallest, and both say so when the file is missing and they fall back to the factor that `design/modulator.toml` assumes. The OTA is sized on that load, so after `make size` run `make noise`, and `make size` again if the unit or the next stage moved; a test holds the committed noise to the committed OTA. `ticas check implant GDS` checks the implant enclosure of diffusion and tap (0.125 µm), which the DRC of sign-off does not flag, and refuses a cell that holds neither; `make test` runs it on the OTA and on the device generator's single transistors, which `ticas draw devices` draws and `signoff run` holds to drc and lvs beside the blocks. The DAC array holds no diffusion, and the check refuses it. `ticas size logic` sizes the selection logic by logical effort and then by a seeded search on a slice of its timed paths at the slow corners (108 trials, about eight minutes on two cores), and writes `design/pdwa_logic.toml` and the trace `design/pdwa_logic_trace.csv`; `ticas netlist pdwa_logic` writes its schematic. Tests hold the function and delay benches' transient settings to tight runs, which `python3 tests/cases/make_pdwa_tight.py` and `python3 tests/cases/make_pdwa_delay_tight.py` write under `tests/cases/` (several minutes of ngspice each); run both again whenever `cells/pdwa_logic.spice` changes. `python3 tests/cases/make_settle_hold.py` writes the comparison of the settling bench's φ2 held 30 ns and 60 ns that a test holds; run it again when the settling deck changes. `make study` runs the full comparison of the reference paper (about 100 runs of nine schemes, outside CI), and `make benchmark` prints how much faster the vectorized loop runs than a plain Python loop.
 
 ## Tools
 
