@@ -92,10 +92,11 @@ to a later block, the last column says so.
        the sizing report gives the halved pair's figures at every corner, and
        ``tests/faults/halved_input_pair.patch`` is a fault whose build draws
        and extracts the faulty copy. On the OTA sized on the loop's largest
-       step (DR-23) the faulty copy settles in 7.89 ns and leaves 0.145% at
-       ss and 125 °C, past both bounds, and the fault is caught by
-       ``spec:settling_window/schematic`` (``.ci/run`` of commit c857be9).
-       No noise check was needed (design review DR-22).
+       step (DR-23) the faulty copy settled in 7.89 ns and left 0.145% at
+       ss and 125 °C, past both bounds (``.ci/run`` of commit c857be9). On
+       the OTA sized for power it settles in 7.56 ns and leaves 0.106%
+       there, caught by ``spec:settling_window/schematic`` alone (OTA
+       datasheet). No noise check was needed (design review DR-22).
    * - DR-4
      - high
      - At 32768 points the largest in-band bin is mostly noise, so even an
@@ -530,6 +531,9 @@ to a later block, the last column says so.
      - ``tests/test_parasitics.py`` (the join, and ngspice on fingers as
        drawn and as joined, nominal and over twelve mismatch seeds); the same
        ``ota_ac`` figures to seven digits on both netlists (OTA datasheet).
+       The resistance that the capacitance-only extraction leaves out is
+       measured by ``doc/rc/ota_rc.py`` (OTA datasheet, Resistance and
+       Figures; design review DR-19).
    * - C-1
      - high
      - ``ticas check implant`` reported a GDS with no diffusion or tap (a

@@ -14,28 +14,28 @@ The `ota` cell is the amplifier of the first integrator. It is a fully different
 
 ## Circuit
 
-The pair (`pair`, pfet_01v8 at L = 0.18 µm) takes its current from a pfet tail and folds it into nfet sinks. nfet cascodes (`ncas`) carry the folded current up to the outputs, and pfet_01v8_lvt cascodes (`pcas`) with pfet current sources sit above them. Three quarters of each upper source (`source_cmfb`) is driven by the common-mode feedback, the rest (`source`) by the bias. The feedback compares each output with `vcm` in two nfet_01v8_lvt pairs. The pair on `vcm` feeds the diode whose gate is `cmfb`, so a high output common mode starves that diode, raises `cmfb` and cuts the trim current. The trim sources mirror that diode at a ratio of 4, so the diode's pole stays above the feedback loop's bandwidth. At a ratio of 31 the loop rang for 20 ns after a common-mode step, and the charge kicks at the phase edges then left a slow differential error in the settling bench (design review O-5).
+The pair (`pair`, pfet_01v8 at L = 0.18 µm in the present design) takes its current from a pfet tail and folds it into nfet sinks. nfet cascodes (`ncas`) carry the folded current up to the outputs, and pfet_01v8_lvt cascodes (`pcas`) with pfet current sources sit above them. Three quarters of each upper source (`source_cmfb`) is driven by the common-mode feedback, the rest (`source`) by the bias. The feedback compares each output with `vcm` in two nfet_01v8_lvt pairs. The pair on `vcm` feeds the diode whose gate is `cmfb`, so a high output common mode starves that diode, raises `cmfb` and cuts the trim current. The trim sources mirror that diode at a ratio of 4, so the diode's pole stays above the feedback loop's bandwidth. At a ratio of 31 the loop rang for 20 ns after a common-mode step, and the charge kicks at the phase edges then left a slow differential error in the settling bench (design review O-5).
 
 Every gate voltage comes from `ibias`. The nfet mirrors and the sinks share the reference diode's gate, a pfet diode at the tail's current density sets the pfet mirrors, and each cascode gate comes from a diode of its own type whose width the sizing solves so that the device under the cascode keeps 0.3 V across it at tt.
 
 | Group | Device | W (µm) | L (µm) | Fingers |
 |---|---|---|---|---|
-| pair | pfet_01v8 | 331.65 | 0.18 | 67 |
-| tail | pfet_01v8 | 748.5 | 0.5 | 150 |
-| sink | nfet_01v8 | 449.1 | 1 | 90 |
-| ncas | nfet_01v8 | 78.08 | 0.5 | 16 |
-| pcas | pfet_01v8_lvt | 502.98 | 0.35 | 101 |
-| source | pfet_01v8 | 56.16 | 0.5 | 12 |
-| source_cmfb | pfet_01v8 | 168.3 | 0.5 | 34 |
+| pair | pfet_01v8 | 595.2 | 0.18 | 120 |
+| tail | pfet_01v8 | 580 | 0.5 | 116 |
+| sink | nfet_01v8 | 332.32 | 1 | 67 |
+| ncas | nfet_01v8 | 96.4 | 1 | 20 |
+| pcas | pfet_01v8_lvt | 521.85 | 0.35 | 105 |
+| source | pfet_01v8 | 38.32 | 0.5 | 8 |
+| source_cmfb | pfet_01v8 | 115 | 0.5 | 23 |
 | bias_n | nfet_01v8 | 7.02 | 1 | 2 |
 | bias_p | pfet_01v8 | 9.36 | 0.5 | 2 |
-| bias_ncas | nfet_01v8 | 0.76 | 1 | 1 |
+| bias_ncas | nfet_01v8 | 0.86 | 1 | 1 |
 | bias_pcas | pfet_01v8_lvt | 11.58 | 1 | 3 |
-| cmfb_tail | nfet_01v8 | 31.57 | 1 | 7 |
-| cmfb_pair | nfet_01v8_lvt | 60.0 | 0.35 | 12 |
-| cmfb_load | pfet_01v8 | 42.12 | 0.5 | 9 |
+| cmfb_tail | nfet_01v8 | 21.55 | 1 | 5 |
+| cmfb_pair | nfet_01v8_lvt | 40.95 | 0.35 | 9 |
+| cmfb_load | pfet_01v8 | 28.74 | 0.5 | 6 |
 
-The design currents are 800 µA in each half of the pair, 480 µA in each folded branch and 90 µA in each feedback pair, 2.82 mA from the supply with the bias. Three quarters of each upper source is under the common-mode feedback, because the branch current is the difference of the sinks' and the tail's mirrored currents and those drift apart over corners. The widths are totals over the fingers, as LVS compares them.
+The design currents are 619 µA in each half of the pair, 328 µA in each folded branch and 61 µA in each feedback pair, 2.10 mA from the supply with the bias. The search chose the pair at gm/Id 11.5 and put the nfet cascodes at L = 1 µm, which lifts the gain to 538 V/V at ss and 125 °C. Three quarters of each upper source is under the common-mode feedback, because the branch current is the difference of the sinks' and the tail's mirrored currents and those drift apart over corners. The widths are totals over the fingers, as LVS compares them.
 
 ## What the loop asks
 
@@ -218,8 +218,6 @@ With a resistance extraction of this layout (`python3 doc/rc/ota_rc.py`, run bef
 The loop benches of this design (`mc`, `loop_tone`) were not run before its commit. On the design of 8f9d33c (CI run of 12fa83c) they read `tone_margin` 12.15 dB (ss -40 °C) to 14.02 dB and `sndr_yield` 1, with peak SNDRs of 84.75 dB to 85.37 dB over the 40 samples.
 
 On the first sizing the extracted OTA kept its gain and power within 1% of the schematic's, but its unity-gain frequency was 13% to 15% lower and its phase margin 7° to 9° lower at every corner (CI run of 6451743). Both come from capacitance that the schematic does not carry. At tt, `ota_ac`'s deck run in ngspice outside sign-off on that extracted netlist with its wiring capacitors removed read 547 MHz and 67.2°, and with its source and drain junctions removed 507 MHz and 63.5°. So the wiring took about 10% of the unity-gain frequency and the junctions about 3%; the kit's device wrappers default `ad`, `as`, `pd` and `ps` to 0 and the schematic writer gives none (design review O-6).
-
-The search's lumped deck times its figures from a φ2 edge 0.7 ns earlier than the real one (`MODEL_ALLOWANCE_NS`), and predicts 7.07 ns at ss and 125 °C where the bench reads 6.68 ns; the allowance was measured on a design whose common-mode feedback was later found to ring (design review O-5), so it is larger than the gap it stands for, and the design carries more current than it needs. The OTA power issue takes this up.
 
 ## Halved input pair
 
